@@ -1,0 +1,51 @@
+# icdot library build
+
+SHELL := /bin/bash
+TCLSH ?= tclsh
+ICDOT := $(TCLSH) tcl/icdot/cli.tcl
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+STAGE := bash scripts/stage.sh
+CELLS := $(shell sed -n '/^\[library\]/,/^\[\[/s/^cells *= *\[\(.*\)\]/\1/p' signoff/icdot.toml | tr -d '",')
+
+.PHONY: all build verify ci test signoff pending views layouts clean
+
+all: build verify
+
+build:
+	@for cell in $(CELLS); do $(ICDOT) build $$cell || exit 1; done
+
+verify:
+	@for cell in $(CELLS); do $(ICDOT) verify $$cell || exit 1; done
+
+test:
+	@$(TCLSH) tests/all.tcl
+
+signoff:
+	signoff run signoff/icdot.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+# Everything CI runs, each stage against its budget in seconds.
+ci:
+	@$(STAGE) build 300 $(MAKE) --no-print-directory build
+	@$(STAGE) test 600 $(MAKE) --no-print-directory test
+	@$(STAGE) signoff 1200 $(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
+
+# Copy built views over the committed ones. CI never runs this.
+views:
+	cp build/lef/*.lef lef/
+
+# Repaint the committed layouts from their scripts. CI never runs this.
+layouts:
+	@for cell in $(CELLS); do \
+	    if [ -f cells/$$cell/layout.tcl ]; then \
+	        $(MAGIC) tcl/icdot/paint.tcl $$PWD $$cell cells/$$cell > build/paint-$$cell.log 2>&1 || exit 1; \
+	        grep '^painted' build/paint-$$cell.log || { cat build/paint-$$cell.log; exit 1; }; \
+	    fi; \
+	done
+
+clean:
+	rm -rf build

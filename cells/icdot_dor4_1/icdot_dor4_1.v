@@ -1,0 +1,81 @@
+// Footed domino OR4 model
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module icdot_dor4_1 (
+    CLK,
+    A,
+    B,
+    C,
+    D,
+    Z
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+
+    input  CLK;
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    output Z;
+
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    wire any_input = A | B | C | D;
+    reg  discharged;
+
+    // Dynamic node
+    // Once discharged during evaluation, the node stays low until the next
+    // precharge, so the OR with the previous state only ever adds ones.
+    always @(CLK or any_input) begin
+        if (CLK === 1'b0)
+            discharged = 1'b0;
+        else if (CLK === 1'b1)
+            discharged = discharged | any_input;
+        else
+            discharged = 1'bx;
+    end
+
+    assign Z = discharged;
+
+    // Falling inputs during evaluation
+    // An input that falls in the same time step as CLK may or may not warn,
+    // depending on the order in which the simulator schedules the two events.
+    always @(negedge A)
+        if (CLK === 1'b1)
+            $display("WARNING: %m: input A fell at %0t while CLK is high", $realtime);
+
+    always @(negedge B)
+        if (CLK === 1'b1)
+            $display("WARNING: %m: input B fell at %0t while CLK is high", $realtime);
+
+    always @(negedge C)
+        if (CLK === 1'b1)
+            $display("WARNING: %m: input C fell at %0t while CLK is high", $realtime);
+
+    always @(negedge D)
+        if (CLK === 1'b1)
+            $display("WARNING: %m: input D fell at %0t while CLK is high", $realtime);
+
+endmodule
+`endcelldefine
+
+`default_nettype wire

@@ -1,0 +1,271 @@
+Design review
+=============
+
+This page is the project's copy of the design review of the plan, with the
+cases of the second review of the plan. Each row names the failing case, the
+fix that the plan takes and the test or run that covers it. A row stays open
+until the test or run named in its Covered by column exists. It is partly
+closed when that test or run covers only part of the fix, and closed when it
+covers all of it. The numbers R1 to R15 are those of the design review, so
+you can look up the full failing case and the figures behind it there.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 25 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Clock tree synthesis buffers only flop clock pins, so the domino CLK
+       pins share one unbuffered net and capture samples the precharged 0.
+     - high
+     - An explicit domino clock spine per row, with launch and capture CLK_B
+       taken from the same buffer and kept dont_touch. Clock propagation
+       stops at domino Z. OpenSTA reports domino CLK slew and skew.
+     - The routed array, its CTS log and ``report_net`` on CLK, with slew
+       and skew at tt and ss.
+     - open
+   * - R2
+     - Synthesis may map decoder or mux logic onto a domino cell, and the
+       resizer may swap icdot_clkinv_2 for hd inverters.
+     - high
+     - Every icdot cell in DONT_USE_CELLS. Library cells instantiated
+       explicitly and kept dont_touch.
+     - A test counting icdot instances in ``1_synth.v`` and ``6_final.v``
+       against the generator's list.
+     - open
+   * - R3
+     - Views written into the committed folders make the rebuilt check
+       compare a file with itself, and the merge order changes the file.
+     - high
+     - All builds write under ``build/``. Liberty is merged in the
+       configuration's cell order. ``[[rebuilt]]`` pairs ``lib/``, ``lef/``
+       and ``verilog/`` with ``build/``. ``make views`` copies, and CI never
+       runs it.
+     - The ``[[rebuilt]]`` entry that compares ``lef/`` with ``build/lef/``
+       in every ``signoff run``. The Liberty and Verilog parts are not built.
+     - partly closed
+   * - R4
+     - A pin covers a met1 vertical track at one placement in 17, so a pin
+       access count on one placed instance depends on where it was placed.
+     - medium
+     - Access points on the site-aligned grid that moves with the cell. The
+       count on the literal met1 grid over all 17 offsets is reported beside
+       it, with hd cells for comparison.
+     - A pin access report on icdot_dor4_1 at 17 consecutive placements
+       giving the same figure, and the known misses of hd or4_1 and a21o_1.
+     - open
+   * - R5
+     - With the keeper deleted, dor4_leak still passes at tt and ss, because
+       leakage is small there and clock feedthrough lifts X first.
+     - high
+     - Leakage and flop hold benches run at 125 C for 100 us. Droop is
+       measured from X 100 ps after the CLK edge.
+     - ``signoff sim`` of dor4_leak on the fault copy at tt and ss, printing
+       droop above 0.1 V. The same for dfxtp_hold with the feedback fault.
+     - open
+   * - R6
+     - With the footer deleted, the foot floats at 1.13 V and
+       dor4_precharge passes.
+     - medium
+     - The fault removes the footer and ties the foot to VGND.
+     - ``signoff sim`` of dor4_precharge on the fault copy at tt and ss.
+     - open
+   * - R7
+     - The setup search finds no bracket for slow D edges, and the hold
+       criterion finds the setup boundary again.
+     - high
+     - A window set from the D and CLK ramps, a neighbour-seeded sweep that
+       widens by doubling, bisection to 1 ps and at most 16 transients. Hold
+       is searched from the late side with its own criterion.
+     - A tcltest with stub verdicts at +1,969 ps and -1,606 ps, which fails
+       with a 500 ps window. dfxtp at CLK 0.01 ns and D 1.5 ns against a
+       separate sweep deck.
+     - open
+   * - R8
+     - ngspice reports a failed measurement when Q does not switch, which
+       stops every constraint search at its first failing point.
+     - high
+     - A missing Q crossing is a failing point inside a search only. Failures
+       at a reference point, unparsed lines and ngspice errors stay fatal.
+     - Three tcltest cases. A point 100 ps late continues, a line
+       ``tcq = abc`` stops, and a reference point with no crossing stops.
+     - open
+   * - R9
+     - The keeper fight is worse cold and at ss 1.28 V than at ss 100 C, and
+       the skew corners were named backwards.
+     - medium
+     - Keeper and charge-sharing rows also run at -40 C and 125 C. ss_low
+       gets its own limits. Skew corners are named by measured device
+       currents.
+     - ``signoff sim`` of dor4_keeper at ss at both temperatures, and the
+       corner current bench.
+     - open
+   * - R10
+     - Magic in batch mode exits 0 after a Tcl error and loads a missing
+       .mag as an empty cell, so a broken build looks successful.
+     - medium
+     - icdot::build checks its outputs, not Magic's exit status.
+     - ``tests/commands.test``, with six broken inputs that each fail with a
+       one-line message.
+     - closed
+   * - R11
+     - The fast-corner hold race between precharge pulling Z low and the
+       capture flop runs at no CI corner.
+     - medium
+     - The chain bench prints the capture hold margin at every corner it
+       runs. ``make corners`` adds ff.
+     - The chain bench figure at tt and ss in CI and at ff in
+       ``make corners``.
+     - open
+   * - R12
+     - Characterisation needs 2 to 4 times the planned transients, and each
+       ngspice session spends 6.3 s loading models.
+     - medium
+     - At most 16 transients per search, real counts in the budget table,
+       sessions split by arc group and ``make -j`` longest first.
+     - ``make ci`` printing counts and times, with the total measured on a
+       2-core machine.
+     - open
+   * - R13
+     - The stages of CI do not fit in 60 minutes on 2 cores.
+     - high
+     - A per-stage budget printed on every run, a 1 ns maximum step between
+       edges, the ring frequency over about 10 periods, and fault builds that
+       rebuild only their own cell.
+     - ``make ci`` on a 2-core machine with stage times.
+     - open
+   * - R14
+     - Routing icdot_shuttle in CI at the array's highest clean utilisation
+       fails, because the shuttle is a different block and cell edits move
+       that edge.
+     - high
+     - The utilisation sweep is a study with three seeds. CI routes the
+       shuttle at a stated lower utilisation.
+     - Routes at ``U*`` and ``U* + 2%`` with a second seed showing
+       violations, and at the CI figure with three seeds, all clean.
+     - open
+   * - R15
+     - Steps of the build order took 5 to 15 hours against three-hour units.
+     - medium
+     - The build order split into 15 steps of about three hours, one cell per
+       step, with benches apart from layouts.
+     - The build order of the plan. The issues so far follow it, one step
+       each.
+     - closed
+
+For R10, ``tests/commands.test`` builds from a missing .mag, from a paint
+script that raises a Tcl error, from a .mag that Magic cannot read, from a
+stale .mag, from a missing schematic and from a schematic with a device whose
+symbol is missing. icdot::build compares the painted layout with the
+committed one and checks the device count of the netlist, the GDS, and the
+LEF macro, row height and pins. It writes Magic's completion marker only when
+every step ran.
+
+For R3, every build writes under ``build/``, and ``make views`` copies
+``build/lef`` over ``lef/``. The Liberty and Verilog views do not exist yet,
+so their ``[[rebuilt]]`` pairs, the empty ``git status`` after ``make ci``
+and the merge in both cell orders are still to come.
+
+The design review also notes, without a number, that a slow CLK edge opens
+both latches of icdot_dfxtp_1 at once, so hold grows with CLK slew. The plan
+covers the whole CLK slew index in the characterised hold and gives CLK a
+max_transition in Liberty. icdot_dfxtp_1 is not built yet, and case S1 below
+extends the same concern to the falling edge.
+
+Second review
+-------------
+
+The second review of the plan adds the four cases below. S1 and S3 concern
+icdot_dfxtp_1 and icdot_dfsrq_1, which are not built yet. Nothing was
+simulated for them, so their answer rests on the text of the plan, whose
+setup and hold searches use only the rising CLK edge and whose
+characterisation has no minimum pulse width. Their rules go into the design
+of those cells, and they stay open under the pending rows
+``release1:cell:icdot_dfxtp_1``, ``release1:cell:icdot_dfsrq_1`` and
+``icdot:arcs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 10 25 28 10
+
+   * - Case
+     - Held for the plan
+     - Fix
+     - Covered by
+     - Status
+   * - S1. A slow falling CLK edge in icdot_dfxtp_1 opens the input gate
+       before the master-to-slave gate closes, so D opposite Q can change Q.
+     - yes, not simulated
+     - Falling CLK tested at every indexed slew and corner with D opposite
+       Q, for both values. CLK max_transition set from the worse edge, or
+       both internal clock phases buffered.
+     - A falling-CLK test of icdot_dfxtp_1, not built yet.
+     - open
+   * - S2. A domino input that falls 0.4 ns into evaluation leaves Z at 1
+       until precharge, and Liberty gives OpenSTA no endpoint for that edge.
+     - yes
+     - Setup of each domino input's falling edge to CLK rising, as a
+       non-sequential setup constraint in Liberty checked by OpenSTA at tt
+       and ss.
+     - ``tests/late_fall.test`` shows the mechanism on the real cell. The
+       Liberty constraint is not built yet and stays under the pending row
+       ``icdot:arcs``.
+     - open
+   * - S3. No minimum pulse width is characterised, so a short S or R can be
+       lost in icdot_dfsrq_1, and CLK high and low widths are missing too.
+     - yes, not simulated
+     - Minimum pulse widths for S and R at both CLK levels and for CLK high
+       and low on flops and domino cells, written to Liberty and checked by
+       OpenSTA.
+     - Characterisation of the flip-flops and domino cells, not built yet.
+     - open
+   * - S4. The combinational domino model returns Z to 0 when an input falls
+       during evaluation, where the circuit keeps Z at 1.
+     - yes
+     - The icdot_dor4_1 model holds Z at 1 from the moment the function is
+       true with CLK high until CLK falls, and warns with the instance and
+       input when an input falls while CLK is high.
+     - ``tests/verilog/run_dor4_model.sh`` through ``tests/verilog.test``,
+       ``tests/late_fall.test`` and the fault dor4_combinational_model.
+     - closed
+
+``tests/late_fall.test`` runs the extracted icdot_dor4_1 at tt in ngspice.
+The table gives its two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Input A
+     - Z
+   * - High when CLK rises, falling 0.4 ns later
+     - 1.8 V until precharge
+   * - Falling 0.5 ns before CLK rises
+     - low
+
+The fault dor4_combinational_model patches the combinational model back into
+icdot_dor4_1. The faults check of ``signoff run signoff/icdot.toml`` catches
+it through the logic check. The same logic check, run with ``--only logic`` on
+a patched copy of the project, gives these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Steps that differ
+     - First difference
+   * - tt
+     - 9 of 225
+     - step 97, Z at 1.800 V where the model says 0
+   * - ss
+     - 9 of 225
+     - step 97, Z at 1.600 V where the model says 0

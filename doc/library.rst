@@ -1,0 +1,146 @@
+Library datasheet
+=================
+
+This page describes the cells of icdot that are drawn so far. Every cell sits on the hd row of the sky130 kit, 2.72 um high on the 0.46 um unithd site, with the supply rails, wells and implants where the hd cells have them. You place an icdot cell in a row of hd cells in either flip, and you place the kit's tap cells in the rows, because icdot cells carry no taps.
+
+The areas on this page are the ``CELL.area_um2`` figures of ``signoff run signoff/icdot.toml`` as ``make ci`` runs it. The hd areas are the sizes in the kit's LEF.
+
+icdot_clkinv_2
+--------------
+
+A clock inverter of drive 2. Its two nfets and three pfets are sized for equal rise and fall, and its input lands on gates only.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A
+     - input
+     - clock in
+   * - Y
+     - output
+     - Y = !A
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - nwell and substrate
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Count
+   * - pull-down
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 2
+   * - pull-up
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 3
+
+icdot_dor4_1
+------------
+
+A footed domino OR4. While CLK is low, the precharge pfet pulls the dynamic node X to VPWR, the footer is off and Z is 0. While CLK is high, the footer conducts and any high input discharges X, so Z rises. Z then stays 1 until CLK falls, even if the input falls again, because X cannot recover during evaluation. The keeper, a long-channel pfet with its gate on Z, holds X high against leakage while no input is high.
+
+You must drive each input from another domino gate or from a flop that changes only while CLK is low, because an input may only rise during evaluation. Synthesis must never pick this cell as ordinary logic, so you instantiate it explicitly.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - precharge while low, evaluate while high
+   * - A, B, C, D
+     - input
+     - rise only while CLK is high
+   * - Z
+     - output
+     - Z = CLK & (A | B | C | D), held at 1 until CLK falls
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - nwell and substrate
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Count
+   * - precharge
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - 1
+   * - keeper
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.8
+     - 1
+   * - pull-down, one per input
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 4
+   * - footer
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 1
+   * - output pull-up
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+   * - output pull-down
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+
+The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once an input is 1 while CLK is 1, and keeps that 1 until CLK falls. When an input falls while CLK is 1, the model prints a warning that names the instance and the input, because that input breaks the rule above.
+
+Area against hd
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - icdot cell
+     - Area (um2)
+     - Sites
+     - Nearest hd cell
+     - hd area (um2)
+     - hd sites
+   * - icdot_clkinv_2
+     - 5.005
+     - 4
+     - sky130_fd_sc_hd__clkinv_2
+     - 5.005
+     - 4
+   * - icdot_dor4_1
+     - 13.763
+     - 11
+     - sky130_fd_sc_hd__or4_1
+     - 7.507
+     - 6
+
+icdot_dor4_1 is 1.8 times the area of or4_1. It holds ten devices against or4_1's ten, but its pull-down row needs a separate foot bar and dynamic node bar, and its keeper has a 0.8 um channel. Delay and energy against hd follow once the cells are characterised.

@@ -1,0 +1,23 @@
+# icdot command line
+
+# tclsh tcl/icdot/cli.tcl COMMAND ARGS...
+# Runs one command of the icdot package and exits non-zero with a one-line
+# error when it fails.
+
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require icdot
+
+set commands {build verify}
+set command [lindex $argv 0]
+if {$command ni $commands} {
+    puts stderr "icdot: unknown command '$command' (expected [join $commands {, }])"
+    exit 2
+}
+if {[llength $argv] < 2} {
+    puts stderr "icdot: usage: $command CELL ?-option value ...?"
+    exit 2
+}
+if {[catch {icdot::$command {*}[lrange $argv 1 end]} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,134 @@
+# icdot package core
+
+package require Tcl 8.6
+
+namespace eval icdot {
+    variable library [file dirname [file normalize [info script]]]
+    variable home [file dirname [file dirname $library]]
+    variable config signoff/icdot.toml
+    variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    variable xschemrc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    namespace export build verify
+}
+
+# one-line error from a command
+proc icdot::fail {command message} {
+    return -code error -errorcode [list ICDOT $command] "$command: $message"
+}
+
+# options of the form -name value, each with a default
+proc icdot::options {command arguments defaults} {
+    set values $defaults
+    if {[llength $arguments] % 2} {
+        fail $command "option [lindex $arguments end] needs a value"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            fail $command "unknown option $name (expected [join [dict keys $defaults] {, }])"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc icdot::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc icdot::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# the library's cells, in the configuration's order
+proc icdot::cells {root} {
+    variable config
+    set path [file join $root $config]
+    if {![file exists $path]} {
+        fail icdot "no configuration $path"
+    }
+    set text [read_file $path]
+    if {![regexp {\[library\][^\[]*?\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        fail icdot "no cells list under \[library\] in $path"
+    }
+    set cells [regexp -all -inline {"[^"]+"} $list]
+    if {[llength $cells] == 0} {
+        fail icdot "the cells list in $path is empty"
+    }
+    return [lmap cell $cells {string trim $cell \"}]
+}
+
+# The template, the paint script and the device names are sky130's, so
+# a configuration of another kit is refused.
+proc icdot::kit {root} {
+    variable config
+    set path [file join $root $config]
+    set text [read_file $path]
+    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
+        set included [file join $root $included]
+        if {![file exists $included]} {
+            fail icdot "$path includes $included, which is missing"
+        }
+        append text \n [read_file $included]
+    }
+    set kits [regexp -all -line -inline {^kit\s*=\s*"([^"]*)"} $text]
+    if {[llength $kits] != 2} {
+        fail icdot "$path names no single kit"
+    }
+    return [lindex $kits 1]
+}
+
+proc icdot::check_cell {command root cell} {
+    set kit [kit $root]
+    if {$kit ne "sky130"} {
+        fail $command "kit $kit is not supported (the library is drawn for sky130)"
+    }
+    set known [cells $root]
+    if {$cell ni $known} {
+        fail $command "unknown cell $cell (the library has [join $known {, }])"
+    }
+}
+
+# Run a tool with its output in a log. A non-zero exit or a time-out is
+# an error naming the step and the log.
+proc icdot::run {command step log seconds args} {
+    file mkdir [file dirname $log]
+    set started [clock milliseconds]
+    set status [catch {exec timeout $seconds {*}$args >& $log} message options]
+    set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {$code == 124} {
+            fail $command "$step timed out after $seconds s (log $log)"
+        }
+        fail $command "$step failed (log $log)"
+    }
+    return $elapsed
+}
+
+proc icdot::magic {command step log seconds script args} {
+    variable magicrc
+    run $command $step $log $seconds magic -dnull -noconsole -rcfile $magicrc $script {*}$args
+}
+
+# ports of a cell's .subckt line in a SPICE netlist
+proc icdot::subckt_ports {path cell} {
+    set text [regsub -all {\n\+} [read_file $path] " "]
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+            return [lmap port $ports {if {[string match *=* $port]} continue; set port}]
+        }
+    }
+    return {}
+}
+
+foreach part {build verify} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+
+package provide icdot 0.1

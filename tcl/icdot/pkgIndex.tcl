@@ -1,0 +1,3 @@
+# icdot package index
+
+package ifneeded icdot 0.1 [list source [file join $dir icdot.tcl]]

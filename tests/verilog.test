@@ -1,0 +1,13 @@
+# Verilog models in Icarus
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+puts "verilog: dor4 and clock inverter models under iverilog"
+
+test verilog-models {the models pass their testbench in every build} -body {
+    set status [catch {exec bash [file join $::root tests verilog run_dor4_model.sh] 2>@1} output]
+    puts $output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {0 {ALL PASSED}}
+
+cleanupTests

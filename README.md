@@ -1,0 +1,69 @@
+# icdot
+
+icdot is a SKY130 standard-cell library of footed domino gates with keepers, of the transmission-gate flip-flops that launch and capture them, and of the shuttle test structures that measure them. Every cell is drawn on the `sky130_fd_sc_hd` row template, so it abuts the kit's hd cells and is placed and routed among them.
+
+## Cells
+
+| Cell | Function | Ports besides VPWR VGND VPB VNB | Sites | State |
+|---|---|---|---|---|
+| icdot_clkinv_2 | clock inverter, drive 2, Y = !A | A Y | 4 | drawn, clean in layout sign-off |
+| icdot_dor4_1 | footed domino OR4, Z = CLK & (A\|B\|C\|D), held until precharge | CLK A B C D Z | 11 | drawn, clean in layout sign-off |
+
+The other cells of the plan are listed in `signoff/pending` until they are built. The datasheet is `doc/library.rst`.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| Tcl 8.6 with tcllib | the `icdot` package, the tests |
+| Magic | painting layouts, GDS and LEF |
+| xschem | schematic netlists |
+| ngspice | transistor-level benches |
+| KLayout with its Python module (`$PYTHON_EXE`) | reading GDS in the tests |
+| Icarus Verilog | the Verilog model tests |
+| netgen | used by `signoff` for LVS |
+| the sky130A kit in `$PDK_ROOT` | devices, hd cells, tool set-up |
+| `signoff` | the project's sign-off |
+
+`signoff` is the machine's sign-off command and the project's only sign-off. It judges DRC, LVS, LEF, abutment, originality, models and the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the list of open items in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every cell and runs the layout checks on each (the main job) |
+| `make ci` | everything CI runs: build, the project's tests, `signoff run` whole, then the open items. Each stage prints its time against its budget. |
+| `make test` | the project's own tests, ending with a line `N passed, N failed` |
+| `make views` | copies the built LEF files over `lef/`. CI never runs it. |
+| `make layouts` | repaints `cells/CELL/CELL.mag` from `cells/CELL/layout.tcl`. CI never runs it. |
+
+The Tcl package `icdot` loads in tclsh and in Magic. From the shell you run its commands through `tclsh tcl/icdot/cli.tcl`.
+
+| Tcl command | What it does |
+|---|---|
+| `icdot::build CELL` | repaints the layout and compares it with the committed `.mag`, netlists the schematic with xschem, writes `build/gds` and `build/lef` with Magic, and runs `signoff extract` for `build/extracted/CELL.spice` |
+| `icdot::verify CELL` | runs `signoff run signoff/icdot.toml --only drc,lvs,lef,abutment,original` and prints the cell's items and the verdict |
+
+Both commands take `-root DIR` for another copy of the project, reject an unknown cell or option with a one-line error and a non-zero exit, and write only under `build/`. Magic in batch mode exits 0 after a Tcl error, so `icdot::build` judges its outputs, not Magic's exit status.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| `tcl/icdot/` | the Tcl package, the template painter and the Magic scripts |
+| `cells/CELL/` | schematic, symbol, layout script, painted layout and Verilog model of each cell |
+| `lef/` | committed LEF views, compared with the built ones by `signoff run` |
+| `benches/` | ngspice decks |
+| `signoff/` | `icdot.toml`, the locked limits copy and `pending` |
+| `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults |
+| `doc/` | the user guide in reStructuredText |
+| `reports/` | short generated reports |
+
+## Reference documents
+
+The design starts from four documents in Chinese. The project cites them by title in translation and section.
+
+- Understanding the edge-triggered D flip-flop from scratch: schematic and simulation
+- From "explained well" to "used well": what the D flip-flop really is
+- Section 4.7, CMOS flip-flops (textbook)
+- Lock-detect circuit: analysis and implementation (thesis excerpt)
