@@ -42,7 +42,7 @@ foreach file $files {
             lappend unlisted $test
         }
     }
-    if {$fail > 0 && [llength [regexp -all -line {^==== \S+ FAILED} $output]] != $fail} {
+    if {[regexp -all -line {^==== \S+ FAILED} $output] != $fail} {
         lappend broken $name
     }
 }
