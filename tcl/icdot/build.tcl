@@ -6,12 +6,9 @@
 # Everything is written under DIR/build.
 
 proc icdot::build {cell args} {
-    variable home
     variable xschemrc
     set command icdot::build
-    set options [options $command $args [list -root $home]]
-    set root [file normalize [dict get $options -root]]
-    check_cell $command $root $cell
+    set root [project_root $command $cell $args]
 
     set build [file join $root build]
     set logs [file join $build log $cell]

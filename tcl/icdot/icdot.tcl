@@ -94,6 +94,15 @@ proc icdot::check_cell {command root cell} {
     }
 }
 
+# the project root of a cell command, from its -root option
+proc icdot::project_root {command cell arguments} {
+    variable home
+    set options [options $command $arguments [list -root $home]]
+    set root [file normalize [dict get $options -root]]
+    check_cell $command $root $cell
+    return $root
+}
+
 # Run a tool with its output in a log. A non-zero exit or a time-out is
 # an error naming the step and the log.
 proc icdot::run {command step log seconds args} {

@@ -8,12 +8,9 @@
 package require json
 
 proc icdot::verify {cell args} {
-    variable home
     variable config
     set command icdot::verify
-    set options [options $command $args [list -root $home]]
-    set root [file normalize [dict get $options -root]]
-    check_cell $command $root $cell
+    set root [project_root $command $cell $args]
 
     set checks {drc lvs lef abutment original}
     set log [file join $root build log $cell verify.log]
