@@ -7,11 +7,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 STAGE := bash scripts/stage.sh
 CELLS := $(shell sed -n '/^\[library\]/,/^\[\[/s/^cells *= *\[\(.*\)\]/\1/p' signoff/icdot.toml | tr -d '",')
 
-.PHONY: all build verify ci test signoff pending views layouts clean
+SCHEMATICS := $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.sch))))
+CORNERS := tt ss
+
+.PHONY: all netlists build verify ci test signoff pending views layouts studies clean
 
 all: build verify
 
-build:
+netlists:
+	@for cell in $(SCHEMATICS); do $(ICDOT) netlist $$cell || exit 1; done
+
+build: netlists
 	@for cell in $(CELLS); do $(ICDOT) build $$cell || exit 1; done
 
 verify:
@@ -46,6 +52,20 @@ layouts:
 	        grep '^painted' build/paint-$$cell.log || { cat build/paint-$$cell.log; exit 1; }; \
 	    fi; \
 	done
+
+# Schematic studies of icdot_dfxtp_1, one process per corner. CI never
+# runs them; reports/dfxtp_schematic.md records the netlist they used.
+STUDY := build/study
+studies: netlists
+	@mkdir -p $(STUDY)
+	@pids=""; for corner in $(CORNERS); do \
+	    $(TCLSH) scripts/clock_crossing.tcl $$corner build/netlist/icdot_dfxtp_1.spice $(STUDY)/crossing_$$corner.txt & pids="$$pids $$!"; \
+	    $(TCLSH) scripts/dfxtp_study.tcl $$corner build/netlist/icdot_dfxtp_1.spice $(STUDY)/dfxtp_$$corner.txt & pids="$$pids $$!"; \
+	done; \
+	for corner in ss ss_cold; do \
+	    $(TCLSH) scripts/dfxtp_write.tcl $$corner build/netlist/icdot_dfxtp_1.spice $(STUDY)/write_$$corner.txt & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(TCLSH) scripts/dfxtp_report.tcl build/netlist/icdot_dfxtp_1.spice $(STUDY) reports/dfxtp_schematic.md
 
 clean:
 	rm -rf build

@@ -175,20 +175,24 @@ so their ``[[rebuilt]]`` pairs, the empty ``git status`` after ``make ci``
 and the merge in both cell orders are still to come.
 
 The design review also notes, without a number, that a slow CLK edge opens
-both latches of icdot_dfxtp_1 at once, so hold grows with CLK slew. The plan
-covers the whole CLK slew index in the characterised hold and gives CLK a
-max_transition in Liberty. icdot_dfxtp_1 is not built yet, and case S1 below
-extends the same concern to the falling edge.
+both latches of icdot_dfxtp_1 at once, so hold grows with CLK slew. The
+schematic study of ``reports/dfxtp_schematic.md`` shows it: hold of a rising
+D is -50 ps at ss with a 0.1 ns CLK slew and +22 ps with a 1.5 ns CLK slew.
+The characterised hold over the whole CLK slew index and CLK's
+max_transition in Liberty are still to come, and case S1 below extends the
+same concern to the falling edge.
 
 Second review
 -------------
 
-The second review of the plan adds the four cases below. S1 and S3 concern
-icdot_dfxtp_1 and icdot_dfsrq_1, which are not built yet. Nothing was
-simulated for them, so their answer rests on the text of the plan, whose
-setup and hold searches use only the rising CLK edge and whose
-characterisation has no minimum pulse width. Their rules go into the design
-of those cells, and they stay open under the pending rows
+The second review of the plan adds the four cases below. S1 held for the
+plan, whose setup and hold searches use only the rising CLK edge. The
+schematic of icdot_dfxtp_1 now has the falling-edge test, and Q held at
+every slew at tt and ss, so the case stays open only for the extracted
+netlist and for CLK's max_transition in Liberty. S3 concerns icdot_dfsrq_1
+and the characterisation, which are not built yet. Nothing was simulated
+for it, so its answer rests on the text of the plan, whose characterisation
+has no minimum pulse width. The open parts stay under the pending rows
 ``release1:cell:icdot_dfxtp_1``, ``release1:cell:icdot_dfsrq_1`` and
 ``icdot:arcs``.
 
@@ -203,12 +207,14 @@ of those cells, and they stay open under the pending rows
      - Status
    * - S1. A slow falling CLK edge in icdot_dfxtp_1 opens the input gate
        before the master-to-slave gate closes, so D opposite Q can change Q.
-     - yes, not simulated
+     - yes
      - Falling CLK tested at every indexed slew and corner with D opposite
        Q, for both values. CLK max_transition set from the worse edge, or
        both internal clock phases buffered.
-     - A falling-CLK test of icdot_dfxtp_1, not built yet.
-     - open
+     - ``scripts/dfxtp_study.tcl`` in ``make studies``: on the schematic,
+       Q stays within 2 mV of its rail at all seven hd slews at tt and ss.
+       The extracted netlist and Liberty's max_transition are to come.
+     - partly closed
    * - S2. A domino input that falls 0.4 ns into evaluation leaves Z at 1
        until precharge, and Liberty gives OpenSTA no endpoint for that edge.
      - yes
@@ -233,7 +239,7 @@ of those cells, and they stay open under the pending rows
      - The icdot_dor4_1 model holds Z at 1 from the moment the function is
        true with CLK high until CLK falls, and warns with the instance and
        input when an input falls while CLK is high.
-     - ``tests/verilog/run_dor4_model.sh`` through ``tests/verilog.test``,
+     - ``tests/verilog/dor4_model_tb.v`` through ``tests/verilog.test``,
        ``tests/late_fall.test`` and the fault dor4_combinational_model.
      - closed
 
@@ -269,3 +275,31 @@ a patched copy of the project, gives these figures.
    * - ss
      - 9 of 225
      - step 97, Z at 1.600 V where the model says 0
+
+Changes to the plan
+-------------------
+
+The sizing of icdot_dfxtp_1 changed two statements of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - The plan says
+     - What the measurements showed
+     - Change
+   * - Feedback inverters are minimum width with a long channel, weak
+       enough that the input gate writes M at ss.
+     - The input gate writes M uncontested while CLK is low. In the clock
+       overlap the write completes or stops at a pass device's threshold
+       whatever the feedback's channel length, while setup of a rising D at
+       ss grew from 116 ps to 231 ps as the channel went from 0.15 um to
+       1.0 um in the sizing runs.
+     - The feedback inverters are minimum devices with a 0.15 um channel.
+       The write during overlap is measured at ss and at ss with -40 C in
+       ``make studies``.
+   * - Weak devices get a longer L instead of a narrower W.
+     - The kit's ss model of pfet_01v8_hvt has no valid bin at W 0.42 um
+       and L 0.5 um, where ngspice stops.
+     - A weak pfet_01v8_hvt of W 0.42 um uses L 0.8 um or more, as the
+       keeper of icdot_dor4_1 does, or stays at 0.15 um.

@@ -94,6 +94,20 @@ test build-dropped-device {a device whose symbol xschem cannot find fails the bu
     message {icdot::build icdot_clkinv_2 -root $dir}
 } -match glob -result {icdot::build: * has 4 devices, the schematic draws 5}
 
+puts "commands: netlisting a cell that is not drawn"
+
+test netlist-unknown-cell {a cell folder without a schematic is refused} -body {
+    message {icdot::netlist icdot_nocell_1}
+} -match glob -result {icdot::netlist: unknown cell icdot_nocell_1 (the schematics are *)}
+
+test netlist-undrawn {a cell that is not in the configuration netlists} -body {
+    set dir [scratch undrawn icdot_dfxtp_1]
+    icdot::netlist icdot_dfxtp_1 -root $dir
+    set netlist [file join $dir build netlist icdot_dfxtp_1.spice]
+    list [icdot::subckt_ports $netlist icdot_dfxtp_1] [dict size [icdot::devices $netlist]] \
+        [message {icdot::build icdot_dfxtp_1 -root $dir}]
+} -match glob -result {{CLK D VGND VNB VPB VPWR Q QN} 24 {icdot::build: unknown cell icdot_dfxtp_1 *}}
+
 puts "commands: a clean build writes only under build/"
 
 test build-clean {a clean cell builds, and only build/ changes} -body {

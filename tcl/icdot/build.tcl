@@ -6,14 +6,12 @@
 # Everything is written under DIR/build.
 
 proc icdot::build {cell args} {
-    variable xschemrc
     set command icdot::build
     set root [project_root $command $cell $args]
 
     set build [file join $root build]
     set logs [file join $build log $cell]
     set mag [file join $root cells $cell $cell.mag]
-    set schematic [file join $root cells $cell $cell.sch]
     variable library
     set here $library
     file delete -force $logs
@@ -43,18 +41,7 @@ proc icdot::build {cell args} {
     }
 
     # schematic netlist
-    if {![file exists $schematic]} {
-        fail $command "no schematic $schematic"
-    }
-    set netlist [file join $build netlist $cell.spice]
-    file mkdir [file dirname $netlist]
-    file delete $netlist
-    set seconds [run $command "netlisting $cell" [file join $logs netlist.log] 120 \
-        xschem -n -s -q -x --rcfile $xschemrc \
-        --tcl {set top_is_subckt 1; set undo_type memory} \
-        -o [file dirname $netlist] -N $cell.spice $schematic < /dev/null]
-    check_netlist $command $cell $schematic $netlist
-    puts [format "%s: schematic netlisted, %.1f s" $cell $seconds]
+    set netlist [netlist_cell $command $root $cell $logs]
 
     # GDS and LEF
     set done [file join $logs magic.done]
@@ -85,6 +72,45 @@ proc icdot::build {cell args} {
     }
     puts [format "%s: extracted, %.1f s" $cell $seconds]
     return $cell
+}
+
+# icdot::netlist CELL ?-root DIR?
+# Netlists a cell's schematic into DIR/build/netlist. Unlike the other
+# commands it takes any cell folder with a schematic, so that a cell is
+# netlisted before it is drawn and listed in the configuration.
+proc icdot::netlist {cell args} {
+    variable home
+    set command icdot::netlist
+    set options [options $command $args [list -root $home]]
+    set root [file normalize [dict get $options -root]]
+    check_kit $command $root
+    set schematics [lsort [glob -nocomplain -directory [file join $root cells] -tails */*.sch]]
+    set known [lmap path $schematics {file dirname $path}]
+    if {$cell ni $known} {
+        fail $command "unknown cell $cell (the schematics are [join $known {, }])"
+    }
+    set logs [file join $root build log $cell]
+    file mkdir $logs
+    netlist_cell $command $root $cell $logs
+    return $cell
+}
+
+proc icdot::netlist_cell {command root cell logs} {
+    variable xschemrc
+    set schematic [file join $root cells $cell $cell.sch]
+    if {![file exists $schematic]} {
+        fail $command "no schematic $schematic"
+    }
+    set netlist [file join $root build netlist $cell.spice]
+    file mkdir [file dirname $netlist]
+    file delete $netlist
+    set seconds [run $command "netlisting $cell" [file join $logs netlist.log] 120 \
+        xschem -n -s -q -x --rcfile $xschemrc \
+        --tcl {set top_is_subckt 1; set undo_type memory} \
+        -o [file dirname $netlist] -N $cell.spice $schematic < /dev/null]
+    check_netlist $command $cell $schematic $netlist
+    puts [format "%s: schematic netlisted, %.1f s" $cell $seconds]
+    return $netlist
 }
 
 # Batch xschem exits 0 and drops a device whose symbol it cannot find, so

@@ -8,7 +8,7 @@ namespace eval icdot {
     variable config signoff/icdot.toml
     variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     variable xschemrc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    namespace export build verify
+    namespace export build verify netlist
 }
 
 # one-line error from a command
@@ -83,11 +83,15 @@ proc icdot::kit {root} {
     return [lindex $kits 1]
 }
 
-proc icdot::check_cell {command root cell} {
+proc icdot::check_kit {command root} {
     set kit [kit $root]
     if {$kit ne "sky130"} {
         fail $command "kit $kit is not supported (the library is drawn for sky130)"
     }
+}
+
+proc icdot::check_cell {command root cell} {
+    check_kit $command $root
     set known [cells $root]
     if {$cell ni $known} {
         fail $command "unknown cell $cell (the library has [join $known {, }])"
@@ -136,7 +140,7 @@ proc icdot::subckt_ports {path cell} {
     return {}
 }
 
-foreach part {build verify} {
+foreach part {spice timing crossing build verify} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -1,17 +1,27 @@
 #!/usr/bin/env bash
-# DOR4 and clock inverter model test
+# Verilog model test under Icarus
+
+# tests/verilog/run_model.sh TESTBENCH MODEL...
+# Compiles tests/verilog/TESTBENCH.v with the given model files (paths
+# from the project root) under -g2005 and -g2012, with and without
+# USE_POWER_PINS, runs each build, and checks its PASS, FAIL and DONE
+# lines. Each 'EXPECT input NAME fell at TIME UNIT' line of the testbench
+# needs one matching warning from the model, and no other warning may be
+# printed. The last line is ALL PASSED or the failure count.
 
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
+testbench=$1
+shift
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-sources=(
-    "$root/cells/icdot_dor4_1/icdot_dor4_1.v"
-    "$root/cells/icdot_clkinv_2/icdot_clkinv_2.v"
-    "$root/tests/verilog/dor4_model_tb.v"
-)
+sources=()
+for model in "$@"; do
+    sources+=("$root/$model")
+done
+sources+=("$root/tests/verilog/$testbench.v")
 failures=0
 
 fail() {
@@ -43,17 +53,15 @@ for generation in 2005 2012; do
 
         # Simulate
         vvp -n "$work/tb.vvp" >"$work/run.log" 2>&1
-        grep -E '^(PASS|FAIL|DONE) ' "$work/run.log"
+        grep -E '^(PASS|FAIL|MISMATCH|DONE) ' "$work/run.log"
         grep -q '^FAIL ' "$work/run.log" && fail "model checks"
         grep -q '^DONE .* 0 failures$' "$work/run.log" || fail "testbench did not finish cleanly"
 
         # Warnings for falling inputs
-        # Every expected fall must warn once with the instance name and time,
-        # and nothing else may warn, in particular no fall during precharge.
         expected=$(grep -c '^EXPECT ' "$work/run.log")
         printed=$(grep -c '^WARNING: ' "$work/run.log")
         while read -r _ input name fell at time unit; do
-            line="WARNING: dor4_model_tb.dut: input $name fell at $time $unit while CLK is high"
+            line="WARNING: $testbench.dut: input $name fell at $time $unit while CLK is high"
             if grep -qxF "$line" "$work/run.log"; then
                 echo "PASS  warning for $name falling at $time $unit during evaluation"
             else

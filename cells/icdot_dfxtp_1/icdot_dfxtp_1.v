@@ -1,0 +1,58 @@
+// Rising-edge D flip-flop model
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module icdot_dfxtp_1 (
+    CLK,
+    D,
+    Q,
+    QN
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+
+    input  CLK;
+    input  D;
+    output Q;
+    output QN;
+
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    reg state;
+    reg previous_clock;
+
+    // Slave state
+    // Only a clean 0 to 1 step captures D. An unknown or floating CLK makes
+    // the state unknown, and it stays so until the next clean rising edge.
+    always @(CLK) begin
+        if (previous_clock === 1'b0 && CLK === 1'b1)
+            state = (D === 1'b0 || D === 1'b1) ? D : 1'bx;
+        else if (CLK !== 1'b0 && CLK !== 1'b1)
+            state = 1'bx;
+        previous_clock = CLK;
+    end
+
+    assign Q  = state;
+    assign QN = ~state;
+
+endmodule
+`endcelldefine
+
+`default_nettype wire

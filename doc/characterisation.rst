@@ -1,0 +1,251 @@
+Characterisation
+================
+
+This page describes how the library's cells are measured and what the measurements gave. So far it covers the schematic of icdot_dfxtp_1, the transmission-gate flip-flop that launches and captures the domino gates. Its layout, its Liberty tables and its figures after extraction follow in later steps.
+
+The figures below come from ``make studies``, which runs ``scripts/clock_crossing.tcl`` and ``scripts/dfxtp_study.tcl`` at tt and ss, and ``scripts/dfxtp_write.tcl`` at ss and at ss with -40 C, on the schematic netlist that ``icdot::netlist icdot_dfxtp_1`` writes, and collects them in ``reports/dfxtp_schematic.md``. That report records the MD5 of the netlist it measured, and ``tests/study.test`` fails when the schematic has changed since.
+
+How the flip-flop is measured
+-----------------------------
+
+The benches run in one ngspice session per corner with the kit's combined models, so the models load once and each transient costs under a second. Inputs are straight ramps. A slew is the 20% to 80% time, as in the hd Liberty files, so a ramp lasts the slew divided by 0.6. Delays run from 50% of CLK to 50% of Q. Q and QN each carry 5 fF.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VDD (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - 1.80
+     - 25
+   * - ss
+     - ss
+     - 1.60
+     - 100
+
+Setup and hold follow "Understanding the edge-triggered D flip-flop from scratch", section 4.3. The D edge moves against the clock edge until Q fails. A point passes when Q reaches its value with at most 10% clock-to-Q push-out over a D edge half a phase away, ends within 10% of its rail, and never returns past half swing. This is the criterion of the hd tables, whose constraint groups state a 10% delay degradation. The search starts at the clock edge, doubles its step until it brackets the boundary, and bisects to 1 ps, in at most 16 transients. A reference point that fails, an ngspice error or a line that does not parse stops the run. A missing Q crossing inside a search is a failing point.
+
+``tests/study.test`` checks the search against a second deck, ``benches/dfxtp_sweep.spice``, which steps D in 2 ps with its own stimulus and measurements. At tt its last passing step for a rising D lies within 2 ps of the searched setup, and its clock-to-Q within 1 ps.
+
+The circuit
+-----------
+
+.. list-table:: Nets
+   :header-rows: 1
+
+   * - Net
+     - Role
+   * - CLK_B
+     - CLK through the clock inverter
+   * - DB
+     - D through the input inverter, so that D lands on gates only
+   * - M
+     - master node, written from DB by the input gate while CLK is low
+   * - MB, MF
+     - master forward and feedback inverter outputs, MF closed onto M while CLK is high
+   * - S
+     - slave node, written from MB while CLK is high
+   * - SB, SF
+     - slave forward and feedback inverter outputs, SF closed onto S while CLK is low
+
+Q is driven from SB and QN from S, each by its own inverter, so that neither output is part of a storage loop.
+
+The connections were checked against the checklist of "Understanding the edge-triggered D flip-flop from scratch", section 3.5, with one difference. The checklist puts the first transmission gate's nfet on CLK and its pfet on CLK_B, which conducts while CLK is high, whereas its section 3.2 says the gate conducts while the clock is low. The plan's rising-edge flip-flop needs the gate to conduct while CLK is low, so icdot_dfxtp_1 puts the input gate's nfet on CLK_B and its pfet on CLK, and the master-to-slave gate the other way round. The checklist's output chain runs from S through Q to Q_B. In icdot_dfxtp_1, Q and QN come from separate inverters, so QN does not wait for Q.
+
+The three pitfalls of the same document's section 5.5 are met as follows. Each feedback gate conducts in the phase opposite to the gate it pairs with, so the feedback never fights the input gate while that gate is on. The clock inverter's pfet is wider than its nfet, by the ratio that the crossing study below gives. The benches use a 2 ps maximum time step.
+
+Clock inverter ratio
+--------------------
+
+CLK drives the clock inverter and half of the transmission gate terminals directly. The study sweeps the pfet-to-nfet width ratio of the clock inverter, with its nfet at 0.42 um, in the cell's own netlist, so the four transmission gates load CLK and CLK_B as they do in the cell. D is held at 1, and CLK is a 0.1 ns ramp. The table gives CLK where CLK and CLK_B cross, from ``reports/dfxtp_schematic.md``.
+
+.. list-table:: Crossing voltage of CLK and CLK_B (V)
+   :header-rows: 1
+
+   * - P/N ratio
+     - tt, CLK rising
+     - tt, CLK falling
+     - ss, CLK rising
+     - ss, CLK falling
+   * - 2
+     - 1.265
+     - 0.366
+     - 1.270
+     - 0.238
+   * - 3
+     - 1.288
+     - 0.410
+     - 1.292
+     - 0.280
+   * - 3.5
+     - 1.299
+     - 0.425
+     - 1.303
+     - 0.295
+   * - 4
+     - 1.310
+     - 0.437
+     - 1.313
+     - 0.307
+   * - 5
+     - 1.329
+     - 0.456
+     - 1.332
+     - 0.326
+
+The ratio of 3.5 puts the worse crossing nearest VDD/2 over both corners, 0.505 V from it at ss, so the clock pfet is 1.47 um wide. A wider pfet moves the falling-edge crossing towards VDD/2 and the rising-edge crossing away from it. Both crossings lie about 0.5 V from VDD/2 at every ratio, because CLK_B lags CLK by the inverter's delay, which is a large part of a 0.1 ns ramp. Both gates of a pair are therefore partly on together at each edge, which is why the feedback strength and the hold at slow clock edges below matter.
+
+Sizes
+-----
+
+.. list-table:: Devices of icdot_dfxtp_1
+   :header-rows: 1
+
+   * - Devices
+     - nfet W (um)
+     - pfet W (um)
+     - L (um)
+     - Reason
+   * - clock inverter
+     - 0.42
+     - 1.47
+     - 0.15
+     - ratio 3.5 from the crossing study
+   * - input inverter
+     - 0.64
+     - 1.26
+     - 0.15
+     - setup of a rising D 57 ps against 71 ps with 0.42 and 0.84 um at tt in the sizing runs
+   * - master and slave forward inverters
+     - 0.64
+     - 1.26
+     - 0.15
+     - as the input inverter, and they drive the master-to-slave gate and Q's inverter
+   * - transmission gates, all four
+     - 0.42
+     - 0.42
+     - 0.15
+     - 0.64 um gates gained 12 to 17 ps of clock-to-Q but moved hold of a falling D from -114 to -76 ps at tt in the sizing runs, so the smallest gates were kept
+   * - master and slave feedback inverters
+     - 0.42
+     - 0.42
+     - 0.15
+     - see below
+   * - Q and QN inverters
+     - 0.65
+     - 1.0
+     - 0.15
+     - drive 1, as the output stage of hd's dfxtp_1
+
+The sizing runs compared candidates on a parametric copy of the netlist without diffusion areas, which is not kept in the repository, so their figures are lower than the schematic's below. Only the comparisons between candidates are quoted from them, and each is marked as such.
+
+The plan asks for feedback inverters of minimum width with a long channel, weak enough that the input gate writes M at ss. While CLK is low the master feedback gate is off, so the input gate writes M uncontested. The write is contested only while CLK_B lags CLK at an edge, when CLK and CLK_B stand at the same level and the input gate and the feedback gate conduct together, both through their nfets or both through their pfets. ``benches/dfxtp_write.spice`` forces that state and moves D against the value M holds. ``reports/dfxtp_schematic.md`` gives the result for the chosen sizes.
+
+.. list-table:: Share of the way M moves towards the written value in 2 ns
+   :header-rows: 1
+
+   * - M held
+     - CLK and CLK_B forced to
+     - ss, 1.60 V, 100 C
+     - ss, 1.60 V, -40 C
+   * - 1
+     - 1 (nfets conduct)
+     - 1.00
+     - 1.00
+   * - 1
+     - 0 (pfets conduct)
+     - 0.22
+     - 0.16
+   * - 0
+     - 1 (nfets conduct)
+     - 0.23
+     - 0.20
+   * - 0
+     - 0 (pfets conduct)
+     - 1.00
+     - 1.00
+
+Where the conducting devices pass the written level well, an nfet passing 0 or a pfet passing 1, M is written fully. Where they do not, M stops at the pass device's threshold whatever the feedback does. The sizing runs repeated this test with feedback channels of 0.15, 0.35, 0.8 and 1.0 um. The full writes stayed full at every length, and the incomplete ones moved by at most 0.14 V between the shortest and the longest channel. The feedback length therefore does not decide the write, while every timing figure improved as it shortened. At ss, setup of a rising D was 231 ps with a 1.0 um feedback channel and 116 ps with 0.15 um in the sizing runs. The feedback inverters are therefore minimum devices with a 0.15 um channel, a change from the plan that the design review records.
+
+The kit's ss model of pfet_01v8_hvt has no valid bin at W 0.42 um and L 0.5 um, where ngspice stops with a negative Dsub and Pclm. Every other width and length the study tried simulates at tt, ss, ff, sf and fs.
+
+Timing against hd
+-----------------
+
+The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfxbp_1 at 0.1 ns and 5 fF. Their constraint tables have only three slew points (0.01, 0.5 and 1.5 ns at tt, 0.01, 2.5 and 5 ns at ss), so their setup and hold at 0.1 ns are linear interpolations and less certain than their delays.
+
+.. list-table:: tt, 1.80 V, 25 C (ps)
+   :header-rows: 1
+
+   * - Figure
+     - icdot_dfxtp_1 schematic
+     - hd dfxtp_1
+     - hd dfxbp_1
+   * - Clock-to-Q, Q rising
+     - 270
+     - 335
+     - 350
+   * - Clock-to-Q, Q falling
+     - 182
+     - 321
+     - 339
+   * - Setup, D rising
+     - 86
+     - 59
+     - 61
+   * - Setup, D falling
+     - 203
+     - 122
+     - 122
+   * - Hold, D rising
+     - -39
+     - -35
+     - -36
+   * - Hold, D falling
+     - -141
+     - -64
+     - -60
+
+.. list-table:: ss, 1.60 V, 100 C (ps)
+   :header-rows: 1
+
+   * - Figure
+     - icdot_dfxtp_1 schematic
+     - hd dfxtp_1
+     - hd dfxbp_1
+   * - Clock-to-Q, Q rising
+     - 428
+     - 663
+     - 692
+   * - Clock-to-Q, Q falling
+     - 275
+     - 605
+     - 638
+   * - Setup, D rising
+     - 140
+     - 131
+     - 133
+   * - Setup, D falling
+     - 303
+     - 273
+     - 273
+   * - Hold, D rising
+     - -50
+     - -74
+     - -74
+   * - Hold, D falling
+     - -208
+     - -109
+     - -106
+
+The schematic has no wiring, so its delays will grow after extraction. Setup plus clock-to-Q, the time a path loses to the flip-flop, is 356 ps for a rising D and 385 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1.
+
+Slow clock edges
+----------------
+
+Because CLK drives the transmission gates without a second buffer, a slow CLK edge leaves both latches of a pair partly open at once. At a 1.5 ns CLK slew and a 0.1 ns D slew, hold of a rising D is -79 ps at tt and +22 ps at ss, against -39 ps and -50 ps at 0.1 ns. Hold of a falling D stays negative, at -334 ps and -549 ps. So hold grows with CLK slew for a rising D and turns positive at ss within hd's slew index. The Liberty file will give hold over the whole CLK slew index, and a max_transition on CLK where the constraint tables show hold growing without bound.
+
+The second review of the plan pointed out that a slow falling CLK edge could pass a D that changed while CLK was high through both latches. ``scripts/dfxtp_study.tcl`` tests it. Q holds 1, or 0, D has moved to the other value during the high phase, and CLK falls at each of hd's seven slew index points from 0.01 to 1.5 ns. At tt and ss, Q stayed within 2 mV of its rail until the next rising edge at every slew. That test runs again on the extracted netlist once the cell is drawn.

@@ -1,0 +1,139 @@
+# Search, pass criterion and ngspice session
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+puts "timing: boundary search on stub verdicts"
+
+proc stub {boundary side shift} {
+    expr {$side eq "early" ? $shift <= $boundary : $shift >= $boundary}
+}
+proc search {boundary side start step {limit {}}} {
+    icdot::timing::search [list stub $boundary $side] $side $start $step "stub $boundary" $limit
+}
+
+test search-setup-positive {an early-side boundary after the start is found to 1 ps} -body {
+    dict get [search 137 early 0 20] boundary
+} -result 137
+
+test search-setup-negative {an early-side boundary before the start is found to 1 ps} -body {
+    dict get [search -203 early 0 20] boundary
+} -result -203
+
+test search-hold-negative {a late-side boundary before the start is found to 1 ps} -body {
+    dict get [search -141 late 0 20] boundary
+} -result -141
+
+test search-hold-positive {a late-side boundary after the start is found to 1 ps} -body {
+    dict get [search 33 late 0 20] boundary
+} -result 33
+
+test search-count {a boundary 200 ps away takes at most 16 verdicts} -body {
+    expr {[dict get [search 200 early 0 20] transients] <= 16}
+} -result 1
+
+test search-limit {a boundary beyond reach of the count is an error naming the point} -body {
+    message {search 100000 early 0 20}
+} -result {icdot: no boundary for stub 100000 within 16 transients}
+
+test search-limit-just-past {a search one verdict short of its count fails} -body {
+    set needed [dict get [search 137 early 0 20] transients]
+    list [dict get [search 137 early 0 20 $needed] boundary] \
+        [expr {[message {search 137 early 0 20 [expr {$needed - 1}]}] eq "icdot: no boundary for stub 137 within [expr {$needed - 1}] transients"}]
+} -result {137 1}
+
+test search-garbled-verdict {a verdict that is not 0 or 1 is an error} -body {
+    message {icdot::timing::search {apply {{shift} {return maybe}}} early 0 20 garbled}
+} -result {icdot: verdict 'maybe' for garbled at 0 ps}
+
+test search-side {an unknown side is an error} -body {
+    message {icdot::timing::search {stub 0 early} middle 0 20 side}
+} -result {icdot: search side middle (expected early or late)}
+
+puts "timing: the pass criterion of a point"
+
+set reference 200e-12
+
+test judge-pushout-inside {9.9% push-out passes} -body {
+    dict get [icdot::timing::judge 1.8 1 [expr {1.099 * $reference}] 1.8 1.7 $reference] pass
+} -result 1
+
+test judge-pushout-past {10.1% push-out fails} -body {
+    dict get [icdot::timing::judge 1.8 1 [expr {1.101 * $reference}] 1.8 1.7 $reference] pass
+} -result 0
+
+test judge-final-rise {Q rising must end above 90% of the rail} -body {
+    list [dict get [icdot::timing::judge 1.8 1 $reference 1.63 1.7 $reference] pass] \
+        [dict get [icdot::timing::judge 1.8 1 $reference 1.61 1.7 $reference] pass]
+} -result {1 0}
+
+test judge-final-fall {Q falling must end below 10% of the rail} -body {
+    list [dict get [icdot::timing::judge 1.8 0 $reference 0.17 0.1 $reference] pass] \
+        [dict get [icdot::timing::judge 1.8 0 $reference 0.19 0.1 $reference] pass]
+} -result {1 0}
+
+test judge-glitch-rise {Q rising must not return below half swing} -body {
+    list [dict get [icdot::timing::judge 1.8 1 $reference 1.8 0.91 $reference] pass] \
+        [dict get [icdot::timing::judge 1.8 1 $reference 1.8 0.89 $reference] pass]
+} -result {1 0}
+
+test judge-glitch-fall {Q falling must not return above half swing} -body {
+    list [dict get [icdot::timing::judge 1.8 0 $reference 0 0.89 $reference] pass] \
+        [dict get [icdot::timing::judge 1.8 0 $reference 0 0.91 $reference] pass]
+} -result {1 0}
+
+puts "timing: ngspice output"
+
+test value-plain {a measurement line gives its value} -body {
+    icdot::spice::value {{tf                  =  8.158357e-11 targ=  1.13e-09 trig=  1.05e-09}} tf
+} -result 8.158357e-11
+
+test value-garbled {a value that is not a number is an error} -body {
+    message {icdot::spice::value {{tcq = abc}} tcq}
+} -result {icdot: ngspice printed tcq = abc, which is not a number}
+
+test value-missing {a missing value is an error} -body {
+    message {icdot::spice::value {{tcq =}} tcq}
+} -result {icdot: ngspice printed 0 values of tcq}
+
+test value-twice {a value printed twice is an error} -body {
+    message {icdot::spice::value {{tcq = 1e-10} {tcq = 2e-10}} tcq}
+} -result {icdot: ngspice printed 2 values of tcq}
+
+puts "timing: ngspice session errors"
+
+set dir [file join $::root build test session]
+set session [icdot::spice::start $dir [icdot::spice::deck "inverter" tt [list [file join $::cases spice inverter.spice]]]]
+
+test session-measure {a transient and a measurement give a delay} -body {
+    icdot::spice::send $session "tran 1p 3n"
+    set delay [icdot::spice::measure $session tf {trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1}]
+    expr {$delay > 10e-12 && $delay < 200e-12}
+} -result 1
+
+test session-failed-measure {a failed measurement stops outside a search} -body {
+    message {icdot::spice::measure $session late {trig v(a) val=0.9 rise=2 targ v(y) val=0.9 fall=1}}
+} -match glob -result {icdot: ngspice: *out of interval*}
+
+test session-allowed-failure {a failed measurement inside a search is an empty figure} -body {
+    icdot::spice::measure $session late {trig v(a) val=0.9 rise=2 targ v(y) val=0.9 fall=1} 1
+} -result {}
+
+test session-error {an unknown command is an ngspice error} -body {
+    message {icdot::spice::send $session "tran_typo 1p 3n"}
+} -match glob -result {icdot: ngspice: tran_typo: no such command*}
+
+test session-transients {the session counts its transients} -body {
+    icdot::spice::transients $session
+} -result 1
+icdot::spice::stop $session
+
+test session-fatal-load {a deck that ngspice cannot load is an error, not a hang} -body {
+    set ::icdot::spice::seconds 60
+    message {icdot::spice::start [file join $::root build test fatal] [icdot::spice::deck fatal tt [list [file join $::cases spice fatal.spice]]]}
+} -match glob -result {icdot: ngspice stopped at a fatal error in 'echo loaded' *}
+
+test corner-unknown {an unknown corner is an error} -body {
+    message {icdot::spice::corner nokit_corner}
+} -result {icdot: unknown corner nokit_corner (expected tt, ss, ss_cold)}
+
+cleanupTests

@@ -8,8 +8,9 @@ icdot is a SKY130 standard-cell library of footed domino gates with keepers, of 
 |---|---|---|---|---|
 | icdot_clkinv_2 | clock inverter, drive 2, Y = !A | A Y | 4 | drawn, clean in layout sign-off |
 | icdot_dor4_1 | footed domino OR4, Z = CLK & (A\|B\|C\|D), held until precharge | CLK A B C D Z | 11 | drawn, clean in layout sign-off |
+| icdot_dfxtp_1 | rising-edge D flip-flop, transmission-gate master-slave | CLK D Q QN | | schematic sized and measured, not drawn |
 
-The other cells of the plan are listed in `signoff/pending` until they are built. The datasheet is `doc/library.rst`.
+The other cells of the plan are listed in `signoff/pending` until they are built. The datasheet is `doc/library.rst`, and `doc/characterisation.rst` describes how the cells are measured.
 
 ## What you need
 
@@ -34,6 +35,8 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 | `make` | builds every cell and runs the layout checks on each (the main job) |
 | `make ci` | everything CI runs: build, the project's tests, `signoff run` whole, then the open items. Each stage prints its time against its budget. |
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
+| `make netlists` | netlists every schematic in `cells/`, drawn or not |
+| `make studies` | the schematic studies of icdot_dfxtp_1 (clock inverter crossing, timing, master write) into `reports/dfxtp_schematic.md`. CI never runs them, and a test fails when the report no longer matches the schematic. |
 | `make views` | copies the built LEF files over `lef/`. CI never runs it. |
 | `make layouts` | repaints `cells/CELL/CELL.mag` from `cells/CELL/layout.tcl`. CI never runs it. |
 
@@ -43,8 +46,9 @@ The Tcl package `icdot` loads in tclsh and in Magic. From the shell you run its 
 |---|---|
 | `icdot::build CELL` | repaints the layout and compares it with the committed `.mag`, netlists the schematic with xschem, writes `build/gds` and `build/lef` with Magic, and runs `signoff extract` for `build/extracted/CELL.spice` |
 | `icdot::verify CELL` | runs `signoff run signoff/icdot.toml --only drc,lvs,lef,abutment,original` and prints the cell's items and the verdict |
+| `icdot::netlist CELL` | netlists the schematic of any cell folder into `build/netlist/CELL.spice`, before the cell is drawn and listed in the configuration |
 
-Both commands take `-root DIR` for another copy of the project, reject an unknown cell or option with a one-line error and a non-zero exit, and write only under `build/`. Magic in batch mode exits 0 after a Tcl error, so `icdot::build` judges its outputs, not Magic's exit status.
+The commands take `-root DIR` for another copy of the project, reject an unknown cell or option with a one-line error and a non-zero exit, and write only under `build/`. Magic in batch mode exits 0 after a Tcl error, so `icdot::build` judges its outputs, not Magic's exit status.
 
 ## Repository
 
@@ -54,6 +58,7 @@ Both commands take `-root DIR` for another copy of the project, reject an unknow
 | `cells/CELL/` | schematic, symbol, layout script, painted layout and Verilog model of each cell |
 | `lef/` | committed LEF views, compared with the built ones by `signoff run` |
 | `benches/` | ngspice decks |
+| `scripts/` | the stage timer of `make ci` and the study scripts |
 | `signoff/` | `icdot.toml`, the locked limits copy and `pending` |
 | `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults |
 | `doc/` | the user guide in reStructuredText |
