@@ -140,6 +140,19 @@ proc icdot::subckt_ports {path cell} {
     return {}
 }
 
+# MD5 of a SPICE netlist without its comment lines, which xschem fills
+# with the schematic's absolute path
+proc icdot::netlist_digest {path} {
+    package require md5
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {![string match {\**} $line]} {
+            lappend lines $line
+        }
+    }
+    return [md5::md5 -hex [join $lines \n]]
+}
+
 foreach part {spice timing crossing build verify} {
     source [file join [file dirname [info script]] $part.tcl]
 }
