@@ -10,9 +10,18 @@ CELLS := $(shell sed -n '/^\[library\]/,/^\[\[/s/^cells *= *\[\(.*\)\]/\1/p' sig
 SCHEMATICS := $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.sch))))
 CORNERS := tt ss
 
-.PHONY: all netlists build verify ci test signoff pending views layouts studies clean
+JOBS ?= $(shell nproc)
+LIBNAME_tt := tt_025C_1v80
+LIBNAME_ss := ss_100C_1v60
+# longest first, so that make -j starts the domino cells early
+CHAR_ORDER := $(filter icdot_dor%,$(CELLS)) $(filter-out icdot_dor%,$(CELLS))
+CELL_LIBS := $(foreach cell,$(CHAR_ORDER),$(foreach corner,$(CORNERS),build/lib/$(corner)/$(cell).lib))
+LIBS := $(foreach corner,$(CORNERS),build/lib/icdot__$(LIBNAME_$(corner)).lib)
+VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 
-all: build verify
+.PHONY: all netlists build verify char ci test signoff pending views layouts studies clean
+
+all: build verify char
 
 netlists:
 	@for cell in $(SCHEMATICS); do $(ICDOT) netlist $$cell || exit 1; done
@@ -22,6 +31,23 @@ build: netlists
 
 verify:
 	@for cell in $(CELLS); do $(ICDOT) verify $$cell || exit 1; done
+
+# Liberty per cell and corner, merged per corner, and the Verilog views.
+# The per-cell files are kept: the Verilog views and the tests read them.
+.SECONDARY: $(CELL_LIBS)
+char: $(LIBS) $(VERILOG)
+
+build/lib/tt/%.lib: build/extracted/%.spice
+	@$(ICDOT) char $* -corner tt
+
+build/lib/ss/%.lib: build/extracted/%.spice
+	@$(ICDOT) char $* -corner ss
+
+build/lib/icdot__%.lib: $(CELL_LIBS)
+	@$(ICDOT) char -merge -corner $(firstword $(subst _, ,$*))
+
+build/verilog/%.v: build/lib/tt/%.lib
+	@$(ICDOT) verilog $*
 
 test:
 	@$(TCLSH) tests/all.tcl
@@ -36,6 +62,7 @@ pending:
 # Everything CI runs, each stage against its budget in seconds.
 ci:
 	@$(STAGE) build 300 $(MAKE) --no-print-directory build
+	@$(STAGE) characterisation 1200 $(MAKE) --no-print-directory -j$(JOBS) char
 	@$(STAGE) test 600 $(MAKE) --no-print-directory test
 	@$(STAGE) signoff 1200 $(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
@@ -43,6 +70,8 @@ ci:
 # Copy built views over the committed ones. CI never runs this.
 views:
 	cp build/lef/*.lef lef/
+	cp build/lib/icdot__*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # Repaint the committed layouts from their scripts. CI never runs this.
 layouts:

@@ -1,7 +1,34 @@
 Characterisation
 ================
 
-This page describes how the library's cells are measured and what the measurements gave. So far it covers the schematic of icdot_dfxtp_1, the transmission-gate flip-flop that launches and captures the domino gates. Its layout, its Liberty tables and its figures after extraction follow in later steps.
+This page describes how the library's cells are measured and what the measurements gave. It covers the Liberty characterisation of the drawn cells, icdot_clkinv_2 and icdot_dor4_1, and the schematic of icdot_dfxtp_1, the transmission-gate flip-flop that launches and captures the domino gates. The flip-flop's layout, its Liberty tables and its figures after extraction follow in later steps.
+
+Liberty characterisation
+------------------------
+
+``icdot::char CELL -corner C`` characterises one cell on the netlist that ``signoff extract`` writes, which is the netlist that ``signoff run`` simulates again. It runs one ngspice session in pipe mode in ``build/char/CELL/C``, with the kit's combined models loaded once, and writes ``build/lib/C/CELL.lib``. ``icdot::char -merge -corner C`` joins the cells in the configuration's order into ``build/lib/icdot__tt_025C_1v80.lib`` or ``build/lib/icdot__ss_100C_1v60.lib``, and ``icdot::verilog CELL`` writes ``build/verilog/CELL.v`` with specify delays from the tt file. ``make char`` runs all of them, with ``make -j`` over cells and corners and the domino cells first. ``make views`` copies the results over ``lib/`` and ``verilog/``, and ``signoff run`` compares the two in its rebuilt check.
+
+.. list-table:: What the tables hold
+   :header-rows: 1
+
+   * - Quantity
+     - How it is measured
+   * - Delay and output slew
+     - 7 input slews by 7 loads, the slew index of the hd library and the load index of the nearest hd cell (clkinv_2, or4_1). Inputs are straight ramps whose 20% to 80% time is the slew. Delays run from 50% to 50%, output slews are 20% to 80% times.
+   * - Internal energy
+     - the charge drawn from VPWR over each transition times VDD, less the leakage over that time, and less the load's CV\ :sup:`2` where the output rises
+   * - Pin capacitance
+     - charge over swing on a 0.1225 ns rising and falling ramp, with the cell in a quiet state. The Liberty capacitance is the greater of the two.
+   * - Leakage
+     - power from every source, supplies, wells and input drivers, in every input state
+
+Each table point is one transient. The output must be back at its rail before every edge, or the run stops, so a load too large for the settling time cannot pass unnoticed.
+
+icdot_dor4_1 has three kinds of arc. CLK to Z rising is evaluation with the inputs already high. CLK to Z falling is precharge. Each input to Z rising is an input that rises during evaluation. A transient holds one cycle per side state: each single input high when CLK rises, all inputs high, and then each input rising during evaluation. A table holds the slowest side state at each point. Single inputs are slowest for CLK rising, and all inputs high is slowest for the precharge, because four pull-downs then fight the precharge pfet while the footer turns off. The side states come from the Liberty function, so the same recipe serves the other domino cells.
+
+A precharge state's leakage comes from the DC operating point, because a transient still sees the foot charging through a subthreshold pull-down hundreds of nanoseconds later. An evaluation state with no input high has a second DC solution with X low, so that state is reached through a precharge and a rising CLK, and its leakage read from the transient.
+
+``tests/check_deck.test`` compares one delay of each edge, the pin capacitance and the energy of icdot_clkinv_2 at tt with ``benches/clkinv_check.spice``, a separate deck. That deck toggles the input at 100 MHz and takes the energy from the mean power less the load's CV\ :sup:`2`, and it takes the capacitance from the time a 1 uA current needs to charge the input from 20% to 80% of VDD.
 
 The figures below come from ``make studies``, which runs ``scripts/clock_crossing.tcl`` and ``scripts/dfxtp_study.tcl`` at tt and ss, and ``scripts/dfxtp_write.tcl`` at ss and at ss with -40 C, on the schematic netlist that ``icdot::netlist icdot_dfxtp_1`` writes, and collects them in ``reports/dfxtp_schematic.md``. That report records the MD5 of the netlist it measured, and ``tests/study.test`` fails when the schematic has changed since.
 

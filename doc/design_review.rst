@@ -49,9 +49,10 @@ Findings
        configuration's cell order. ``[[rebuilt]]`` pairs ``lib/``, ``lef/``
        and ``verilog/`` with ``build/``. ``make views`` copies, and CI never
        runs it.
-     - The ``[[rebuilt]]`` entry that compares ``lef/`` with ``build/lef/``
-       in every ``signoff run``. The Liberty and Verilog parts are not built.
-     - partly closed
+     - The ``[[rebuilt]]`` entries for ``lef/``, ``lib/`` and ``verilog/`` in
+       every ``signoff run``, the merge-order test of ``tests/char.test``,
+       and ``.ci/run``, which fails when ``make ci`` changes a committed view.
+     - closed
    * - R4
      - A pin covers a met1 vertical track at one placement in 17, so a pin
        access count on one placed instance depends on where it was placed.
@@ -170,9 +171,9 @@ LEF macro, row height and pins. It writes Magic's completion marker only when
 every step ran.
 
 For R3, every build writes under ``build/``, and ``make views`` copies
-``build/lef`` over ``lef/``. The Liberty and Verilog views do not exist yet,
-so their ``[[rebuilt]]`` pairs, the empty ``git status`` after ``make ci``
-and the merge in both cell orders are still to come.
+``build/lef``, ``build/lib`` and ``build/verilog`` over the committed folders.
+``tests/char.test`` merges cells characterised in both orders and gets the
+same file, in the configuration's order.
 
 The design review also notes, without a number, that a slow CLK edge opens
 both latches of icdot_dfxtp_1 at once, so hold grows with CLK slew. The
@@ -194,7 +195,7 @@ and the characterisation, which are not built yet. Nothing was simulated
 for it, so its answer rests on the text of the plan, whose characterisation
 has no minimum pulse width. The open parts stay under the pending rows
 ``release1:cell:icdot_dfxtp_1``, ``release1:cell:icdot_dfsrq_1`` and
-``icdot:arcs``.
+``release1:command:char``.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +224,7 @@ has no minimum pulse width. The open parts stay under the pending rows
        and ss.
      - ``tests/late_fall.test`` shows the mechanism on the real cell. The
        Liberty constraint is not built yet and stays under the pending row
-       ``icdot:arcs``.
+       ``release1:command:char``.
      - open
    * - S3. No minimum pulse width is characterised, so a short S or R can be
        lost in icdot_dfsrq_1, and CLK high and low widths are missing too.
@@ -258,23 +259,14 @@ The table gives its two cases.
      - low
 
 The fault dor4_combinational_model patches the combinational model back into
-icdot_dor4_1. The faults check of ``signoff run signoff/icdot.toml`` catches
-it through the logic check. The same logic check, run with ``--only logic`` on
-a patched copy of the project, gives these figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 40 40
-
-   * - Corner
-     - Steps that differ
-     - First difference
-   * - tt
-     - 9 of 225
-     - step 97, Z at 1.800 V where the model says 0
-   * - ss
-     - 9 of 225
-     - step 97, Z at 1.600 V where the model says 0
+icdot_dor4_1. Before the configuration declared ``precharge = "!CLK"`` for
+the cell, the logic check of ``signoff run`` drove inputs that fall during
+evaluation and caught the fault, with 9 of 225 steps differing at tt and at
+ss. With the declaration, which the Liberty checks need, the logic check
+drives legal sequences only, in which both models agree. The fault entry
+therefore names the project's model test, ``tests/verilog/run_model.sh``
+with ``dor4_model_tb``, which fails on the patched model with Z at 0 where
+the gate holds 1.
 
 Changes to the plan
 -------------------

@@ -7,7 +7,7 @@
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require icdot
 
-set commands {build verify netlist}
+set commands {build verify netlist char verilog}
 set command [lindex $argv 0]
 if {$command ni $commands} {
     puts stderr "icdot: unknown command '$command' (expected [join $commands {, }])"

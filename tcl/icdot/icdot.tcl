@@ -8,7 +8,7 @@ namespace eval icdot {
     variable config signoff/icdot.toml
     variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     variable xschemrc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    namespace export build verify netlist
+    namespace export build verify netlist char verilog
 }
 
 # one-line error from a command
@@ -140,6 +140,14 @@ proc icdot::subckt_ports {path cell} {
     return {}
 }
 
+# area of a LEF macro from its SIZE, in um2
+proc icdot::lef_area {path} {
+    if {![file exists $path] || ![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [read_file $path] -> width height]} {
+        fail icdot "no macro size in $path"
+    }
+    return [expr {$width * $height}]
+}
+
 # MD5 of a SPICE netlist without its comment lines, which xschem fills
 # with the schematic's absolute path
 proc icdot::netlist_digest {path} {
@@ -153,7 +161,7 @@ proc icdot::netlist_digest {path} {
     return [md5::md5 -hex [join $lines \n]]
 }
 
-foreach part {spice timing crossing build verify} {
+foreach part {spice timing crossing liberty char verilog build verify} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

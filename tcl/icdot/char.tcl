@@ -1,0 +1,562 @@
+# icdot::char
+
+# icdot::char CELL -corner C ?-root DIR?
+# icdot::char -merge -corner C ?-root DIR?
+# Characterises one cell on its extracted netlist at one corner, in an
+# ngspice session of its own, and writes build/lib/CORNER/CELL.lib. The
+# merge joins the cells of the configuration, in its order, into
+# build/lib/icdot__NAME.lib. Inputs are straight ramps whose 20-80% time
+# is the slew index, delays run from 50% to 50%, and output slews are
+# 20-80% times, as in the hd library.
+
+namespace eval icdot::char {
+    variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+    variable recipes {
+        icdot_clkinv_2 {
+            kind inverter input A output Y function "(!A)"
+            loads {0.0005 0.00152056 0.00462419 0.0140627 0.0427662 0.130057 0.395518}
+        }
+        icdot_dor4_1 {
+            kind domino clock CLK inputs {A B C D} output Z function "(CLK&(A|B|C|D))"
+            loads {0.0005 0.00131775 0.00347293 0.00915291 0.0241225 0.0635748 0.167551}
+        }
+    }
+}
+
+proc icdot::char {args} {
+    set command icdot::char
+    if {[lindex $args 0] eq "-merge"} {
+        set options [options $command [lrange $args 1 end] [list -corner "" -root $::icdot::home]]
+        set root [file normalize [dict get $options -root]]
+        set corner [dict get $options -corner]
+        char::check_corner $command $corner
+        return [char::merge $root $corner]
+    }
+    set cell [lindex $args 0]
+    set options [options $command [lrange $args 1 end] [list -corner "" -root $::icdot::home]]
+    set root [file normalize [dict get $options -root]]
+    check_cell $command $root $cell
+    set corner [dict get $options -corner]
+    char::check_corner $command $corner
+    if {![dict exists $char::recipes $cell]} {
+        fail $command "no characterisation recipe for $cell"
+    }
+    return [char::cell $root $cell $corner]
+}
+
+proc icdot::char::check_corner {command corner} {
+    if {$corner ni {tt ss}} {
+        icdot::fail $command "unknown corner '$corner' (expected tt or ss)"
+    }
+}
+
+proc icdot::char::ramp {slew} {
+    return [expr {$slew / 0.6}]
+}
+
+# PWL text of a signal from its list of {time value} edges, each edge a
+# straight ramp of the given length starting at its time.
+proc icdot::char::pwl {vdd ramp start edges} {
+    set points [list 0 [expr {$start * $vdd}]]
+    set level $start
+    foreach {time value} $edges {
+        lappend points [format %.6e $time] [expr {$level * $vdd}] \
+            [format %.6e [expr {$time + $ramp}]] [expr {$value * $vdd}]
+        set level $value
+    }
+    return $points
+}
+
+# The bench around the extracted cell: one PWL source per input, one
+# supply source per rail, and the load on the output.
+proc icdot::char::bench {path cell ports inputs output} {
+    set pins [lmap port $ports {string tolower $port}]
+    set lines [list "* $cell characterisation bench" "xdut $pins $cell" \
+        "vvpwr vpwr 0 {vdd}" "vvgnd vgnd 0 0" "vvpb vpb 0 {vdd}" "vvnb vnb 0 0" \
+        "cload [string tolower $output] 0 1f"]
+    foreach input $inputs {
+        lappend lines "v[string tolower $input] [string tolower $input] 0 pwl(0 0 1n 0)"
+    }
+    icdot::write_file $path [join $lines \n]\n
+}
+
+proc icdot::char::drive {session input points} {
+    icdot::spice::send $session "alter v[string tolower $input] pwl = \[ [join $points] \]"
+}
+
+proc icdot::char::measure {session name spec} {
+    icdot::spice::measure $session $name $spec
+}
+
+# Delay and output slew of an output edge that follows an input edge,
+# both searched from the given time.
+proc icdot::char::edge {session vdd input output inputsense outputsense from} {
+    set half [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set in [string tolower $input]
+    set out [string tolower $output]
+    set delay [measure $session delay "trig v($in) val=$half $inputsense=1 td=$from targ v($out) val=$half $outputsense=1 td=$from"]
+    if {$outputsense eq "rise"} {
+        set slew [measure $session slew "trig v($out) val=$low rise=1 td=$from targ v($out) val=$high rise=1 td=$from"]
+    } else {
+        set slew [measure $session slew "trig v($out) val=$high fall=1 td=$from targ v($out) val=$low fall=1 td=$from"]
+    }
+    return [list $delay $slew]
+}
+
+# Energy from VPWR between two times less its leakage over that time, in
+# J. leakage is the supply current of the state before the edge.
+proc icdot::char::energy {session vdd from to leakage} {
+    set charge [measure $session charge "integ i(vvpwr) from=$from to=$to"]
+    return [expr {$vdd * (-$charge - $leakage * ($to - $from))}]
+}
+
+# Power drawn from every source: the supplies, the wells and the input
+# drivers, whose gate leakage counts too.
+proc icdot::char::power_expression {inputs} {
+    set terms {}
+    foreach source [concat {vpwr vpb} [lmap input $inputs {string tolower $input}]] {
+        lappend terms "v($source)*i(v$source)"
+    }
+    return "-([join $terms +])"
+}
+
+# Leakage power of the DC operating point with the inputs held at the
+# given values (pin -> 0 or 1), in W.
+proc icdot::char::dc_power {session vdd drives} {
+    dict for {pin value} $drives {
+        drive $session $pin [list 0 [expr {$value * $vdd}]]
+    }
+    icdot::spice::send $session op
+    icdot::spice::send $session "let leakage = [power_expression [dict keys $drives]]"
+    return [icdot::spice::value [icdot::spice::send $session "print leakage"] leakage]
+}
+
+# mean leakage power over a window of the last transient, in W
+proc icdot::char::power {session inputs from to} {
+    icdot::spice::send $session "let leakage = [power_expression $inputs]"
+    return [measure $session leakage "avg leakage from=$from to=$to"]
+}
+
+# VPWR current in a quiet state, read halfway through a window because
+# a short window may hold no time point at the larger time steps
+proc icdot::char::current {session from to} {
+    return [expr {-[measure $session current "find i(vvpwr) at=[expr {($from + $to) / 2}]"]}]
+}
+
+# The output must sit at its rail before an edge, or the settling time
+# was too short for the point and the figures would be wrong.
+proc icdot::char::settled {session vdd output time value} {
+    set level [measure $session settled "find v([string tolower $output]) at=$time"]
+    if {abs($level - $value * $vdd) > 0.02 * $vdd} {
+        icdot::fail icdot "$output is at $level V at [format %.3g $time] s, not settled to $value"
+    }
+}
+
+# transient with a step of a twentieth of the ramp and a maximum step of
+# half of it, which the session's truncation error control shortens
+# wherever a node moves
+proc icdot::char::transient {session ramp end} {
+    set step [expr {max(1e-12, $ramp / 20)}]
+    set most [expr {max(10e-12, $ramp / 2)}]
+    icdot::spice::send $session [format "tran %.4g %.6g 0 %.4g" $step $end $most]
+}
+
+# Input capacitance by charge over swing on one rising and one falling
+# ramp of 0.1225 ns, with the cell held in a quiet state.
+proc icdot::char::capacitance {session vdd input settle} {
+    set ramp [ramp 0.122474e-9]
+    set rise 1e-9
+    set fall [expr {$rise + $settle}]
+    drive $session $input [pwl $vdd $ramp 0 [list $rise 1 $fall 0]]
+    icdot::spice::send $session "tran 1p [expr {$fall + $settle}]"
+    set in [string tolower $input]
+    set up [measure $session qup "integ i(v$in) from=$rise to=[expr {$fall - 0.1e-9}]"]
+    set down [measure $session qdown "integ i(v$in) from=$fall to=[expr {$fall + $settle - 0.1e-9}]"]
+    return [list [expr {-$up / $vdd * 1e12}] [expr {$down / $vdd * 1e12}]]
+}
+
+proc icdot::char::cell {root cell corner} {
+    variable recipes
+    set recipe [dict get $recipes $cell]
+    set values [icdot::spice::corner $corner]
+    set vdd [dict get $values vdd]
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file exists $netlist]} {
+        icdot::fail icdot::char "no extracted netlist $netlist (icdot::build $cell)"
+    }
+    set ports [icdot::subckt_ports $netlist $cell]
+    set dir [file join $root build char $cell $corner]
+    file delete -force $dir
+    file mkdir $dir
+    set started [clock milliseconds]
+
+    set output [dict get $recipe output]
+    if {[dict get $recipe kind] eq "inverter"} {
+        set inputs [list [dict get $recipe input]]
+    } else {
+        set inputs [concat [list [dict get $recipe clock]] [dict get $recipe inputs]]
+    }
+    bench [file join $dir bench.spice] $cell $ports $inputs $output
+    set session [icdot::spice::start $dir [icdot::spice::deck "$cell $corner" $corner [list $netlist [file join $dir bench.spice]]]]
+    puts "$cell $corner: characterising in $dir"
+
+    # Gear integration with a tight truncation error keeps the steps short
+    # wherever a node moves, so the maximum step can follow the input ramp.
+    icdot::spice::send $session "option method=gear trtol=0.15"
+    try {
+        set measured [[dict get $recipe kind] $session $vdd $recipe]
+        set transients [icdot::spice::transients $session]
+    } finally {
+        icdot::spice::stop $session
+    }
+
+    set area [icdot::lef_area [file join $root build lef $cell.lef]]
+    set group [icdot::liberty::cell [dict merge $measured [dict create name $cell area $area \
+        function [dict get $recipe function] output $output slews $::icdot::char::slews \
+        loads [dict get $recipe loads]]]]
+    set path [file join $root build lib $corner $cell.lib]
+    icdot::write_file $path [icdot::liberty::merge $corner [list $group]]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts [format "%s %s: %d transients, %.1f s, wrote %s" $cell $corner $transients $seconds $path]
+    return [dict create transients $transients seconds $seconds path $path]
+}
+
+proc icdot::char::merge {root corner} {
+    set groups {}
+    foreach cell [icdot::cells $root] {
+        set path [file join $root build lib $corner $cell.lib]
+        if {![file exists $path]} {
+            icdot::fail icdot::char "no characterised $cell at $corner ($path)"
+        }
+        lappend groups [icdot::liberty::group [icdot::read_file $path]]
+    }
+    set path [file join $root build lib icdot__[icdot::liberty::corner_name $corner].lib]
+    icdot::write_file $path [icdot::liberty::merge $corner $groups]
+    puts "merged [llength $groups] cells into $path"
+    return $path
+}
+
+# Truth of a Liberty function for an assignment of pin names to 0 or 1.
+proc icdot::char::evaluate {function assignment} {
+    set text [string map {& " && " | " || " ! " !"} $function]
+    foreach name [lsort -decreasing -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} [dict keys $assignment]] {
+        regsub -all "\\m$name\\M" $text [dict get $assignment $name] text
+    }
+    if {[regexp {[A-Za-z_]} $text]} {
+        icdot::fail icdot "function $function has a pin without a value: $text"
+    }
+    return [expr $text]
+}
+
+# Sets of inputs, as lists of the high ones, with the fewest high
+# inputs among those for which test returns 1, in the order of inputs.
+proc icdot::char::fewest {inputs test} {
+    set best {}
+    set count [llength $inputs]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set high {}
+        for {set bit 0} {$bit < $count} {incr bit} {
+            if {$code & (1 << ($count - 1 - $bit))} {
+                lappend high [lindex $inputs $bit]
+            }
+        }
+        if {![{*}$test $high]} {
+            continue
+        }
+        if {$best eq "" || [llength $high] < [llength [lindex $best 0]]} {
+            set best [list $high]
+        } elseif {[llength $high] == [llength [lindex $best 0]]} {
+            lappend best $high
+        }
+    }
+    return $best
+}
+
+proc icdot::char::assignment {inputs high extra} {
+    set values $extra
+    foreach input $inputs {
+        dict set values $input [expr {$input in $high}]
+    }
+    return $values
+}
+
+proc icdot::char::inverter {session vdd recipe} {
+    variable slews
+    set input [dict get $recipe input]
+    set output [dict get $recipe output]
+    set loads [dict get $recipe loads]
+
+    # leakage in both states
+    set leakage [dict create "!$input" [expr {[dc_power $session $vdd [dict create $input 0]] * 1e9}] \
+        $input [expr {[dc_power $session $vdd [dict create $input 1]] * 1e9}]]
+    set low [expr {[dict get $leakage "!$input"] * 1e-9 / $vdd}]
+    set high [expr {[dict get $leakage $input] * 1e-9 / $vdd}]
+
+    # input capacitance
+    icdot::spice::send $session "alter cload capacitance = [lindex $loads 0]p"
+    set inputs [dict create $input [capacitance $session $vdd $input 3e-9]]
+
+    # delay, slew and energy tables
+    foreach kind {cell_rise rise_transition cell_fall fall_transition rise_power fall_power} {
+        set table($kind) {}
+    }
+    foreach slew $slews {
+        foreach kind [array names table] {
+            set row($kind) {}
+        }
+        set ramp [ramp [expr {$slew * 1e-9}]]
+        foreach load $loads {
+            set settle [expr {1.5e-9 + $load * 25e-9}]
+            set rise 0.5e-9
+            set fall [expr {$rise + $ramp + $settle}]
+            set end [expr {$fall + $ramp + $settle}]
+            icdot::spice::send $session "alter cload capacitance = ${load}p"
+            drive $session $input [pwl $vdd $ramp 0 [list $rise 1 $fall 0]]
+            transient $session $ramp $end
+            settled $session $vdd $output $fall 0
+            settled $session $vdd $output [expr {$end - 1e-12}] 1
+            lassign [edge $session $vdd $input $output rise fall $rise] delay slew_out
+            lappend row(cell_fall) [expr {$delay * 1e9}]
+            lappend row(fall_transition) [expr {$slew_out * 1e9}]
+            lappend row(fall_power) [expr {[energy $session $vdd $rise $fall $low] * 1e12}]
+            lassign [edge $session $vdd $input $output fall rise $fall] delay slew_out
+            lappend row(cell_rise) [expr {$delay * 1e9}]
+            lappend row(rise_transition) [expr {$slew_out * 1e9}]
+            set charged [expr {$load * 1e-12 * $vdd * $vdd}]
+            lappend row(rise_power) [expr {([energy $session $vdd $fall $end $high] - $charged) * 1e12}]
+        }
+        foreach kind [array names table] {
+            lappend table($kind) $row($kind)
+        }
+    }
+    set arc [dict create pin $input sense negative_unate tables [array get table]]
+    return [dict create inputs $inputs leakage $leakage arcs [list $arc]]
+}
+
+# Footed domino gate. Every table point is one transient of cycles, each
+# a precharge half with CLK low and an evaluation half with CLK high:
+# first one cycle per side state in which the gate evaluates true as CLK
+# rises, then one cycle per input in which that input rises during
+# evaluation with its sensitising side state. Side state inputs rise
+# early in precharge and fall once CLK is fully low. The CLK side states
+# are those with the fewest inputs high, slowest for the rise, and all
+# inputs high, slowest for the fall through precharge. A table holds the
+# slowest side state at each point.
+proc icdot::char::domino {session vdd recipe} {
+    variable slews
+    set clock [dict get $recipe clock]
+    set inputs [dict get $recipe inputs]
+    set output [dict get $recipe output]
+    set function [dict get $recipe function]
+    set loads [dict get $recipe loads]
+
+    # side states
+    set evaluates [fewest $inputs [list apply {{function clock inputs high} {
+        icdot::char::evaluate $function [icdot::char::assignment $inputs $high [dict create $clock 1]]
+    }} $function $clock $inputs]]
+    set sensitising {}
+    foreach input $inputs {
+        set others [lsearch -all -inline -not -exact $inputs $input]
+        set sides [fewest $others [list apply {{function clock inputs input high} {
+            expr {[icdot::char::evaluate $function [icdot::char::assignment $inputs [concat $high [list $input]] [dict create $clock 1]]]
+                && ![icdot::char::evaluate $function [icdot::char::assignment $inputs $high [dict create $clock 1]]]}
+        }} $function $clock $inputs $input]]
+        if {[llength $sides] == 0} {
+            icdot::fail icdot "input $input of $function is never sensitised"
+        }
+        dict set sensitising $input [lindex $sides 0]
+    }
+    # the fall through precharge is slowest with the most pull-downs on
+    if {$inputs ni $evaluates && [evaluate $function [assignment $inputs $inputs [dict create $clock 1]]]} {
+        lappend evaluates $inputs
+    }
+    puts "  CLK side states: [join [lmap high $evaluates {join $high +}] {, }]"
+
+    # Leakage in every state. Precharge states come from the DC operating
+    # point, since a transient would still see the foot charging through a
+    # subthreshold pull-down hundreds of ns later. An evaluation state with
+    # the function false has a second DC solution with X low, so it is
+    # reached legally instead: precharge with the inputs set, then CLK
+    # rises, and the current is read once the foot is grounded.
+    set leakage {}
+    set names [concat [list $clock] $inputs]
+    for {set code 0} {$code < (1 << [llength $names])} {incr code} {
+        set when {}
+        set drives {}
+        set bit [llength $names]
+        foreach name $names {
+            set value [expr {($code >> [incr bit -1]) & 1}]
+            lappend when [expr {$value ? $name : "!$name"}]
+            dict set drives $name $value
+        }
+        if {![dict get $drives $clock]} {
+            set power [dc_power $session $vdd $drives]
+        } else {
+            drive $session $clock [pwl $vdd 1e-11 0 {2e-9 1}]
+            foreach input $inputs {
+                drive $session $input [pwl $vdd 1e-11 0 [list 0.5e-9 [dict get $drives $input]]]
+            }
+            icdot::spice::send $session "tran 10p 10e-9"
+            set power [power $session $names 9e-9 10e-9]
+        }
+        dict set leakage [join $when &] [expr {$power * 1e9}]
+    }
+
+    # input capacitance, in precharge with the other inputs low
+    icdot::spice::send $session "alter cload capacitance = [lindex $loads 0]p"
+    set capacitances {}
+    foreach input $names {
+        foreach other $names {
+            drive $session $other [pwl $vdd 1e-11 0 {}]
+        }
+        dict set capacitances $input [capacitance $session $vdd $input 3e-9]
+    }
+
+    # tables
+    set clock_tables {}
+    set input_tables {}
+    foreach slew $slews {
+        set ramp [ramp [expr {$slew * 1e-9}]]
+        foreach load $loads {
+            set point [domino_point $session $vdd $clock $inputs $output $evaluates $sensitising $ramp $load]
+            dict lappend clock_tables points [dict get $point clock]
+            foreach input $inputs {
+                dict lappend input_tables $input [dict get $point $input]
+            }
+        }
+    }
+
+    # arcs: CLK both edges, each input rising
+    set count [llength $loads]
+    set tables {}
+    foreach kind {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} index {0 1 2 3 4 5} {
+        dict set tables $kind [rows [lmap values [dict get $clock_tables points] {lindex $values $index}] $count]
+    }
+    set arcs [list [dict create pin $clock sense positive_unate tables $tables]]
+    foreach input $inputs {
+        set tables {}
+        foreach kind {cell_rise rise_transition rise_power} index {0 1 2} {
+            dict set tables $kind [rows [lmap values [dict get $input_tables $input] {lindex $values $index}] $count]
+        }
+        lappend arcs [dict create pin $input sense positive_unate tables $tables]
+    }
+    return [dict create inputs $capacitances leakage $leakage arcs $arcs]
+}
+
+proc icdot::char::rows {values count} {
+    set rows {}
+    for {set start 0} {$start < [llength $values]} {incr start $count} {
+        lappend rows [lrange $values $start [expr {$start + $count - 1}]]
+    }
+    return $rows
+}
+
+# One table point of a domino gate. Returns, for CLK, the slowest rise
+# delay, its slew and energy, and the slowest fall delay, its slew and
+# energy over the side states, and for each input its rise delay, slew
+# and energy, delays and slews in ns and energies in pJ.
+proc icdot::char::domino_point {session vdd clock inputs output evaluates sensitising ramp load} {
+    set settle [expr {2e-9 + $load * 60e-9}]
+    set half [expr {2 * $ramp + $settle + 1e-9}]
+    icdot::spice::send $session "alter cload capacitance = ${load}p"
+
+    # the cycles
+    set cycles {}
+    foreach high $evaluates {
+        lappend cycles [list clock $high {}]
+    }
+    foreach input $inputs {
+        lappend cycles [list input [dict get $sensitising $input] $input]
+    }
+    set clock_edges {}
+    set input_edges {}
+    foreach input $inputs {
+        dict set input_edges $input {}
+    }
+    set start 0.2e-9
+    set times {}
+    set previous {}
+    foreach cycle $cycles {
+        lassign $cycle kind sides late
+        set set_time [expr {$start + $ramp + $settle + 0.2e-9}]
+        foreach input $previous {
+            dict lappend input_edges $input [expr {$start + $ramp + $settle}] 0
+        }
+        foreach input $sides {
+            dict lappend input_edges $input [expr {$set_time + $ramp + 0.1e-9}] 1
+        }
+        set rise [expr {$start + $half}]
+        dict lappend clock_edges $rise 1
+        set late_time ""
+        if {$late ne ""} {
+            set late_time [expr {$rise + $ramp + 0.2e-9}]
+            dict lappend input_edges $late $late_time 1
+        }
+        set fall [expr {$start + 2 * $half}]
+        dict lappend clock_edges $fall 0
+        lappend times [list $kind $late $start $rise $late_time $fall]
+        set previous [concat $sides [expr {$late eq "" ? {} : [list $late]}]]
+        set start $fall
+    }
+    set end [expr {$start + $ramp + $settle + 0.2e-9}]
+    foreach input $previous {
+        dict lappend input_edges $input [expr {$start + $ramp + $settle}] 0
+    }
+
+    # drive and run
+    drive $session $clock [pwl $vdd $ramp 0 [flatten $clock_edges]]
+    foreach input $inputs {
+        drive $session $input [pwl $vdd $ramp 0 [dict get $input_edges $input]]
+    }
+    transient $session $ramp $end
+
+    # measure each cycle
+    set charged [expr {$load * 1e-12 * $vdd * $vdd}]
+    set clock_rise {}
+    set clock_fall {}
+    set result {}
+    foreach entry $times {
+        lassign $entry kind late start rise late_time fall
+        settled $session $vdd $output $rise 0
+        settled $session $vdd $output [expr {$fall + $ramp + $settle}] 0
+        set quiet [current $session [expr {$rise - 0.3e-9}] [expr {$rise - 0.05e-9}]]
+        set after [current $session [expr {$fall - 0.3e-9}] [expr {$fall - 0.05e-9}]]
+        set fallen [expr {$fall + $ramp + $settle}]
+        lassign [edge $session $vdd $clock $output fall fall $fall] fall_delay fall_slew
+        set fall_energy [energy $session $vdd $fall $fallen $after]
+        if {$kind eq "clock"} {
+            lassign [edge $session $vdd $clock $output rise rise $rise] delay slew
+            set energy [expr {[energy $session $vdd $rise $fall $quiet] - $charged}]
+            lappend clock_rise [list [expr {$delay * 1e9}] [expr {$slew * 1e9}] [expr {$energy * 1e12}]]
+            lappend clock_fall [list [expr {$fall_delay * 1e9}] [expr {$fall_slew * 1e9}] [expr {$fall_energy * 1e12}]]
+        } else {
+            set before [current $session [expr {$late_time - 0.15e-9}] [expr {$late_time - 0.02e-9}]]
+            lassign [edge $session $vdd $late $output rise rise $late_time] delay slew
+            set energy [expr {[energy $session $vdd $late_time $fall $before] - $charged}]
+            dict set result $late [list [expr {$delay * 1e9}] [expr {$slew * 1e9}] [expr {$energy * 1e12}]]
+        }
+    }
+    dict set result clock [concat [slowest $clock_rise] [slowest $clock_fall]]
+    return $result
+}
+
+# the entry with the largest delay, the first of equals
+proc icdot::char::slowest {entries} {
+    set best [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[lindex $entry 0] > [lindex $best 0]} {
+            set best $entry
+        }
+    }
+    return $best
+}
+
+proc icdot::char::flatten {edges} {
+    set flat {}
+    foreach {time value} $edges {
+        lappend flat $time $value
+    }
+    return $flat
+}

@@ -1,0 +1,225 @@
+# Liberty writer
+
+# Writes the library header of a corner and the cell groups that
+# icdot::char measures, in the units and templates of the hd library:
+# ns, pF, V, pJ for internal energy and nW for leakage. A cell group is
+# its own file under build/lib/CORNER/, and the merge joins the groups in
+# the configuration's cell order under one header.
+
+namespace eval icdot::liberty {}
+
+proc icdot::liberty::number {value} {
+    if {![string is double -strict $value]} {
+        icdot::fail icdot "Liberty value '$value' is not a number"
+    }
+    return [format %.7g $value]
+}
+
+proc icdot::liberty::list_of {values} {
+    return "\"[join [lmap value $values {number $value}] {, }]\""
+}
+
+proc icdot::liberty::corner_name {corner} {
+    set values [icdot::spice::corner $corner]
+    set temp [dict get $values temp]
+    set sign [expr {$temp < 0 ? "n" : ""}]
+    set volts [string map {. v} [format %.2f [dict get $values vdd]]]
+    return [format %s_%s%03dC_%s [dict get $values process] $sign [expr {abs(int($temp))}] $volts]
+}
+
+proc icdot::liberty::header {corner} {
+    set values [icdot::spice::corner $corner]
+    set name [corner_name $corner]
+    set lines [list "library (\"icdot__$name\") \{" \
+        "    delay_model : \"table_lookup\";" \
+        "    time_unit : \"1ns\";" \
+        "    voltage_unit : \"1V\";" \
+        "    current_unit : \"1mA\";" \
+        "    pulling_resistance_unit : \"1kohm\";" \
+        "    leakage_power_unit : \"1nW\";" \
+        "    capacitive_load_unit (1.0, \"pf\");" \
+        "    default_max_transition : 1.5;" \
+        "    default_cell_leakage_power : 0.0;" \
+        "    default_fanout_load : 1.0;" \
+        "    default_inout_pin_cap : 0.0;" \
+        "    default_input_pin_cap : 0.0;" \
+        "    default_output_pin_cap : 0.0;" \
+        "    input_threshold_pct_rise : 50.0;" \
+        "    input_threshold_pct_fall : 50.0;" \
+        "    output_threshold_pct_rise : 50.0;" \
+        "    output_threshold_pct_fall : 50.0;" \
+        "    slew_lower_threshold_pct_rise : 20.0;" \
+        "    slew_lower_threshold_pct_fall : 20.0;" \
+        "    slew_upper_threshold_pct_rise : 80.0;" \
+        "    slew_upper_threshold_pct_fall : 80.0;" \
+        "    slew_derate_from_library : 1.0;" \
+        "    nom_process : 1.0;" \
+        "    nom_voltage : [number [dict get $values vdd]];" \
+        "    nom_temperature : [number [dict get $values temp]];" \
+        "    default_operating_conditions : \"$name\";" \
+        "    operating_conditions (\"$name\") \{" \
+        "        process : 1.0;" \
+        "        voltage : [number [dict get $values vdd]];" \
+        "        temperature : [number [dict get $values temp]];" \
+        "    \}" \
+        "    voltage_map (\"VPWR\", [number [dict get $values vdd]]);" \
+        "    voltage_map (\"VPB\", [number [dict get $values vdd]]);" \
+        "    voltage_map (\"VGND\", 0.0);" \
+        "    voltage_map (\"VNB\", 0.0);" \
+        "    lu_table_template (\"del_1_7_7\") \{" \
+        "        variable_1 : \"input_net_transition\";" \
+        "        variable_2 : \"total_output_net_capacitance\";" \
+        "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");" \
+        "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");" \
+        "    \}" \
+        "    power_lut_template (\"power_outputs_1\") \{" \
+        "        variable_1 : \"input_transition_time\";" \
+        "        variable_2 : \"total_output_net_capacitance\";" \
+        "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");" \
+        "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");" \
+        "    \}"]
+    return [join $lines \n]\n
+}
+
+# A table group: rows over index_1, columns over index_2.
+proc icdot::liberty::table {indent kind template index1 index2 rows} {
+    set pad [string repeat " " $indent]
+    if {[llength $rows] != [llength $index1]} {
+        icdot::fail icdot "$kind has [llength $rows] rows for [llength $index1] index values"
+    }
+    set lines [list "$pad$kind (\"$template\") \{" \
+        "$pad    index_1 ([list_of $index1]);" \
+        "$pad    index_2 ([list_of $index2]);"]
+    set quoted {}
+    foreach row $rows {
+        if {[llength $row] != [llength $index2]} {
+            icdot::fail icdot "$kind has a row of [llength $row] values for [llength $index2] index values"
+        }
+        lappend quoted [list_of $row]
+    }
+    lappend lines "$pad    values ([join $quoted ", \\\n$pad        "]);" "$pad\}"
+    return [join $lines \n]
+}
+
+# The cell group of a measured cell. cell is a dict: name area function
+# output inputs (name -> {rise fall} capacitance in pF), leakage (when
+# -> nW), slews (ns), loads (pF), arcs (list of dicts: pin sense tables,
+# where tables maps cell_rise rise_transition cell_fall fall_transition
+# rise_power fall_power to rows of values).
+proc icdot::liberty::cell {cell} {
+    set name [dict get $cell name]
+    set slews [dict get $cell slews]
+    set loads [dict get $cell loads]
+    set lines [list "    cell (\"$name\") \{" \
+        "        area : [number [dict get $cell area]];" \
+        "        dont_use : true;"]
+    set leakage [dict get $cell leakage]
+    set total 0.0
+    dict for {when value} $leakage {
+        lappend lines "        leakage_power () \{" "            value : [number $value];" "            when : \"$when\";" "        \}"
+        set total [expr {$total + $value}]
+    }
+    lappend lines "        cell_leakage_power : [number [expr {$total / [dict size $leakage]}]];"
+    foreach {pin type bias} {VGND primary_ground VNB VNB pwell "" VPB nwell "" VPWR primary_power VPB} {
+        lappend lines "        pg_pin (\"$pin\") \{" "            pg_type : \"$type\";" "            voltage_name : \"$pin\";"
+        if {$bias ne ""} {
+            lappend lines "            related_bias_pin : \"$bias\";"
+        }
+        lappend lines "        \}"
+    }
+    dict for {pin capacitance} [dict get $cell inputs] {
+        lassign $capacitance rise fall
+        lappend lines "        pin (\"$pin\") \{" \
+            "            direction : \"input\";" \
+            "            capacitance : [number [expr {max($rise, $fall)}]];" \
+            "            rise_capacitance : [number $rise];" \
+            "            fall_capacitance : [number $fall];" \
+            "            max_transition : 1.5;" \
+            "            related_power_pin : \"VPWR\";" \
+            "            related_ground_pin : \"VGND\";" \
+            "        \}"
+    }
+    set output [dict get $cell output]
+    lappend lines "        pin (\"$output\") \{" \
+        "            direction : \"output\";" \
+        "            function : \"[dict get $cell function]\";" \
+        "            max_capacitance : [number [lindex $loads end]];" \
+        "            related_power_pin : \"VPWR\";" \
+        "            related_ground_pin : \"VGND\";"
+    foreach arc [dict get $cell arcs] {
+        set tables [dict get $arc tables]
+        lappend lines "            timing () \{" \
+            "                related_pin : \"[dict get $arc pin]\";" \
+            "                timing_sense : \"[dict get $arc sense]\";" \
+            "                timing_type : \"combinational\";"
+        foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+            if {[dict exists $tables $kind]} {
+                lappend lines [table 16 $kind del_1_7_7 $slews $loads [dict get $tables $kind]]
+            }
+        }
+        lappend lines "            \}"
+        lappend lines "            internal_power () \{" "                related_pin : \"[dict get $arc pin]\";"
+        foreach kind {rise_power fall_power} {
+            if {[dict exists $tables $kind]} {
+                lappend lines [table 16 $kind power_outputs_1 $slews $loads [dict get $tables $kind]]
+            }
+        }
+        lappend lines "            \}"
+    }
+    lappend lines "        \}" "    \}"
+    return [join $lines \n]\n
+}
+
+# the cell group of a one-cell Liberty file that merge wrote
+proc icdot::liberty::group {text} {
+    set start [string first "\n    cell (\"" $text]
+    set end [string last "\n\}" $text]
+    if {$start < 0 || $end < $start} {
+        icdot::fail icdot "no cell group in a Liberty file"
+    }
+    return [string range $text [expr {$start + 1}] $end]
+}
+
+# Join cell groups in the given order under the corner's header.
+proc icdot::liberty::merge {corner groups} {
+    set text "/* Generated by icdot::char -merge. Do not edit. */\n[header $corner]"
+    foreach group $groups {
+        append text \n $group
+    }
+    append text "\}\n"
+    return $text
+}
+
+# One table of one arc in a Liberty file that this writer made, as a
+# dict of index_1, index_2 and rows, or empty when the arc lacks it.
+# Delay and slew tables sit in the arc's timing group, energy tables in
+# its internal_power group.
+proc icdot::liberty::read {text pin kind} {
+    set group [expr {$kind in {rise_power fall_power} ? "internal_power () \{" : "timing () \{"}]
+    set template [expr {$kind in {rise_power fall_power} ? "power_outputs_1" : "del_1_7_7"}]
+    set at 0
+    set arc ""
+    while {[set at [string first $group $text $at]] >= 0} {
+        set end [string first "\n            \}" $text $at]
+        set body [string range $text $at $end]
+        if {[string first "related_pin : \"$pin\";" $body] >= 0} {
+            set arc $body
+            break
+        }
+        incr at
+    }
+    if {$arc eq ""} {
+        icdot::fail icdot "no arc from $pin"
+    }
+    set pattern "$kind \\(\"$template\"\\) "
+    append pattern {\{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \((.*?)\);}
+    if {![regexp $pattern $arc -> index1 index2 values]} {
+        return {}
+    }
+    set rows {}
+    foreach {match row} [regexp -all -inline {"([^"]*)"} $values] {
+        lappend rows [split [string map {" " ""} $row] ,]
+    }
+    return [dict create index_1 [split [string map {" " ""} $index1] ,] \
+        index_2 [split [string map {" " ""} $index2] ,] rows $rows]
+}

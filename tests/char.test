@@ -1,0 +1,128 @@
+# Characterisation logic and the Liberty writer
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+puts "char: functions and side states"
+
+test evaluate-or {the domino function evaluates with CLK and one input} -body {
+    list [icdot::char::evaluate "(CLK&(A|B|C|D))" {CLK 1 A 0 B 1 C 0 D 0}] \
+        [icdot::char::evaluate "(CLK&(A|B|C|D))" {CLK 0 A 1 B 1 C 1 D 1}]
+} -result {1 0}
+
+test evaluate-names {a name that contains another pin's name is substituted whole} -body {
+    icdot::char::evaluate "(CLK&(A1&A2|B1))" {CLK 1 A1 1 A2 0 B1 1}
+} -result 1
+
+test evaluate-missing {a pin without a value is an error} -body {
+    message {icdot::char::evaluate "(CLK&(A|B))" {CLK 1 A 0}}
+} -match glob -result {icdot: function (CLK&(A|B)) has a pin without a value*}
+
+test fewest-or4 {an OR4 evaluates true with any one input} -body {
+    icdot::char::fewest {A B C D} {apply {{high} {expr {[llength $high] > 0}}}}
+} -result {D C B A}
+
+test fewest-ao21 {AND-OR evaluates true with B1 alone} -body {
+    icdot::char::fewest {A1 A2 B1} {apply {{high} {
+        icdot::char::evaluate "(CLK&(A1&A2|B1))" [icdot::char::assignment {A1 A2 B1} $high {CLK 1}]
+    }}}
+} -result {B1}
+
+test fewest-none {a function never true gives no side state} -body {
+    icdot::char::fewest {A B} {apply {{high} {return 0}}}
+} -result {}
+
+puts "char: picking the slowest side state"
+
+test slowest-first {the slowest entry wins when it comes first} -body {
+    icdot::char::slowest {{0.20 0.05 1} {0.10 0.04 2}}
+} -result {0.20 0.05 1}
+
+test slowest-last {the slowest entry wins when it comes last} -body {
+    icdot::char::slowest {{0.10 0.04 2} {0.20 0.05 1}}
+} -result {0.20 0.05 1}
+
+test slowest-equal {of equal delays the first entry is kept} -body {
+    icdot::char::slowest {{0.10 0.04 2} {0.10 0.05 1}}
+} -result {0.10 0.04 2}
+
+test rows-chunk {a flat list of 2 x 3 values makes two rows} -body {
+    icdot::char::rows {1 2 3 4 5 6} 3
+} -result {{1 2 3} {4 5 6}}
+
+puts "char: the Liberty writer"
+
+test corner-names {corner names follow the hd convention} -body {
+    lmap corner {tt ss ss_cold} {icdot::liberty::corner_name $corner}
+} -result {tt_025C_1v80 ss_100C_1v60 ss_n040C_1v60}
+
+test number-garbled {a value that is not a number stops the writer} -body {
+    message {icdot::liberty::number 0.1x}
+} -result {icdot: Liberty value '0.1x' is not a number}
+
+test table-rows {a table with a missing row stops the writer} -body {
+    message {icdot::liberty::table 0 cell_rise del_1_7_7 {0.01 0.1} {0.001 0.002} {{1 2}}}
+} -result {icdot: cell_rise has 1 rows for 2 index values}
+
+test table-columns {a row with a missing value stops the writer} -body {
+    message {icdot::liberty::table 0 cell_rise del_1_7_7 {0.01 0.1} {0.001 0.002} {{1 2} {3}}}
+} -result {icdot: cell_rise has a row of 1 values for 2 index values}
+
+test capacitance-greatest {the pin capacitance is the greater of rise and fall, in both orders} -body {
+    set cell [dict create name test_cell area 1 function "(!A)" output Y slews {0.01} loads {0.001} \
+        leakage {!A 1 A 3} arcs {} inputs {A {0.002 0.003}}]
+    set first [regexp -inline {capacitance : [0-9.e-]+} [icdot::liberty::cell $cell]]
+    dict set cell inputs {A {0.003 0.002}}
+    list $first [regexp -inline {capacitance : [0-9.e-]+} [icdot::liberty::cell $cell]] \
+        [regexp -inline {cell_leakage_power : [0-9.e-]+} [icdot::liberty::cell $cell]]
+} -result {{{capacitance : 0.003}} {{capacitance : 0.003}} {{cell_leakage_power : 2}}}
+
+test group-garbled {a file without a cell group stops the merge} -body {
+    message {icdot::liberty::group "library (x) \{\n\}\n"}
+} -result {icdot: no cell group in a Liberty file}
+
+puts "char: commands"
+
+test char-unknown-cell {an unknown cell is refused} -body {
+    message {icdot::char icdot_nocell_1 -corner tt}
+} -match glob -result {icdot::char: unknown cell icdot_nocell_1 *}
+
+test char-unknown-corner {an unknown corner is refused} -body {
+    message {icdot::char icdot_clkinv_2 -corner nokit_corner}
+} -result {icdot::char: unknown corner 'nokit_corner' (expected tt or ss)}
+
+test char-unknown-option {an unknown option is refused} -body {
+    message {icdot::char icdot_clkinv_2 -corner tt -load 5f}
+} -match glob -result {icdot::char: unknown option -load *}
+
+test merge-missing {a merge with a cell not characterised is refused} -body {
+    set dir [scratch merge_missing {}]
+    message {icdot::char -merge -corner tt -root $dir}
+} -match glob -result {icdot::char: no characterised icdot_clkinv_2 at tt *}
+
+test merge-order {the merged file follows the configuration, whatever order the cells were made in} -body {
+    set results {}
+    foreach order {{icdot_clkinv_2 icdot_dor4_1} {icdot_dor4_1 icdot_clkinv_2}} {
+        set dir [scratch merge_[join $order _] {}]
+        foreach cell $order {
+            set text [icdot::liberty::merge tt [list "    cell (\"$cell\") \{\n    \}\n"]]
+            icdot::write_file [file join $dir build lib tt $cell.lib] $text
+            after 20
+        }
+        lappend results [icdot::read_file [icdot::char::merge $dir tt]]
+    }
+    list [expr {[lindex $results 0] eq [lindex $results 1]}] \
+        [expr {[string first icdot_clkinv_2 [lindex $results 0]] < [string first icdot_dor4_1 [lindex $results 0]]}]
+} -result {1 1}
+
+puts "char: specify delays"
+
+test nearest-both-orders {the nearest index is found in either order of values} -body {
+    list [icdot::verilog::nearest {0.0005 0.0046 0.014} 0.005] [icdot::verilog::nearest {0.014 0.0046 0.0005} 0.005]
+} -result {1 1}
+
+test verilog-missing-lib {a cell without a tt Liberty file has no Verilog view} -body {
+    set dir [scratch verilog_missing icdot_clkinv_2]
+    message {icdot::verilog icdot_clkinv_2 -root $dir}
+} -match glob -result {icdot::verilog: no tt Liberty file *}
+
+cleanupTests

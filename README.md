@@ -32,12 +32,13 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell and runs the layout checks on each (the main job) |
-| `make ci` | everything CI runs: build, the project's tests, `signoff run` whole, then the open items. Each stage prints its time against its budget. |
+| `make` | builds every cell, runs the layout checks on each and characterises them at tt and ss (the main job) |
+| `make ci` | everything CI runs: build, characterisation, the project's tests, `signoff run` whole, then the open items. Each stage prints its time against its budget. |
+| `make char` | Liberty per cell and corner with `make -j`, the merged `build/lib/icdot__*.lib`, and the Verilog views with specify delays |
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
 | `make netlists` | netlists every schematic in `cells/`, drawn or not |
 | `make studies` | the schematic studies of icdot_dfxtp_1 (clock inverter crossing, timing, master write) into `reports/dfxtp_schematic.md`. CI never runs them, and a test fails when the report no longer matches the schematic. |
-| `make views` | copies the built LEF files over `lef/`. CI never runs it. |
+| `make views` | copies the built LEF, Liberty and Verilog views over `lef/`, `lib/` and `verilog/`. CI never runs it. |
 | `make layouts` | repaints `cells/CELL/CELL.mag` from `cells/CELL/layout.tcl`. CI never runs it. |
 
 The Tcl package `icdot` loads in tclsh and in Magic. From the shell you run its commands through `tclsh tcl/icdot/cli.tcl`.
@@ -46,6 +47,8 @@ The Tcl package `icdot` loads in tclsh and in Magic. From the shell you run its 
 |---|---|
 | `icdot::build CELL` | repaints the layout and compares it with the committed `.mag`, netlists the schematic with xschem, writes `build/gds` and `build/lef` with Magic, and runs `signoff extract` for `build/extracted/CELL.spice` |
 | `icdot::verify CELL` | runs `signoff run signoff/icdot.toml --only drc,lvs,lef,abutment,original` and prints the cell's items and the verdict |
+| `icdot::char CELL -corner C` | characterises a cell at tt or ss on its extracted netlist into `build/lib/C/CELL.lib`, printing its transient count and time. `icdot::char -merge -corner C` joins the cells in the configuration's order. |
+| `icdot::verilog CELL` | writes `build/verilog/CELL.v`, the model of `cells/CELL/CELL.v` with specify delays from the tt Liberty file |
 | `icdot::netlist CELL` | netlists the schematic of any cell folder into `build/netlist/CELL.spice`, before the cell is drawn and listed in the configuration |
 
 The commands take `-root DIR` for another copy of the project, reject an unknown cell or option with a one-line error and a non-zero exit, and write only under `build/`. Magic in batch mode exits 0 after a Tcl error, so `icdot::build` judges its outputs, not Magic's exit status.
@@ -55,8 +58,8 @@ The commands take `-root DIR` for another copy of the project, reject an unknown
 | Folder | Holds |
 |---|---|
 | `tcl/icdot/` | the Tcl package, the template painter and the Magic scripts |
-| `cells/CELL/` | schematic, symbol, layout script, painted layout and Verilog model of each cell |
-| `lef/` | committed LEF views, compared with the built ones by `signoff run` |
+| `cells/CELL/` | schematic, symbol, layout script, painted layout and Verilog function model of each cell |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, compared with the built ones by `signoff run` |
 | `benches/` | ngspice decks |
 | `scripts/` | the stage timer of `make ci` and the study scripts |
 | `signoff/` | `icdot.toml`, the locked limits copy and `pending` |
