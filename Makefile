@@ -13,11 +13,13 @@ CORNERS := tt ss
 JOBS ?= $(shell nproc)
 LIBNAME_tt := tt_025C_1v80
 LIBNAME_ss := ss_100C_1v60
-# longest first, so that make -j starts the domino cells early
-CHAR_ORDER := $(filter icdot_dor%,$(CELLS)) $(filter-out icdot_dor%,$(CELLS))
+# Cells with a characterisation recipe, longest first, so that make -j
+# starts the domino cells early. icdot_dfxtp_1 has no recipe yet.
+CHARACTERISED := $(filter-out icdot_dfxtp_1,$(CELLS))
+CHAR_ORDER := $(filter icdot_dor%,$(CHARACTERISED)) $(filter-out icdot_dor%,$(CHARACTERISED))
 CELL_LIBS := $(foreach cell,$(CHAR_ORDER),$(foreach corner,$(CORNERS),build/lib/$(corner)/$(cell).lib))
 LIBS := $(foreach corner,$(CORNERS),build/lib/icdot__$(LIBNAME_$(corner)).lib)
-VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
+VERILOG := $(foreach cell,$(CHARACTERISED),build/verilog/$(cell).v)
 
 .PHONY: all netlists build verify char ci test signoff pending views layouts studies clean
 
@@ -85,6 +87,7 @@ layouts:
 # Schematic studies of icdot_dfxtp_1, one process per corner. CI never
 # runs them; reports/dfxtp_schematic.md records the netlist they used.
 STUDY := build/study
+EXTRACTED_DFXTP := build/extracted/icdot_dfxtp_1.spice
 studies: netlists
 	@mkdir -p $(STUDY)
 	@pids=""; for corner in $(CORNERS); do \
@@ -93,8 +96,13 @@ studies: netlists
 	done; \
 	for corner in ss ss_cold; do \
 	    $(TCLSH) scripts/dfxtp_write.tcl $$corner build/netlist/icdot_dfxtp_1.spice $(STUDY)/write_$$corner.txt & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
-	$(TCLSH) scripts/dfxtp_report.tcl build/netlist/icdot_dfxtp_1.spice $(STUDY) reports/dfxtp_schematic.md
+	done; \
+	if [ -f $(EXTRACTED_DFXTP) ]; then for corner in $(CORNERS); do \
+	    $(TCLSH) scripts/dfxtp_study.tcl $$corner $(EXTRACTED_DFXTP) $(STUDY)/extracted_$$corner.txt & pids="$$pids $$!"; \
+	done; fi; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(TCLSH) scripts/dfxtp_report.tcl build/netlist/icdot_dfxtp_1.spice $(STUDY) reports/dfxtp_schematic.md \
+	    $(if $(wildcard $(EXTRACTED_DFXTP)),$(EXTRACTED_DFXTP))
 
 clean:
 	rm -rf build

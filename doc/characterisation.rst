@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-This page describes how the library's cells are measured and what the measurements gave. It covers the Liberty characterisation of the drawn cells, icdot_clkinv_2 and icdot_dor4_1, and the schematic of icdot_dfxtp_1, the transmission-gate flip-flop that launches and captures the domino gates. The flip-flop's layout, its Liberty tables and its figures after extraction follow in later steps.
+This page describes how the library's cells are measured and what the measurements gave. It covers the Liberty characterisation of icdot_clkinv_2 and icdot_dor4_1, and the timing of icdot_dfxtp_1, the transmission-gate flip-flop that launches and captures the domino gates, on its schematic and after extraction. The flip-flop's Liberty tables follow in a later step.
 
 Liberty characterisation
 ------------------------
@@ -268,11 +268,57 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - -109
      - -106
 
-The schematic has no wiring, so its delays will grow after extraction. Setup plus clock-to-Q, the time a path loses to the flip-flop, is 356 ps for a rising D and 385 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1.
+The schematic has no wiring, so its delays grow after extraction, as the next section shows. On the schematic, setup plus clock-to-Q, the time a path loses to the flip-flop, is 356 ps for a rising D and 385 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1.
+
+After extraction
+----------------
+
+``make studies`` repeats the timing study on the netlist that ``signoff extract`` writes from the drawn cell, and ``reports/dfxtp_schematic.md`` records it beside the schematic's.
+
+.. list-table:: Schematic and extracted icdot_dfxtp_1 (ps)
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+   * - Clock-to-Q, Q rising
+     - 270
+     - 309
+     - 428
+     - 505
+   * - Clock-to-Q, Q falling
+     - 182
+     - 197
+     - 275
+     - 307
+   * - Setup, D rising
+     - 86
+     - 93
+     - 140
+     - 157
+   * - Setup, D falling
+     - 203
+     - 224
+     - 303
+     - 341
+   * - Hold, D rising
+     - -39
+     - -28
+     - -50
+     - -39
+   * - Hold, D falling
+     - -141
+     - -144
+     - -208
+     - -221
+
+Wiring adds 39 ps to clock-to-Q of Q rising and 15 ps to Q falling at tt, 14% and 8%. The extracted cell still reaches Q sooner than hd's dfxtp_1 (335 and 321 ps). Setup plus clock-to-Q is 402 ps for a rising D and 421 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1. Through a falling CLK edge with D opposite to Q, the extracted Q stays within 13 mV of its rail at all seven slews at tt and ss.
 
 Slow clock edges
 ----------------
 
 Because CLK drives the transmission gates without a second buffer, a slow CLK edge leaves both latches of a pair partly open at once. At a 1.5 ns CLK slew and a 0.1 ns D slew, hold of a rising D is -79 ps at tt and +22 ps at ss, against -39 ps and -50 ps at 0.1 ns. Hold of a falling D stays negative, at -334 ps and -549 ps. So hold grows with CLK slew for a rising D and turns positive at ss within hd's slew index. The Liberty file will give hold over the whole CLK slew index, and a max_transition on CLK where the constraint tables show hold growing without bound.
 
-The second review of the plan pointed out that a slow falling CLK edge could pass a D that changed while CLK was high through both latches. ``scripts/dfxtp_study.tcl`` tests it. Q holds 1, or 0, D has moved to the other value during the high phase, and CLK falls at each of hd's seven slew index points from 0.01 to 1.5 ns. At tt and ss, Q stayed within 2 mV of its rail until the next rising edge at every slew. That test runs again on the extracted netlist once the cell is drawn.
+The second review of the plan pointed out that a slow falling CLK edge could pass a D that changed while CLK was high through both latches. ``scripts/dfxtp_study.tcl`` tests it. Q holds 1, or 0, D has moved to the other value during the high phase, and CLK falls at each of hd's seven slew index points from 0.01 to 1.5 ns. At tt and ss, Q stayed within 2 mV of its rail until the next rising edge at every slew on the schematic, and within 13 mV on the extracted netlist.

@@ -118,6 +118,38 @@ You must drive each input from another domino gate or from a flop that changes o
 
 The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once an input is 1 while CLK is 1, and keeps that 1 until CLK falls. When an input falls while CLK is 1, the model prints a warning that names the instance and the input, because that input breaks the rule above.
 
+icdot_dfxtp_1
+-------------
+
+A rising-edge D flip-flop built from two transmission-gate latches. One clock inverter makes CLK_B, and CLK drives the gates directly. D passes an input inverter, so that it lands on gates only, and Q and QN come from separate inverters outside the storage loops. The cell is drawn and clean in layout sign-off. It is not characterised yet, so it has no Liberty group or Verilog view with delays, and ``doc/characterisation.rst`` gives its measured timing.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Q takes D on the rising edge
+   * - D
+     - input
+     - data
+   * - Q
+     - output
+     - the stored value
+   * - QN
+     - output
+     - the inverse of Q
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - nwell and substrate
+
+The layout places, from left to right, the input inverter, the master gate pair, the master loop inverters, the slave gate pair, the slave loop and Q inverters, the QN inverter and the clock inverter. Two met1 lines carry CLK and CLK_B over the four transmission gates, and two short met1 jumpers carry M and S. The pfets of 1.26 um and 1.47 um are split into two fingers.
+
 Area against hd
 ---------------
 
@@ -142,8 +174,22 @@ Area against hd
      - sky130_fd_sc_hd__or4_1
      - 7.507
      - 6
+   * - icdot_dfxtp_1
+     - 26.275
+     - 21
+     - sky130_fd_sc_hd__dfxbp_1 (Q and Q_N)
+     - 23.773
+     - 19
+   * - icdot_dfxtp_1
+     - 26.275
+     - 21
+     - sky130_fd_sc_hd__dfxtp_1 (Q only)
+     - 20.019
+     - 16
 
 icdot_dor4_1 is 1.8 times the area of or4_1. It holds ten devices against or4_1's ten, but its pull-down row needs a separate foot bar and dynamic node bar, and its keeper has a 0.8 um channel.
+
+icdot_dfxtp_1 is 1.1 times the area of dfxbp_1, the hd flip-flop that also has an inverted output. Its pfet row holds 16 gates, because the input, forward and clock inverters each need two fingers.
 
 Delay and energy against hd
 ---------------------------

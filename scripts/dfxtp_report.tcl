@@ -1,6 +1,6 @@
 # icdot_dfxtp_1 schematic study report
 
-# tclsh scripts/dfxtp_report.tcl NETLIST STUDY_DIR REPORT
+# tclsh scripts/dfxtp_report.tcl NETLIST STUDY_DIR REPORT ?EXTRACTED?
 # Collects the figures that scripts/clock_crossing.tcl and
 # scripts/dfxtp_study.tcl wrote for tt and ss, and scripts/dfxtp_write.tcl
 # for ss and ss_cold, into a Markdown report,
@@ -10,11 +10,11 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icdot
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: dfxtp_report.tcl NETLIST STUDY_DIR REPORT"
+if {[llength $argv] ni {3 4}} {
+    puts stderr "usage: dfxtp_report.tcl NETLIST STUDY_DIR REPORT ?EXTRACTED?"
     exit 2
 }
-lassign $argv netlist study report
+lassign $argv netlist study report extracted
 set corners {tt ss}
 
 proc figures {path} {
@@ -115,6 +115,39 @@ foreach value {1 0} {
     foreach level {1 0} {
         lappend lines "| $value | $level | [format %.2f [figure $write ss write_m${value}_level$level]] | [format %.2f [figure $write ss_cold write_m${value}_level$level]] |"
     }
+}
+if {$extracted ne ""} {
+    set after {}
+    foreach corner $corners {
+        dict set after $corner [figures [file join $study extracted_$corner.txt]]
+    }
+    lappend lines "" "## After extraction" "" \
+        "The same timing on the netlist of \`signoff extract\`, MD5 [icdot::netlist_digest $extracted] without comment lines." "" \
+        "| Figure | tt schematic | tt extracted | ss schematic | ss extracted |" "|---|---|---|---|---|"
+    foreach {name label} {
+        tcq_rise "Clock-to-Q, Q rising"
+        tcq_fall "Clock-to-Q, Q falling"
+        setup_rise "Setup, D rising"
+        setup_fall "Setup, D falling"
+        hold_rise "Hold, D rising"
+        hold_fall "Hold, D falling"} {
+        set cells [list $label]
+        foreach corner $corners {
+            lappend cells [ps [figure $timing $corner $name]] [ps [figure $after $corner $name]]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    set worst 0
+    foreach corner $corners {
+        foreach slew {0.01 0.023 0.0531 0.1224 0.2823 0.6513 1.5} {
+            foreach value {1 0} {
+                set level [figure $after $corner falling_q${value}_$slew]
+                set vdd [dict get $vdds $corner]
+                set worst [expr {max($worst, $value ? $vdd - $level : $level)}]
+            }
+        }
+    }
+    lappend lines "" "Through a falling CLK edge with D opposite to Q, the extracted Q strays at most [format %.3f $worst] V from its rail at any of the seven slews at tt and ss."
 }
 lappend lines "" "## Cost" "" "| Corner | Transients | Seconds |" "|---|---|---|"
 foreach corner $corners {

@@ -16,7 +16,8 @@ if {[llength $argv] != 3} {
 set vdd [dict get [icdot::spice::corner $corner] vdd]
 set load 5e-15
 set bench [file join $::icdot::home benches dfxtp_timing.spice]
-set dir [file join $::icdot::home build study dfxtp $corner]
+# one run folder per output, so that runs on two netlists never share one
+set dir [file join $::icdot::home build study run [file rootname [file tail $output]]]
 set figures {}
 set started [clock milliseconds]
 

@@ -114,6 +114,16 @@ test merge-order {the merged file follows the configuration, whatever order the 
         [expr {[string first icdot_clkinv_2 [lindex $results 0]] < [string first icdot_dor4_1 [lindex $results 0]]}]
 } -result {1 1}
 
+test merge-no-recipe {a cell without a recipe is named and left out of the merge} -body {
+    set dir [scratch merge_no_recipe {}]
+    edit [file join $dir signoff icdot.toml] {cells = [} {cells = ["icdot_nokit_1", }
+    foreach cell {icdot_clkinv_2 icdot_dor4_1} {
+        icdot::write_file [file join $dir build lib tt $cell.lib] [icdot::liberty::merge tt [list "    cell (\"$cell\") \{\n    \}\n"]]
+    }
+    set text [icdot::read_file [icdot::char::merge $dir tt]]
+    list [string match *icdot_nokit_1* $text] [string match *icdot_dor4_1* $text]
+} -result {0 1}
+
 puts "char: specify delays"
 
 test nearest-both-orders {the nearest index is found in either order of values} -body {

@@ -4,11 +4,17 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 puts "checks: the configuration's cells and kit"
 
+# the configuration's cells line, quoted as it stands
+proc cells_line {cells} {
+    return "cells = \[[join [lmap cell $cells {string cat \" $cell \"}] {, }]\]"
+}
+
 test cells-order {cells come in the configuration's order} -body {
     set dir [scratch cells_order {}]
-    edit [file join $dir signoff icdot.toml] {cells = ["icdot_clkinv_2", "icdot_dor4_1"]} {cells = ["icdot_dor4_1", "icdot_clkinv_2"]}
-    list [icdot::cells $::root] [icdot::cells $dir]
-} -result {{icdot_clkinv_2 icdot_dor4_1} {icdot_dor4_1 icdot_clkinv_2}}
+    set cells [icdot::cells $::root]
+    edit [file join $dir signoff icdot.toml] [cells_line $cells] [cells_line [lreverse $cells]]
+    expr {[icdot::cells $dir] eq [lreverse $cells] && [llength $cells] > 1}
+} -result 1
 
 test cells-missing-list {a configuration without a cells list is refused} -body {
     set dir [scratch cells_missing {}]
@@ -18,7 +24,7 @@ test cells-missing-list {a configuration without a cells list is refused} -body 
 
 test cells-empty-list {an empty cells list is refused} -body {
     set dir [scratch cells_empty {}]
-    edit [file join $dir signoff icdot.toml] {"icdot_clkinv_2", "icdot_dor4_1"} {}
+    edit [file join $dir signoff icdot.toml] [cells_line [icdot::cells $::root]] {cells = []}
     message {icdot::cells $dir}
 } -match glob -result {icdot: the cells list in * is empty}
 

@@ -102,6 +102,7 @@ test netlist-unknown-cell {a cell folder without a schematic is refused} -body {
 
 test netlist-undrawn {a cell that is not in the configuration netlists} -body {
     set dir [scratch undrawn icdot_dfxtp_1]
+    edit [file join $dir signoff icdot.toml] {, "icdot_dfxtp_1"} {}
     icdot::netlist icdot_dfxtp_1 -root $dir
     set netlist [file join $dir build netlist icdot_dfxtp_1.spice]
     list [icdot::subckt_ports $netlist icdot_dfxtp_1] [dict size [icdot::devices $netlist]] \

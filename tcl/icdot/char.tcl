@@ -223,9 +223,16 @@ proc icdot::char::cell {root cell corner} {
     return [dict create transients $transients seconds $seconds path $path]
 }
 
+# A cell of the configuration without a recipe is left out with a line
+# that says so; signoff's liberty check then fails it by name.
 proc icdot::char::merge {root corner} {
+    variable recipes
     set groups {}
     foreach cell [icdot::cells $root] {
+        if {![dict exists $recipes $cell]} {
+            puts "$cell has no characterisation recipe yet and is left out of the $corner library"
+            continue
+        }
         set path [file join $root build lib $corner $cell.lib]
         if {![file exists $path]} {
             icdot::fail icdot::char "no characterised $cell at $corner ($path)"

@@ -63,9 +63,24 @@ CLK and CLK_B are forced to the same level, so the input gate and the master fee
 | 0 | 1 | 0.23 | 0.20 |
 | 0 | 0 | 1.00 | 1.00 |
 
+## After extraction
+
+The same timing on the netlist of `signoff extract`, MD5 1D850DADA2BD7FC500036C729433504F without comment lines.
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted |
+|---|---|---|---|---|
+| Clock-to-Q, Q rising | 270 | 309 | 428 | 505 |
+| Clock-to-Q, Q falling | 182 | 197 | 275 | 307 |
+| Setup, D rising | 86 | 93 | 140 | 157 |
+| Setup, D falling | 203 | 224 | 303 | 341 |
+| Hold, D rising | -39 | -28 | -50 | -39 |
+| Hold, D falling | -141 | -144 | -208 | -221 |
+
+Through a falling CLK edge with D opposite to Q, the extracted Q strays at most 0.013 V from its rail at any of the seven slews at tt and ss.
+
 ## Cost
 
 | Corner | Transients | Seconds |
 |---|---|---|
-| tt | 85 | 121 |
-| ss | 88 | 117 |
+| tt | 85 | 165 |
+| ss | 88 | 173 |
