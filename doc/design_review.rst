@@ -86,19 +86,24 @@ Findings
      - A window set from the D and CLK ramps, a neighbour-seeded sweep that
        widens by doubling, bisection to 1 ps and at most 16 transients. Hold
        is searched from the late side with its own criterion.
-     - A tcltest with stub verdicts at +1,969 ps and -1,606 ps, which fails
-       with a 500 ps window. dfxtp at CLK 0.01 ns and D 1.5 ns against a
-       separate sweep deck.
-     - open
+     - ``tests/timing.test`` finds stub boundaries at +1,969 ps and
+       -1,606 ps in at most 16 verdicts from the slowest ramps, and fails in
+       a 500 ps window. ``tests/study.test`` checks the search against a
+       separate 2 ps sweep deck at 0.1 ns slews. The neighbour seeding and
+       the sweep at CLK 0.01 ns and D 1.5 ns come with the flip-flop's
+       characterisation.
+     - partly closed
    * - R8
      - ngspice reports a failed measurement when Q does not switch, which
        stops every constraint search at its first failing point.
      - high
      - A missing Q crossing is a failing point inside a search only. Failures
        at a reference point, unparsed lines and ngspice errors stay fatal.
-     - Three tcltest cases. A point 100 ps late continues, a line
-       ``tcq = abc`` stops, and a reference point with no crossing stops.
-     - open
+     - Three cases of ``tests/timing.test``. A point 100 ps late is a
+       failing point (``point-late-continues``), a line ``tcq = abc`` stops
+       (``value-garbled``), and a reference point with no crossing stops
+       (``reference-stuck``).
+     - closed
    * - R9
      - The keeper fight is worse cold and at ss 1.28 V than at ss 100 C, and
        the skew corners were named backwards.

@@ -41,6 +41,24 @@ test search-limit-just-past {a search one verdict short of its count fails} -bod
         [expr {[message {search 137 early 0 20 [expr {$needed - 1}]}] eq "icdot: no boundary for stub 137 within [expr {$needed - 1}] transients"}]
 } -result {137 1}
 
+test search-slow-setup {a setup boundary 1969 ps early is found within the count from the slowest ramps} -body {
+    set times [icdot::timing::schedule 1.5e-9 1.5e-9]
+    set step [expr {1e12 * ([dict get $times cr] + [dict get $times dr]) / 10}]
+    set found [search 1969 early 0 $step]
+    list [dict get $found boundary] [expr {[dict get $found transients] <= 16}]
+} -result {1969 1}
+
+test search-slow-hold {a hold boundary 1606 ps early is found within the count from the slowest ramps} -body {
+    set times [icdot::timing::schedule 1.5e-9 1.5e-9]
+    set step [expr {1e12 * ([dict get $times cr] + [dict get $times dr]) / 10}]
+    set found [search -1606 late 0 $step]
+    list [dict get $found boundary] [expr {[dict get $found transients] <= 16}]
+} -result {-1606 1}
+
+test search-window {a 500 ps window does not reach a boundary 1969 ps away} -body {
+    message {icdot::timing::search [list stub 1969 early] early 0 500 "setup of D rise at 1.5 ns" 16 500}
+} -result {icdot: no boundary for setup of D rise at 1.5 ns within the window of 500 ps}
+
 test search-garbled-verdict {a verdict that is not 0 or 1 is an error} -body {
     message {icdot::timing::search {apply {{shift} {return maybe}}} early 0 20 garbled}
 } -result {icdot: verdict 'maybe' for garbled at 0 ps}
@@ -131,6 +149,31 @@ test session-fatal-load {a deck that ngspice cannot load is an error, not a hang
     set ::icdot::spice::seconds 60
     message {icdot::spice::start [file join $::root build test fatal] [icdot::spice::deck fatal tt [list [file join $::cases spice fatal.spice]]]}
 } -match glob -result {icdot: ngspice stopped at a fatal error in 'echo loaded' *}
+
+puts "timing: points of a search against the flip-flop bench"
+
+set flop [icdot::spice::start [file join $::root build test flop_point] [icdot::spice::deck "flop point" tt \
+    [list [file join $::root build netlist icdot_dfxtp_1.spice] [file join $::root benches dfxtp_timing.spice]]]]
+set times [icdot::timing::schedule 0.1e-9 0.1e-9]
+set reference [icdot::timing::clock_to_q $flop 1.8 $times 1 5e-15]
+
+test point-late-continues {a D edge 100 ps after the clock is a failing point, not an error} -body {
+    set result [icdot::timing::point $flop 1.8 $times setup 1 100e-12 5e-15 $reference]
+    list [dict get $result pass] [dict get $result why]
+} -result {0 {Q did not move at the edge}}
+
+test point-early-passes {a D edge half a phase before the clock passes} -body {
+    dict get [icdot::timing::point $flop 1.8 $times setup 1 -1e-9 5e-15 $reference] pass
+} -result 1
+icdot::spice::stop $flop
+
+test reference-stuck {a reference point whose Q never moves stops the run} -body {
+    set stuck [icdot::spice::start [file join $::root build test stuck_flop] [icdot::spice::deck "stuck flop" tt \
+        [list [file join $::cases spice stuck_flop.spice] [file join $::root benches dfxtp_timing.spice]]]]
+    set result [message {icdot::timing::clock_to_q $stuck 1.8 $times 1 5e-15}]
+    icdot::spice::stop $stuck
+    set result
+} -result {icdot: reference point for Q rising failed: Q did not move at the edge}
 
 test corner-unknown {an unknown corner is an error} -body {
     message {icdot::spice::corner nokit_corner}

@@ -13,8 +13,9 @@ namespace eval icdot::timing {
 # verdict is called with a shift in ps and returns 1 for a pass. side is
 # early (passes at and below the boundary, as setup) or late (passes at
 # and above it, as hold). Returns the passing end of the final bracket
-# and the number of verdicts taken; more than limit is an error.
-proc icdot::timing::search {verdict side start step label {limit {}}} {
+# and the number of verdicts taken; more than limit is an error, and so
+# is a shift beyond the window of reach ps on either side of the start.
+proc icdot::timing::search {verdict side start step label {limit {}} {reach {}}} {
     if {$limit eq ""} {
         set limit $::icdot::timing::limit
     }
@@ -23,6 +24,7 @@ proc icdot::timing::search {verdict side start step label {limit {}}} {
     }
     set toward_fail [expr {$side eq "early" ? 1 : -1}]
     set count 0
+    set origin [expr {int(round($start))}]
 
     # bracket by doubling steps
     set here [expr {int(round($start))}]
@@ -31,6 +33,9 @@ proc icdot::timing::search {verdict side start step label {limit {}}} {
     set step [expr {max(1, int(round($step)))}]
     while {1} {
         set there [expr {$here + $direction * $step}]
+        if {$reach ne "" && abs($there - $origin) > $reach} {
+            icdot::fail icdot "no boundary for $label within the window of $reach ps"
+        }
         if {[attempt $verdict $there count $limit $label] != $passed} {
             break
         }
