@@ -13,10 +13,10 @@ CORNERS := tt ss
 JOBS ?= $(shell nproc)
 LIBNAME_tt := tt_025C_1v80
 LIBNAME_ss := ss_100C_1v60
-# Cells with a characterisation recipe, longest first, so that make -j
-# starts the domino cells early. icdot_dfxtp_1 has no recipe yet.
-CHARACTERISED := $(filter-out icdot_dfxtp_1,$(CELLS))
-CHAR_ORDER := $(filter icdot_dor%,$(CHARACTERISED)) $(filter-out icdot_dor%,$(CHARACTERISED))
+# Cells longest first, so that make -j starts the flip-flops and the
+# domino cells early.
+CHARACTERISED := $(CELLS)
+CHAR_ORDER := $(filter icdot_df%,$(CELLS)) $(filter icdot_dor%,$(CELLS)) $(filter-out icdot_df% icdot_dor%,$(CELLS))
 CELL_LIBS := $(foreach cell,$(CHAR_ORDER),$(foreach corner,$(CORNERS),build/lib/$(corner)/$(cell).lib))
 LIBS := $(foreach corner,$(CORNERS),build/lib/icdot__$(LIBNAME_$(corner)).lib)
 VERILOG := $(foreach cell,$(CHARACTERISED),build/verilog/$(cell).v)
@@ -35,9 +35,9 @@ verify:
 	@for cell in $(CELLS); do $(ICDOT) verify $$cell || exit 1; done
 
 # Liberty per cell and corner, merged per corner, and the Verilog views.
-# The per-cell files are kept: the Verilog views and the tests read them.
-.SECONDARY: $(CELL_LIBS)
-char: $(LIBS) $(VERILOG)
+# The per-cell files are named targets, so that make neither deletes them
+# nor skips one that is missing: the Verilog views and the tests read them.
+char: $(CELL_LIBS) $(LIBS) $(VERILOG)
 
 build/lib/tt/%.lib: build/extracted/%.spice
 	@$(ICDOT) char $* -corner tt
@@ -74,6 +74,7 @@ views:
 	cp build/lef/*.lef lef/
 	cp build/lib/icdot__*.lib lib/
 	cp build/verilog/*.v verilog/
+	$(TCLSH) scripts/constraints_report.tcl reports/setup_hold.md $(foreach corner,$(CORNERS),lib/icdot__$(LIBNAME_$(corner)).lib)
 
 # Repaint the committed layouts from their scripts. CI never runs this.
 layouts:

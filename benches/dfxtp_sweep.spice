@@ -2,14 +2,14 @@
 
 * A second deck for the setup search of tcl/icdot/timing.tcl, with its
 * own stimulus and measurements. CLK rises at 1 ns and 6 ns and falls at
-* 3.5 ns, with 0.1 ns slews (20-80%). D is 0 at the first edge and rises
+* 3.5 ns, and every edge is a ramp of length ramp. D is 0 at the first edge and rises
 * at 6 ns + shift. For each offset from lo to hi in steps of step, the
 * deck prints the offset and the time at which Q rises through half swing,
 * or no time where Q does not rise. It also prints the clock-to-Q of a D
 * edge 1 ns early and CLK where CLK and CLK_B cross on the test edge. The
-* including deck sets vdd, lo, hi and step.
+* including deck sets vdd, ramp, lo, hi and step.
 
-.param ramp={0.1n/0.6} tb=5n
+.param tb=5n
 
 xdut clk d vgnd vgnd vpwr vpwr q qn icdot_dfxtp_1
 vpwr vpwr 0 {vdd}

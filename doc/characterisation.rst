@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-This page describes how the library's cells are measured and what the measurements gave. It covers the Liberty characterisation of icdot_clkinv_2 and icdot_dor4_1, and the timing of icdot_dfxtp_1, the transmission-gate flip-flop that launches and captures the domino gates, on its schematic and after extraction. The flip-flop's Liberty tables follow in a later step.
+This page describes how the library's cells are measured and what the measurements gave. It covers the Liberty characterisation of icdot_clkinv_2, icdot_dor4_1 and icdot_dfxtp_1, and the design study of icdot_dfxtp_1, the transmission-gate flip-flop that launches and captures the domino gates, on its schematic and after extraction.
 
 Liberty characterisation
 ------------------------
@@ -27,6 +27,8 @@ Each table point is one transient. The output must be back at its rail before ev
 icdot_dor4_1 has three kinds of arc. CLK to Z rising is evaluation with the inputs already high. CLK to Z falling is precharge. Each input to Z rising is an input that rises during evaluation. A transient holds one cycle per side state: each single input high when CLK rises, all inputs high, and then each input rising during evaluation. A table holds the slowest side state at each point. Single inputs are slowest for CLK rising, and all inputs high is slowest for the precharge, because four pull-downs then fight the precharge pfet while the footer turns off. The side states come from the Liberty function, so the same recipe serves the other domino cells.
 
 A precharge state's leakage comes from the DC operating point, because a transient still sees the foot charging through a subthreshold pull-down hundreds of nanoseconds later. An evaluation state with no input high has a second DC solution with X low, so that state is reached through a precharge and a rising CLK, and its leakage read from the transient.
+
+icdot_dfxtp_1 has CLK to Q and CLK to QN tables, each with the other output at the smallest load, setup and hold tables for each D edge over CLK slews and D slews of 0.01, 0.5 and 1.5 ns, as in the hd library, and leakage in each state of CLK, D and the stored Q. A clock-to-output transient captures 0, 1 and 0 on three rising edges, the first after 1 ns of CLK low, because the DC start of a flip-flop lies close to metastable. The constraints come from the search described below, on ``benches/dfxtp_timing.spice`` in a session of their own, and ``reports/setup_hold.md`` lists them. The flip-flop takes about 540 transients and 6 minutes per corner. ``tests/flop_char.test`` checks the setup and the hold of a rising D at the 0.01 ns point against ``benches/dfxtp_sweep.spice`` and ``benches/dfxtp_hold_sweep.spice``, which step D in 2 ps with their own stimulus.
 
 ``tests/check_deck.test`` compares one delay of each edge, the pin capacitance and the energy of icdot_clkinv_2 at tt with ``benches/clkinv_check.spice``, a separate deck. That deck toggles the input at 100 MHz and takes the energy from the mean power less the load's CV\ :sup:`2`, and it takes the capacitance from the time a 1 uA current needs to charge the input from 20% to 80% of VDD.
 
@@ -212,7 +214,7 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - hd dfxtp_1
      - hd dfxbp_1
    * - Clock-to-Q, Q rising
-     - 270
+     - 269
      - 335
      - 350
    * - Clock-to-Q, Q falling
@@ -224,7 +226,7 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - 59
      - 61
    * - Setup, D falling
-     - 203
+     - 202
      - 122
      - 122
    * - Hold, D rising
@@ -244,7 +246,7 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - hd dfxtp_1
      - hd dfxbp_1
    * - Clock-to-Q, Q rising
-     - 428
+     - 426
      - 663
      - 692
    * - Clock-to-Q, Q falling
@@ -252,26 +254,69 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - 605
      - 638
    * - Setup, D rising
-     - 140
+     - 142
      - 131
      - 133
    * - Setup, D falling
-     - 303
+     - 299
      - 273
      - 273
    * - Hold, D rising
-     - -50
+     - -49
      - -74
      - -74
    * - Hold, D falling
-     - -208
+     - -205
      - -109
      - -106
 
-The schematic has no wiring, so its delays grow after extraction, as the next section shows. On the schematic, setup plus clock-to-Q, the time a path loses to the flip-flop, is 356 ps for a rising D and 385 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1.
+The schematic has no wiring, so its delays grow after extraction, as the next section shows. On the schematic, setup plus clock-to-Q, the time a path loses to the flip-flop, is 355 ps for a rising D and 384 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1.
 
 After extraction
 ----------------
+
+The Liberty figures of the drawn cell, interpolated at 0.1 ns and 5 fF from ``lib/icdot__tt_025C_1v80.lib`` and ``lib/icdot__ss_100C_1v60.lib``, stand beside those of hd's dfxtp_1 interpolated the same way. Setup and hold come from 3 by 3 tables in both libraries, so their values at 0.1 ns are less certain than the delays.
+
+.. list-table:: icdot_dfxtp_1 Liberty against hd's dfxtp_1 (ps)
+   :header-rows: 1
+
+   * - Figure
+     - icdot tt
+     - hd tt
+     - icdot ss
+     - hd ss
+   * - Clock-to-Q, Q rising
+     - 315
+     - 335
+     - 512
+     - 663
+   * - Clock-to-Q, Q falling
+     - 198
+     - 321
+     - 308
+     - 605
+   * - Setup, D rising
+     - 96
+     - 59
+     - 159
+     - 131
+   * - Setup, D falling
+     - 226
+     - 122
+     - 358
+     - 273
+   * - Hold, D rising
+     - -23
+     - -35
+     - -33
+     - -74
+   * - Hold, D falling
+     - -131
+     - -64
+     - -221
+     - -109
+
+The study below measures the same quantities at exactly 0.1 ns.
 
 ``make studies`` repeats the timing study on the netlist that ``signoff extract`` writes from the drawn cell, and ``reports/dfxtp_schematic.md`` records it beside the schematic's.
 
@@ -284,10 +329,10 @@ After extraction
      - ss schematic
      - ss extracted
    * - Clock-to-Q, Q rising
-     - 270
-     - 309
-     - 428
-     - 505
+     - 269
+     - 308
+     - 426
+     - 504
    * - Clock-to-Q, Q falling
      - 182
      - 197
@@ -296,29 +341,29 @@ After extraction
    * - Setup, D rising
      - 86
      - 93
-     - 140
+     - 142
      - 157
    * - Setup, D falling
-     - 203
-     - 224
-     - 303
-     - 341
+     - 202
+     - 221
+     - 299
+     - 333
    * - Hold, D rising
      - -39
-     - -28
-     - -50
+     - -29
+     - -49
      - -39
    * - Hold, D falling
      - -141
      - -144
-     - -208
-     - -221
+     - -205
+     - -216
 
-Wiring adds 39 ps to clock-to-Q of Q rising and 15 ps to Q falling at tt, 14% and 8%. The extracted cell still reaches Q sooner than hd's dfxtp_1 (335 and 321 ps). Setup plus clock-to-Q is 402 ps for a rising D and 421 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1. Through a falling CLK edge with D opposite to Q, the extracted Q stays within 13 mV of its rail at all seven slews at tt and ss.
+Wiring adds 39 ps to clock-to-Q of Q rising and 15 ps to Q falling at tt, 14% and 8%. The extracted cell still reaches Q sooner than hd's dfxtp_1 (335 and 321 ps). Setup plus clock-to-Q is 401 ps for a rising D and 418 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1. Through a falling CLK edge with D opposite to Q, the extracted Q stays within 13 mV of its rail at all seven slews at tt and ss.
 
 Slow clock edges
 ----------------
 
-Because CLK drives the transmission gates without a second buffer, a slow CLK edge leaves both latches of a pair partly open at once. At a 1.5 ns CLK slew and a 0.1 ns D slew, hold of a rising D is -79 ps at tt and +22 ps at ss, against -39 ps and -50 ps at 0.1 ns. Hold of a falling D stays negative, at -334 ps and -549 ps. So hold grows with CLK slew for a rising D and turns positive at ss within hd's slew index. The Liberty file will give hold over the whole CLK slew index, and a max_transition on CLK where the constraint tables show hold growing without bound.
+Because CLK drives the transmission gates without a second buffer, a slow CLK edge leaves both latches of a pair partly open at once. At a 1.5 ns CLK slew and a 0.1 ns D slew, hold of a rising D is -78 ps at tt and +24 ps at ss, against -39 ps and -49 ps at 0.1 ns. Hold of a falling D stays negative, at -330 ps and -543 ps. So hold grows with CLK slew for a rising D and turns positive at ss within hd's slew index. The Liberty tables in ``reports/setup_hold.md`` give hold over CLK slews up to 1.5 ns. Hold of a rising D with a 0.01 ns D slew rises from -27 ps at a 0.01 ns CLK slew to +150 ps at 1.5 ns at ss, large but bounded, so CLK keeps the library's max_transition of 1.5 ns and a timing tool reads the growth from the tables.
 
 The second review of the plan pointed out that a slow falling CLK edge could pass a D that changed while CLK was high through both latches. ``scripts/dfxtp_study.tcl`` tests it. Q holds 1, or 0, D has moved to the other value during the high phase, and CLK falls at each of hd's seven slew index points from 0.01 to 1.5 ns. At tt and ss, Q stayed within 2 mV of its rail until the next rising edge at every slew on the schematic, and within 13 mV on the extracted netlist.

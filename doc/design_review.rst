@@ -88,10 +88,11 @@ Findings
        is searched from the late side with its own criterion.
      - ``tests/timing.test`` finds stub boundaries at +1,969 ps and
        -1,606 ps in at most 16 verdicts from the slowest ramps, and fails in
-       a 500 ps window. ``tests/study.test`` checks the search against a
-       separate 2 ps sweep deck at 0.1 ns slews. The neighbour seeding and
-       the sweep at CLK 0.01 ns and D 1.5 ns come with the flip-flop's
-       characterisation.
+       a 500 ps window. ``tests/study.test`` and ``tests/flop_char.test``
+       check the search against separate 2 ps sweep decks at 0.1 ns and
+       0.01 ns slews. Each search starts at the clock edge with a step of a
+       tenth of the ramps instead of from its neighbour, and the sweep at
+       CLK 0.01 ns and D 1.5 ns is not run.
      - partly closed
    * - R8
      - ngspice reports a failed measurement when Q does not switch, which
@@ -137,9 +138,11 @@ Findings
      - medium
      - At most 16 transients per search, real counts in the budget table,
        sessions split by arc group and ``make -j`` longest first.
-     - ``make ci`` printing counts and times, with the total measured on a
-       2-core machine.
-     - open
+     - ``make ci`` prints each cell's transient count and time per corner
+       (icdot_dfxtp_1 about 540 transients and 6 minutes, icdot_dor4_1 70
+       and under a minute). It ran on 8 cores here, and the total on a
+       2-core machine is not measured.
+     - partly closed
    * - R13
      - The stages of CI do not fit in 60 minutes on 2 cores.
      - high
@@ -183,7 +186,7 @@ same file, in the configuration's order.
 The design review also notes, without a number, that a slow CLK edge opens
 both latches of icdot_dfxtp_1 at once, so hold grows with CLK slew. The
 schematic study of ``reports/dfxtp_schematic.md`` shows it: hold of a rising
-D is -50 ps at ss with a 0.1 ns CLK slew and +22 ps with a 1.5 ns CLK slew.
+D is -49 ps at ss with a 0.1 ns CLK slew and +24 ps with a 1.5 ns CLK slew.
 The characterised hold over the whole CLK slew index and CLK's
 max_transition in Liberty are still to come, and case S1 below extends the
 same concern to the falling edge.

@@ -121,7 +121,7 @@ The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once an inp
 icdot_dfxtp_1
 -------------
 
-A rising-edge D flip-flop built from two transmission-gate latches. One clock inverter makes CLK_B, and CLK drives the gates directly. D passes an input inverter, so that it lands on gates only, and Q and QN come from separate inverters outside the storage loops. The cell is drawn and clean in layout sign-off. It is not characterised yet, so it has no Liberty group or Verilog view with delays, and ``doc/characterisation.rst`` gives its measured timing.
+A rising-edge D flip-flop built from two transmission-gate latches. One clock inverter makes CLK_B, and CLK drives the gates directly. D passes an input inverter, so that it lands on gates only, and Q and QN come from separate inverters outside the storage loops. The cell is drawn, clean in layout sign-off and characterised at tt and ss. ``doc/characterisation.rst`` compares its clock-to-Q, setup and hold with hd's dfxtp_1, and ``reports/setup_hold.md`` lists its setup and hold tables.
 
 .. list-table:: Ports
    :header-rows: 1

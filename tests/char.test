@@ -76,6 +76,35 @@ test capacitance-greatest {the pin capacitance is the greater of rise and fall, 
         [regexp -inline {cell_leakage_power : [0-9.e-]+} [icdot::liberty::cell $cell]]
 } -result {{{capacitance : 0.003}} {{capacitance : 0.003}} {{cell_leakage_power : 2}}}
 
+test flop-group {a flip-flop group holds its ff, clock pin, constraint tables and both outputs} -body {
+    set tables {cell_rise {{0.3}} rise_transition {{0.05}} cell_fall {{0.2}} fall_transition {{0.04}} rise_power {{0.01}} fall_power {{0.01}}}
+    set cell [dict create name test_flop area 26 slews {0.1} loads {0.005} leakage {CLK 1} \
+        inputs {CLK {0.002 0.002} D {0.001 0.001}} ff {CLK D} clocks {CLK} \
+        constraints [list [dict create pin D related CLK type setup_rising index_1 {0.01 1.5} index_2 {0.01 1.5} \
+            tables {rise_constraint {{0.1 0.2} {0.3 0.4}} fall_constraint {{0.1 0.2} {0.3 0.4}}}]] \
+        outputs [list [dict create name Q function IQ arcs [list [dict create pin CLK sense non_unate type rising_edge tables $tables]]] \
+            [dict create name QN function IQN arcs [list [dict create pin CLK sense non_unate type rising_edge tables $tables]]]]]
+    set text [icdot::liberty::cell $cell]
+    list [regexp {ff \("IQ", "IQN"\) \{\s*clocked_on : "CLK";\s*next_state : "D";} $text] \
+        [regexp {pin \("CLK"\) \{[^\}]*clock : true;} $text] \
+        [regexp {timing_type : "setup_rising";\s*rise_constraint \("vio_3_3_1"\)} $text] \
+        [regexp -all {timing_type : "rising_edge";} $text] \
+        [regexp {pin \("QN"\) \{\s*direction : "output";\s*function : "IQN";} $text]
+} -result {1 1 1 2 1}
+
+test read-one-table {the reader returns one table's rows, not those of the tables after it} -body {
+    set text [icdot::read_file [file join $::root lib icdot__tt_025C_1v80.lib]]
+    set table [icdot::liberty::read $text A cell_rise]
+    list [llength [dict get $table rows]] [llength [dict get $table index_1]]
+} -result {7 7}
+
+test setup-hold-report {the committed setup and hold report is the one the committed Liberty gives} -body {
+    set out [file join $::root build test setup_hold.md]
+    exec tclsh [file join $::root scripts constraints_report.tcl] $out \
+        [file join $::root lib icdot__tt_025C_1v80.lib] [file join $::root lib icdot__ss_100C_1v60.lib]
+    expr {[icdot::read_file $out] eq [icdot::read_file [file join $::root reports setup_hold.md]]}
+} -result 1
+
 test group-garbled {a file without a cell group stops the merge} -body {
     message {icdot::liberty::group "library (x) \{\n\}\n"}
 } -result {icdot: no cell group in a Liberty file}
@@ -101,7 +130,8 @@ test merge-missing {a merge with a cell not characterised is refused} -body {
 
 test merge-order {the merged file follows the configuration, whatever order the cells were made in} -body {
     set results {}
-    foreach order {{icdot_clkinv_2 icdot_dor4_1} {icdot_dor4_1 icdot_clkinv_2}} {
+    set cells [icdot::cells $::root]
+    foreach order [list $cells [lreverse $cells]] {
         set dir [scratch merge_[join $order _] {}]
         foreach cell $order {
             set text [icdot::liberty::merge tt [list "    cell (\"$cell\") \{\n    \}\n"]]
@@ -117,7 +147,7 @@ test merge-order {the merged file follows the configuration, whatever order the 
 test merge-no-recipe {a cell without a recipe is named and left out of the merge} -body {
     set dir [scratch merge_no_recipe {}]
     edit [file join $dir signoff icdot.toml] {cells = [} {cells = ["icdot_nokit_1", }
-    foreach cell {icdot_clkinv_2 icdot_dor4_1} {
+    foreach cell [icdot::cells $::root] {
         icdot::write_file [file join $dir build lib tt $cell.lib] [icdot::liberty::merge tt [list "    cell (\"$cell\") \{\n    \}\n"]]
     }
     set text [icdot::read_file [icdot::char::merge $dir tt]]

@@ -20,6 +20,11 @@ namespace eval icdot::char {
             kind domino clock CLK inputs {A B C D} output Z function "(CLK&(A|B|C|D))"
             loads {0.0005 0.00131775 0.00347293 0.00915291 0.0241225 0.0635748 0.167551}
         }
+        icdot_dfxtp_1 {
+            kind flop clock CLK data D outputs {Q IQ QN IQN}
+            loads {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058}
+            constraint_slews {0.01 0.5 1.5}
+        }
     }
 }
 
@@ -69,11 +74,14 @@ proc icdot::char::pwl {vdd ramp start edges} {
 
 # The bench around the extracted cell: one PWL source per input, one
 # supply source per rail, and the load on the output.
-proc icdot::char::bench {path cell ports inputs output} {
+proc icdot::char::bench {path cell ports inputs outputs} {
     set pins [lmap port $ports {string tolower $port}]
     set lines [list "* $cell characterisation bench" "xdut $pins $cell" \
-        "vvpwr vpwr 0 {vdd}" "vvgnd vgnd 0 0" "vvpb vpb 0 {vdd}" "vvnb vnb 0 0" \
-        "cload [string tolower $output] 0 1f"]
+        "vvpwr vpwr 0 {vdd}" "vvgnd vgnd 0 0" "vvpb vpb 0 {vdd}" "vvnb vnb 0 0"]
+    foreach output $outputs {
+        set name [expr {[llength $outputs] == 1 ? "cload" : "c[string tolower $output]"}]
+        lappend lines "$name [string tolower $output] 0 1f"
+    }
     foreach input $inputs {
         lappend lines "v[string tolower $input] [string tolower $input] 0 pwl(0 0 1n 0)"
     }
@@ -192,13 +200,21 @@ proc icdot::char::cell {root cell corner} {
     file mkdir $dir
     set started [clock milliseconds]
 
-    set output [dict get $recipe output]
-    if {[dict get $recipe kind] eq "inverter"} {
-        set inputs [list [dict get $recipe input]]
-    } else {
-        set inputs [concat [list [dict get $recipe clock]] [dict get $recipe inputs]]
+    switch [dict get $recipe kind] {
+        inverter {
+            set inputs [list [dict get $recipe input]]
+            set outputs [list [dict get $recipe output]]
+        }
+        domino {
+            set inputs [concat [list [dict get $recipe clock]] [dict get $recipe inputs]]
+            set outputs [list [dict get $recipe output]]
+        }
+        flop {
+            set inputs [list [dict get $recipe clock] [dict get $recipe data]]
+            set outputs [dict keys [dict get $recipe outputs]]
+        }
     }
-    bench [file join $dir bench.spice] $cell $ports $inputs $output
+    bench [file join $dir bench.spice] $cell $ports $inputs $outputs
     set session [icdot::spice::start $dir [icdot::spice::deck "$cell $corner" $corner [list $netlist [file join $dir bench.spice]]]]
     puts "$cell $corner: characterising in $dir"
 
@@ -212,10 +228,25 @@ proc icdot::char::cell {root cell corner} {
         icdot::spice::stop $session
     }
 
+    # flip-flop constraints in a session of their own on the timing bench
+    if {[dict get $recipe kind] eq "flop"} {
+        set bench [file join $::icdot::home benches dfxtp_timing.spice]
+        set session [icdot::spice::start [file join $dir constraints] [icdot::spice::deck "$cell $corner constraints" $corner [list $netlist $bench]]]
+        try {
+            dict set measured constraints [constraints $session $vdd $recipe]
+            incr transients [icdot::spice::transients $session]
+        } finally {
+            icdot::spice::stop $session
+        }
+    }
+
     set area [icdot::lef_area [file join $root build lef $cell.lef]]
-    set group [icdot::liberty::cell [dict merge $measured [dict create name $cell area $area \
-        function [dict get $recipe function] output $output slews $::icdot::char::slews \
-        loads [dict get $recipe loads]]]]
+    set described [dict create name $cell area $area slews $::icdot::char::slews loads [dict get $recipe loads]]
+    if {[dict get $recipe kind] ne "flop"} {
+        dict set described function [dict get $recipe function]
+        dict set described output [lindex $outputs 0]
+    }
+    set group [icdot::liberty::cell [dict merge $measured $described]]
     set path [file join $root build lib $corner $cell.lib]
     icdot::write_file $path [icdot::liberty::merge $corner [list $group]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -566,4 +597,129 @@ proc icdot::char::flatten {edges} {
         lappend flat $time $value
     }
     return $flat
+}
+
+# Rising-edge flip-flop with outputs Q and QN. Clock-to-output tables
+# load one output at a time, with the other at the smallest load. Each
+# table point is one transient of three rising edges: the first captures
+# 0, the second captures 1 and the third 0 again, D moving well before
+# each edge with a 0.1225 ns slew. The DC start of a flip-flop is close to
+# metastable, so the first edge comes after 1 ns of CLK low, in which the
+# master settles to D.
+proc icdot::char::flop {session vdd recipe} {
+    variable slews
+    set clock [dict get $recipe clock]
+    set data [dict get $recipe data]
+    set outputs [dict get $recipe outputs]
+    set loads [dict get $recipe loads]
+    set names [dict keys $outputs]
+
+    # leakage in every state of CLK, D and the stored Q
+    set leakage {}
+    foreach stored {0 1} {
+        foreach level {0 1} {
+            foreach value {0 1} {
+                drive $session $data [pwl $vdd 1e-11 $stored [list 4e-9 $value]]
+                drive $session $clock [pwl $vdd 1e-11 0 [concat {1e-9 1} [expr {$level ? {} : {3e-9 0}}]]]
+                icdot::spice::send $session "tran 10p 10e-9"
+                set first [lindex $names 0]
+                settled $session $vdd $first 9.5e-9 $stored
+                set when [list [expr {$level ? $clock : "!$clock"}] [expr {$value ? $data : "!$data"}] [expr {$stored ? $first : "!$first"}]]
+                dict set leakage [join $when &] [expr {[power $session [list $clock $data] 9e-9 10e-9] * 1e9}]
+            }
+        }
+    }
+
+    # input capacitance, D with CLK low and CLK with D low
+    foreach name $names {
+        icdot::spice::send $session "alter c[string tolower $name] capacitance = [lindex $loads 0]p"
+    }
+    set capacitances {}
+    foreach pin [list $clock $data] other [list $data $clock] {
+        drive $session $other [list 0 0]
+        dict set capacitances $pin [capacitance $session $vdd $pin 3e-9]
+    }
+
+    # clock-to-output tables, one output loaded at a time
+    set data_ramp [ramp 0.122474e-9]
+    set arcs {}
+    foreach name $names {
+        foreach kind {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
+            set table($kind) {}
+        }
+        foreach slew $slews {
+            foreach kind [array names table] {
+                set row($kind) {}
+            }
+            set ramp [ramp [expr {$slew * 1e-9}]]
+            foreach load $loads {
+                foreach other $names {
+                    set value [expr {$other eq $name ? $load : [lindex $loads 0]}]
+                    icdot::spice::send $session "alter c[string tolower $other] capacitance = ${value}p"
+                }
+                set settle [expr {1.5e-9 + $load * 25e-9}]
+                set c0 1e-9
+                set f0 [expr {$c0 + $ramp + $settle}]
+                set c1 [expr {$f0 + $ramp + $settle + $data_ramp}]
+                set f1 [expr {$c1 + $ramp + $settle}]
+                set c2 [expr {$f1 + $ramp + $settle}]
+                set end [expr {$c2 + $ramp + $settle}]
+                drive $session $clock [pwl $vdd $ramp 0 [list $c0 1 $f0 0 $c1 1 $f1 0 $c2 1]]
+                drive $session $data [pwl $vdd $data_ramp 0 [list [expr {$f0 + $ramp + 0.1e-9}] 1 [expr {$f1 + $ramp + 0.1e-9}] 0]]
+                transient $session $ramp $end
+
+                # the output moves to the value it stores
+                set stored [expr {[dict get $outputs $name] eq "IQ" ? 1 : 0}]
+                settled $session $vdd $name $c1 [expr {1 - $stored}]
+                settled $session $vdd $name $c2 $stored
+                settled $session $vdd $name [expr {$end - 1e-12}] [expr {1 - $stored}]
+                set charged [expr {$load * 1e-12 * $vdd * $vdd}]
+                set first [expr {$stored ? "rise" : "fall"}]
+                set second [expr {$stored ? "fall" : "rise"}]
+                foreach edge [list $first $second] at [list $c1 $c2] until [list $f1 $end] {
+                    set quiet [current $session [expr {$at - 0.3e-9}] [expr {$at - 0.05e-9}]]
+                    lassign [edge $session $vdd $clock $name rise $edge $at] delay slew_out
+                    set energy [energy $session $vdd $at $until $quiet]
+                    if {$edge eq "rise"} {
+                        set energy [expr {$energy - $charged}]
+                    }
+                    lappend row(cell_$edge) [expr {$delay * 1e9}]
+                    lappend row(${edge}_transition) [expr {$slew_out * 1e9}]
+                    lappend row(${edge}_power) [expr {$energy * 1e12}]
+                }
+            }
+            foreach kind [array names table] {
+                lappend table($kind) $row($kind)
+            }
+        }
+        lappend arcs [dict create name $name function [dict get $outputs $name] arcs [list \
+            [dict create pin $clock sense non_unate type rising_edge tables [array get table]]]]
+        array unset table
+    }
+    return [dict create inputs $capacitances leakage $leakage outputs $arcs ff [list $clock $data] clocks [list $clock]]
+}
+
+# Setup and hold tables of the flip-flop over CLK slew (index_1) and D
+# slew (index_2), on benches/dfxtp_timing.spice with 5 fF on each output.
+proc icdot::char::constraints {session vdd recipe} {
+    set slews [dict get $recipe constraint_slews]
+    set result {}
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            set rows {}
+            foreach clock_slew $slews {
+                set row {}
+                foreach data_slew $slews {
+                    set times [icdot::timing::schedule [expr {$clock_slew * 1e-9}] [expr {$data_slew * 1e-9}]]
+                    set found [icdot::timing::constraint $session $vdd $times $kind $edge 5e-15]
+                    lappend row [expr {[dict get $found value] * 1e9}]
+                }
+                lappend rows $row
+            }
+            dict set tables($kind) ${edge}_constraint $rows
+        }
+        lappend result [dict create pin [dict get $recipe data] related [dict get $recipe clock] \
+            type ${kind}_rising index_1 $slews index_2 $slews tables $tables($kind)]
+    }
+    return $result
 }

@@ -72,6 +72,12 @@ proc icdot::liberty::header {corner} {
         "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");" \
         "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");" \
         "    \}" \
+        "    lu_table_template (\"vio_3_3_1\") \{" \
+        "        variable_1 : \"related_pin_transition\";" \
+        "        variable_2 : \"constrained_pin_transition\";" \
+        "        index_1 (\"1, 2, 3\");" \
+        "        index_2 (\"1, 2, 3\");" \
+        "    \}" \
         "    power_lut_template (\"power_outputs_1\") \{" \
         "        variable_1 : \"input_transition_time\";" \
         "        variable_2 : \"total_output_net_capacitance\";" \
@@ -127,6 +133,15 @@ proc icdot::liberty::cell {cell} {
         }
         lappend lines "        \}"
     }
+    if {[dict exists $cell ff]} {
+        lassign [dict get $cell ff] clocked next
+        lappend lines "        ff (\"IQ\", \"IQN\") \{" \
+            "            clocked_on : \"$clocked\";" \
+            "            next_state : \"$next\";" \
+            "        \}"
+    }
+    set clocks [expr {[dict exists $cell clocks] ? [dict get $cell clocks] : {}}]
+    set constraints [expr {[dict exists $cell constraints] ? [dict get $cell constraints] : {}}]
     dict for {pin capacitance} [dict get $cell inputs] {
         lassign $capacitance rise fall
         lappend lines "        pin (\"$pin\") \{" \
@@ -136,37 +151,61 @@ proc icdot::liberty::cell {cell} {
             "            fall_capacitance : [number $fall];" \
             "            max_transition : 1.5;" \
             "            related_power_pin : \"VPWR\";" \
-            "            related_ground_pin : \"VGND\";" \
-            "        \}"
-    }
-    set output [dict get $cell output]
-    lappend lines "        pin (\"$output\") \{" \
-        "            direction : \"output\";" \
-        "            function : \"[dict get $cell function]\";" \
-        "            max_capacitance : [number [lindex $loads end]];" \
-        "            related_power_pin : \"VPWR\";" \
-        "            related_ground_pin : \"VGND\";"
-    foreach arc [dict get $cell arcs] {
-        set tables [dict get $arc tables]
-        lappend lines "            timing () \{" \
-            "                related_pin : \"[dict get $arc pin]\";" \
-            "                timing_sense : \"[dict get $arc sense]\";" \
-            "                timing_type : \"combinational\";"
-        foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-            if {[dict exists $tables $kind]} {
-                lappend lines [table 16 $kind del_1_7_7 $slews $loads [dict get $tables $kind]]
-            }
+            "            related_ground_pin : \"VGND\";"
+        if {$pin in $clocks} {
+            lappend lines "            clock : true;"
         }
-        lappend lines "            \}"
-        lappend lines "            internal_power () \{" "                related_pin : \"[dict get $arc pin]\";"
-        foreach kind {rise_power fall_power} {
-            if {[dict exists $tables $kind]} {
-                lappend lines [table 16 $kind power_outputs_1 $slews $loads [dict get $tables $kind]]
+        foreach constraint $constraints {
+            if {[dict get $constraint pin] ne $pin} {
+                continue
             }
+            set tables [dict get $constraint tables]
+            lappend lines "            timing () \{" \
+                "                related_pin : \"[dict get $constraint related]\";" \
+                "                timing_type : \"[dict get $constraint type]\";"
+            foreach kind {rise_constraint fall_constraint} {
+                lappend lines [table 16 $kind vio_3_3_1 [dict get $constraint index_1] [dict get $constraint index_2] [dict get $tables $kind]]
+            }
+            lappend lines "            \}"
         }
-        lappend lines "            \}"
+        lappend lines "        \}"
     }
-    lappend lines "        \}" "    \}"
+    if {[dict exists $cell outputs]} {
+        set outputs [dict get $cell outputs]
+    } else {
+        set outputs [list [dict create name [dict get $cell output] function [dict get $cell function] arcs [dict get $cell arcs]]]
+    }
+    foreach output $outputs {
+        lappend lines "        pin (\"[dict get $output name]\") \{" \
+            "            direction : \"output\";" \
+            "            function : \"[dict get $output function]\";" \
+            "            max_capacitance : [number [lindex $loads end]];" \
+            "            related_power_pin : \"VPWR\";" \
+            "            related_ground_pin : \"VGND\";"
+        foreach arc [dict get $output arcs] {
+            set tables [dict get $arc tables]
+            set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
+            lappend lines "            timing () \{" \
+                "                related_pin : \"[dict get $arc pin]\";" \
+                "                timing_sense : \"[dict get $arc sense]\";" \
+                "                timing_type : \"$type\";"
+            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                if {[dict exists $tables $kind]} {
+                    lappend lines [table 16 $kind del_1_7_7 $slews $loads [dict get $tables $kind]]
+                }
+            }
+            lappend lines "            \}"
+            lappend lines "            internal_power () \{" "                related_pin : \"[dict get $arc pin]\";"
+            foreach kind {rise_power fall_power} {
+                if {[dict exists $tables $kind]} {
+                    lappend lines [table 16 $kind power_outputs_1 $slews $loads [dict get $tables $kind]]
+                }
+            }
+            lappend lines "            \}"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
     return [join $lines \n]\n
 }
 
@@ -212,7 +251,7 @@ proc icdot::liberty::read {text pin kind} {
         icdot::fail icdot "no arc from $pin"
     }
     set pattern "$kind \\(\"$template\"\\) "
-    append pattern {\{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \((.*?)\);}
+    append pattern {\{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^)]*)\);}
     if {![regexp $pattern $arc -> index1 index2 values]} {
         return {}
     }

@@ -78,12 +78,14 @@ proc icdot::timing::attempt {verdict shift counter limit label} {
 
 # Edge times of the bench for ramps of the given 20-80% slews, in s.
 # The clock rises at c1 and c3 and falls at c2 and c4 (50% points), each
-# phase 2 ns plus twice the longer ramp.
+# phase 2 ns plus twice the longer ramp, and once more the data ramp, so
+# that a hold test's first D move in the low phase ends before a late D
+# edge of a slow ramp begins.
 proc icdot::timing::schedule {clock_slew data_slew} {
     set clock_ramp [expr {$clock_slew / 0.6}]
     set data_ramp [expr {$data_slew / 0.6}]
     set wide [expr {max($clock_ramp, $data_ramp)}]
-    set phase [expr {2e-9 + 2 * $wide}]
+    set phase [expr {2e-9 + 2 * $wide + $data_ramp}]
     set c1 [expr {0.5e-9 + $clock_ramp / 2}]
     set c2 [expr {$c1 + $phase}]
     set c3 [expr {$c2 + $phase}]
@@ -96,12 +98,14 @@ proc icdot::timing::schedule {clock_slew data_slew} {
 # One transient of the bench: D starts at d0, moves to d1 at ta and to
 # d2 at c3 + shift (50% points). Values are 0 or 1. With d0 = d1 the first
 # move is empty and ta sits in the first high phase, so that D's only
-# edge may reach back into the low phase before c3. A D edge that leaves
-# the bench's window is an error, not a point.
+# edge may reach back into the low phase before c3. Otherwise D makes its
+# first move just after CLK falls at c2, so that a hold search may reach
+# far before c3, as a slow falling D needs. A D edge that leaves the
+# bench's window is an error, not a point.
 proc icdot::timing::run {session times d0 d1 d2 shift load} {
     set ramp [dict get $times dr]
     set tb [expr {[dict get $times c3] + $shift}]
-    set ta [dict get $times ta]
+    set ta [expr {[dict get $times c2] + [dict get $times cr] / 2 + $ramp / 2 + 0.2e-9}]
     if {$d0 == $d1} {
         set ta [expr {([dict get $times c1] + [dict get $times c2]) / 2}]
     }
@@ -121,7 +125,13 @@ proc icdot::timing::transient {session times params} {
         icdot::spice::send $session "alterparam $name=$value"
     }
     icdot::spice::send $session reset
-    icdot::spice::send $session "tran 2p [dict get $times end]"
+
+    # Gear integration with a tight truncation error keeps the steps short
+    # wherever a node moves, so the maximum step can follow the ramps.
+    set ramp [expr {min([dict get $times cr], [dict get $times dr])}]
+    icdot::spice::send $session "option method=gear trtol=0.15"
+    icdot::spice::send $session [format "tran %.4g %.6g 0 %.4g" \
+        [expr {max(1e-12, $ramp / 20)}] [dict get $times end] [expr {max(10e-12, $ramp / 2)}]]
 }
 
 # Q's move at the tested edge. kind is setup (Q goes to d2, which D took

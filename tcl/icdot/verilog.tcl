@@ -46,20 +46,24 @@ proc icdot::verilog {cell args} {
         fail $command "$model already has a specify block"
     }
 
-    # one path per timing arc
-    if {![regexp {pin \("(\w+)"\) \{\s*direction : "output"} $text -> output]} {
-        fail $command "$lib has no output pin"
-    }
+    # one path per output and timing arc
     set paths {}
-    foreach {match pin} [regexp -all -inline {related_pin : "(\w+)";\s*timing_sense} $text] {
-        set rise [icdot::liberty::read $text $pin cell_rise]
-        set fall [icdot::liberty::read $text $pin cell_fall]
-        if {$rise eq ""} {
-            fail $command "the arc from $pin has no cell_rise table"
+    set starts [regexp -all -indices -inline {\n        pin \("(\w+)"\) \{\s*direction : "output"} $text]
+    foreach {whole name} $starts {
+        set output [string range $text {*}$name]
+        set from [lindex $whole 0]
+        set next [string first "\n        pin (" $text [expr {$from + 1}]]
+        set block [string range $text $from [expr {$next < 0 ? "end" : $next}]]
+        foreach {match pin} [regexp -all -inline {related_pin : "(\w+)";\s*timing_sense} $block] {
+            set rise [icdot::liberty::read $block $pin cell_rise]
+            set fall [icdot::liberty::read $block $pin cell_fall]
+            if {$rise eq ""} {
+                fail $command "the arc from $pin to $output has no cell_rise table"
+            }
+            set rising [verilog::delay $rise]
+            set falling [expr {$fall eq "" ? $rising : [verilog::delay $fall]}]
+            lappend paths [format "        (%s => %s) = (%.3f, %.3f);" $pin $output $rising $falling]
         }
-        set rising [verilog::delay $rise]
-        set falling [expr {$fall eq "" ? $rising : [verilog::delay $fall]}]
-        lappend paths [format "        (%s => %s) = (%.3f, %.3f);" $pin $output $rising $falling]
     }
     if {[llength $paths] == 0} {
         fail $command "$lib has no timing arc"

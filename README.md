@@ -8,7 +8,7 @@ icdot is a SKY130 standard-cell library of footed domino gates with keepers, of 
 |---|---|---|---|---|
 | icdot_clkinv_2 | clock inverter, drive 2, Y = !A | A Y | 4 | drawn, clean in layout sign-off |
 | icdot_dor4_1 | footed domino OR4, Z = CLK & (A\|B\|C\|D), held until precharge | CLK A B C D Z | 11 | drawn, clean in layout sign-off |
-| icdot_dfxtp_1 | rising-edge D flip-flop, transmission-gate master-slave | CLK D Q QN | 21 | drawn, clean in layout sign-off, not characterised |
+| icdot_dfxtp_1 | rising-edge D flip-flop, transmission-gate master-slave | CLK D Q QN | 21 | drawn, clean in layout sign-off, characterised at tt and ss |
 
 The other cells of the plan are listed in `signoff/pending` until they are built. The datasheet is `doc/library.rst`, and `doc/characterisation.rst` describes how the cells are measured.
 
@@ -38,7 +38,7 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
 | `make netlists` | netlists every schematic in `cells/`, drawn or not |
 | `make studies` | the studies of icdot_dfxtp_1 (clock inverter crossing, timing on the schematic and the extracted netlist, master write) into `reports/dfxtp_schematic.md`. CI never runs them, and a test fails when the report no longer matches the netlists. |
-| `make views` | copies the built LEF, Liberty and Verilog views over `lef/`, `lib/` and `verilog/`. CI never runs it. |
+| `make views` | copies the built LEF, Liberty and Verilog views over `lef/`, `lib/` and `verilog/`, and writes `reports/setup_hold.md` from the Liberty. CI never runs it. |
 | `make layouts` | repaints `cells/CELL/CELL.mag` from `cells/CELL/layout.tcl`. CI never runs it. |
 
 The Tcl package `icdot` loads in tclsh and in Magic. From the shell you run its commands through `tclsh tcl/icdot/cli.tcl`.
