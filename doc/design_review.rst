@@ -198,7 +198,7 @@ The second review of the plan adds the four cases below. S1 held for the
 plan, whose setup and hold searches use only the rising CLK edge.
 icdot_dfxtp_1 now has the falling-edge test, and Q held at every slew at tt
 and ss on the schematic and on the extracted netlist, so the case stays
-open only for CLK's max_transition in Liberty. S3 concerns icdot_dfsrq_1
+open only for the kit corners beyond tt and ss. S3 concerns icdot_dfsrq_1
 and the characterisation, which are not built yet. Nothing was simulated
 for it, so its answer rests on the text of the plan, whose characterisation
 has no minimum pulse width. The open parts stay under the pending rows
@@ -222,8 +222,10 @@ has no minimum pulse width. The open parts stay under the pending rows
        both internal clock phases buffered.
      - ``scripts/dfxtp_study.tcl`` in ``make studies``: Q stays within 2 mV
        of its rail on the schematic and within 13 mV on the extracted
-       netlist, at all seven hd slews at tt and ss. Liberty's
-       max_transition is to come.
+       netlist, at all seven hd slews at tt and ss. The Liberty hold tables
+       stay bounded up to a 1.5 ns CLK slew, so CLK keeps the library's
+       max_transition of 1.5 ns. The other kit corners come with
+       ``make corners``.
      - partly closed
    * - S2. A domino input that falls 0.4 ns into evaluation leaves Z at 1
        until precharge, and Liberty gives OpenSTA no endpoint for that edge.
