@@ -1,8 +1,10 @@
 # ngspice session
 
-# One ngspice process in pipe mode per session, in its own folder and
+# One interactive ngspice process per session, in its own folder and
 # with one thread, so that the models load once and each transient costs
-# a fraction of a second. Every command's output is read up to a marker
+# a fraction of a second. Pipe mode (-p) runs each analysis in a second
+# thread while the first polls its input, which halves the speed on a
+# 2-core machine, so the session uses -i with line-buffered output. Every command's output is read up to a marker
 # line. An ngspice error, an unparsed figure or a failed measurement is
 # an error, except a measurement that the caller allows to fail.
 
@@ -50,7 +52,7 @@ proc icdot::spice::start {dir text {seconds 1800}} {
     set deck [file join $dir deck.spice]
     icdot::write_file $deck $text
     set log [file join $dir session.log]
-    set channel [open "|sh -c {cd \"\$0\" && OMP_NUM_THREADS=1 exec timeout $seconds ngspice -p deck.spice} [list $dir] 2>@1" r+]
+    set channel [open "|sh -c {cd \"\$0\" && OMP_NUM_THREADS=1 exec timeout $seconds stdbuf -oL ngspice -i deck.spice} [list $dir] 2>@1" r+]
     fconfigure $channel -buffering line -blocking 0
     set session spice[incr count]
     dict set sessions $session [dict create channel $channel log $log transients 0]
@@ -113,7 +115,7 @@ proc icdot::spice::send {session command {allow {}}} {
         }
 
         # ngspice stops to ask after some load errors, with no newline
-        if {[regexp {y/n \?} $buffer] || [lsearch -regexp $lines {y/n \?|fatal error}] >= 0} {
+        if {[regexp {y/n \?} $buffer] || [lsearch -regexp $lines {y/n \?|fatal error|Undefined parameter|Numparam expansion errors}] >= 0} {
             catch {close $channel}
             icdot::write_file $log "[icdot::read_file $log]> $command\n[join $lines \n]\n$buffer\n"
             icdot::fail icdot "ngspice stopped at a fatal error in '$command' (log $log)"
