@@ -6,7 +6,7 @@ This page describes how the library's cells are measured and what the measuremen
 Liberty characterisation
 ------------------------
 
-``icdot::char CELL -corner C`` characterises one cell on the netlist that ``signoff extract`` writes, which is the netlist that ``signoff run`` simulates again. It runs one ngspice session in pipe mode in ``build/char/CELL/C``, with the kit's combined models loaded once, and writes ``build/lib/C/CELL.lib``. ``icdot::char -merge -corner C`` joins the cells in the configuration's order into ``build/lib/icdot__tt_025C_1v80.lib`` or ``build/lib/icdot__ss_100C_1v60.lib``, and ``icdot::verilog CELL`` writes ``build/verilog/CELL.v`` with specify delays from the tt file. ``make char`` runs all of them, with ``make -j`` over cells and corners and the domino cells first. ``make views`` copies the results over ``lib/`` and ``verilog/``, and ``signoff run`` compares the two in its rebuilt check.
+``icdot::char CELL -corner C`` characterises one cell on the netlist that ``signoff extract`` writes, which is the netlist that ``signoff run`` simulates again. It runs one interactive ngspice session in ``build/char/CELL/C``, with the kit's combined models loaded once, and writes ``build/lib/C/CELL.lib``. A flip-flop's constraints run in a second session of their own. ngspice's pipe mode is not used, because it runs each analysis in a second thread while the first polls its input, which halves the speed on a 2-core machine. ``icdot::char -merge -corner C`` joins the cells in the configuration's order into ``build/lib/icdot__tt_025C_1v80.lib`` or ``build/lib/icdot__ss_100C_1v60.lib``, and ``icdot::verilog CELL`` writes ``build/verilog/CELL.v`` with specify delays from the tt file. ``make char`` runs all of them, with ``make -j`` over cells and corners and the flip-flops and domino cells first. ``make views`` copies the results over ``lib/`` and ``verilog/``, and ``signoff run`` compares the two in its rebuilt check.
 
 .. list-table:: What the tables hold
    :header-rows: 1

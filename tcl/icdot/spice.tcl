@@ -68,7 +68,7 @@ proc icdot::spice::transients {session} {
 
 # Send one command and return its output lines. Lines that show an
 # ngspice error raise an error that quotes them. ngspice that stops
-# answering, as it does after a fatal error while loading in pipe mode,
+# answering, as it can after a fatal error while loading,
 # is an error once the command has had its seconds.
 proc icdot::spice::send {session command {allow {}}} {
     variable sessions
