@@ -79,6 +79,12 @@ proc icdot::spice::send {session command {allow {}}} {
     if {[string match "tran *" $command]} {
         dict set sessions $session transients [expr {[dict get $sessions $session transients] + 1}]
     }
+
+    # Every analysis keeps its plot, and a session of hundreds of
+    # transients slows down as they pile up, so the old ones go first.
+    if {[string match "tran *" $command] || $command eq "op"} {
+        puts $channel "destroy all"
+    }
     puts $channel $command
     puts $channel "echo $marker"
     set lines {}
