@@ -162,15 +162,6 @@ proc icdot::char::settled {session vdd output time value} {
     }
 }
 
-# transient with a step of a twentieth of the ramp and a maximum step of
-# half of it, which the session's truncation error control shortens
-# wherever a node moves
-proc icdot::char::transient {session ramp end} {
-    set step [expr {max(1e-12, $ramp / 20)}]
-    set most [expr {max(10e-12, $ramp / 2)}]
-    icdot::spice::send $session [format "tran %.4g %.6g 0 %.4g" $step $end $most]
-}
-
 # Input capacitance by charge over swing on one rising and one falling
 # ramp of 0.1225 ns, with the cell held in a quiet state.
 proc icdot::char::capacitance {session vdd input settle} {
@@ -217,10 +208,6 @@ proc icdot::char::cell {root cell corner} {
     bench [file join $dir bench.spice] $cell $ports $inputs $outputs
     set session [icdot::spice::start $dir [icdot::spice::deck "$cell $corner" $corner [list $netlist [file join $dir bench.spice]]]]
     puts "$cell $corner: characterising in $dir"
-
-    # Gear integration with a tight truncation error keeps the steps short
-    # wherever a node moves, so the maximum step can follow the input ramp.
-    icdot::spice::send $session "option method=gear trtol=0.15"
     try {
         set measured [[dict get $recipe kind] $session $vdd $recipe]
         set transients [icdot::spice::transients $session]
@@ -352,7 +339,7 @@ proc icdot::char::inverter {session vdd recipe} {
             set end [expr {$fall + $ramp + $settle}]
             icdot::spice::send $session "alter cload capacitance = ${load}p"
             drive $session $input [pwl $vdd $ramp 0 [list $rise 1 $fall 0]]
-            transient $session $ramp $end
+            icdot::spice::tran $session $ramp $end
             settled $session $vdd $output $fall 0
             settled $session $vdd $output [expr {$end - 1e-12}] 1
             lassign [edge $session $vdd $input $output rise fall $rise] delay slew_out
@@ -548,7 +535,7 @@ proc icdot::char::domino_point {session vdd clock inputs output evaluates sensit
     foreach input $inputs {
         drive $session $input [pwl $vdd $ramp 0 [dict get $input_edges $input]]
     }
-    transient $session $ramp $end
+    icdot::spice::tran $session $ramp $end
 
     # measure each cycle
     set charged [expr {$load * 1e-12 * $vdd * $vdd}]
@@ -666,7 +653,7 @@ proc icdot::char::flop {session vdd recipe} {
                 set end [expr {$c2 + $ramp + $settle}]
                 drive $session $clock [pwl $vdd $ramp 0 [list $c0 1 $f0 0 $c1 1 $f1 0 $c2 1]]
                 drive $session $data [pwl $vdd $data_ramp 0 [list [expr {$f0 + $ramp + 0.1e-9}] 1 [expr {$f1 + $ramp + 0.1e-9}] 0]]
-                transient $session $ramp $end
+                icdot::spice::tran $session $ramp $end
 
                 # the output moves to the value it stores
                 set stored [expr {[dict get $outputs $name] eq "IQ" ? 1 : 0}]

@@ -4,9 +4,10 @@
 # with one thread, so that the models load once and each transient costs
 # a fraction of a second. Pipe mode (-p) runs each analysis in a second
 # thread while the first polls its input, which halves the speed on a
-# 2-core machine, so the session uses -i with line-buffered output. Every command's output is read up to a marker
-# line. An ngspice error, an unparsed figure or a failed measurement is
-# an error, except a measurement that the caller allows to fail.
+# 2-core machine, so the session uses -i with line-buffered output.
+# Every command's output is read up to a marker line. An ngspice error,
+# an unparsed figure or a failed measurement is an error, except a
+# measurement that the caller allows to fail.
 
 namespace eval icdot::spice {
     variable count 0
@@ -172,6 +173,15 @@ proc icdot::spice::measure {session name spec {may_fail 0}} {
         return ""
     }
     return [value $lines $name]
+}
+
+# A transient for inputs whose shortest ramp is ramp: a step of a
+# twentieth of it and a maximum step of half of it. Gear integration with
+# a tight truncation error shortens the steps wherever a node moves.
+proc icdot::spice::tran {session ramp end} {
+    send $session "option method=gear trtol=0.15"
+    send $session [format "tran %.4g %.6g 0 %.4g" \
+        [expr {max(1e-12, $ramp / 20)}] $end [expr {max(10e-12, $ramp / 2)}]]
 }
 
 proc icdot::spice::stop {session} {

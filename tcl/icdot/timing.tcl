@@ -1,7 +1,7 @@
 # Flip-flop timing measurements
 
 # Clock-to-Q, setup and hold of a rising-edge flip-flop, measured on
-# benches/flop_timing.spice through an ngspice session. Times are in
+# benches/dfxtp_timing.spice through an ngspice session. Times are in
 # seconds at the interface and in whole picoseconds inside the search.
 
 namespace eval icdot::timing {
@@ -27,7 +27,7 @@ proc icdot::timing::search {verdict side start step label {limit {}} {reach {}}}
     set origin [expr {int(round($start))}]
 
     # bracket by doubling steps
-    set here [expr {int(round($start))}]
+    set here $origin
     set passed [attempt $verdict $here count $limit $label]
     set direction [expr {$passed ? $toward_fail : -$toward_fail}]
     set step [expr {max(1, int(round($step)))}]
@@ -91,7 +91,7 @@ proc icdot::timing::schedule {clock_slew data_slew} {
     set c3 [expr {$c2 + $phase}]
     set c4 [expr {$c3 + $phase}]
     return [dict create cr $clock_ramp dr $data_ramp phase $phase \
-        c1 $c1 c2 $c2 c3 $c3 c4 $c4 ta [expr {($c2 + $c3) / 2}] \
+        c1 $c1 c2 $c2 c3 $c3 c4 $c4 \
         end [expr {$c4 + $clock_ramp / 2 + 1e-9}]]
 }
 
@@ -125,13 +125,7 @@ proc icdot::timing::transient {session times params} {
         icdot::spice::send $session "alterparam $name=$value"
     }
     icdot::spice::send $session reset
-
-    # Gear integration with a tight truncation error keeps the steps short
-    # wherever a node moves, so the maximum step can follow the ramps.
-    set ramp [expr {min([dict get $times cr], [dict get $times dr])}]
-    icdot::spice::send $session "option method=gear trtol=0.15"
-    icdot::spice::send $session [format "tran %.4g %.6g 0 %.4g" \
-        [expr {max(1e-12, $ramp / 20)}] [dict get $times end] [expr {max(10e-12, $ramp / 2)}]]
+    icdot::spice::tran $session [expr {min([dict get $times cr], [dict get $times dr])}] [dict get $times end]
 }
 
 # Q's move at the tested edge. kind is setup (Q goes to d2, which D took
