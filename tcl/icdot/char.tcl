@@ -208,6 +208,10 @@ proc icdot::char::cell {root cell corner} {
     bench [file join $dir bench.spice] $cell $ports $inputs $outputs
     set session [icdot::spice::start $dir [icdot::spice::deck "$cell $corner" $corner [list $netlist [file join $dir bench.spice]]]]
     puts "$cell $corner: characterising in $dir"
+
+    # The capacitance and leakage transients use the same integration
+    # settings as icdot::spice::tran, so the session takes them first.
+    icdot::spice::send $session "option method=gear trtol=0.15"
     try {
         set measured [[dict get $recipe kind] $session $vdd $recipe]
         set transients [icdot::spice::transients $session]
