@@ -43,14 +43,14 @@ test search-limit-just-past {a search one verdict short of its count fails} -bod
 
 test search-slow-setup {a setup boundary 1969 ps early is found within the count from the slowest ramps} -body {
     set times [icdot::timing::schedule 1.5e-9 1.5e-9]
-    set step [expr {1e12 * ([dict get $times cr] + [dict get $times dr]) / 10}]
+    set step [expr {1e12 * ([dict get $times clock_ramp] + [dict get $times data_ramp]) / 10}]
     set found [search 1969 early 0 $step]
     list [dict get $found boundary] [expr {[dict get $found transients] <= 16}]
 } -result {1969 1}
 
 test search-slow-hold {a hold boundary 1606 ps early is found within the count from the slowest ramps} -body {
     set times [icdot::timing::schedule 1.5e-9 1.5e-9]
-    set step [expr {1e12 * ([dict get $times cr] + [dict get $times dr]) / 10}]
+    set step [expr {1e12 * ([dict get $times clock_ramp] + [dict get $times data_ramp]) / 10}]
     set found [search -1606 late 0 $step]
     list [dict get $found boundary] [expr {[dict get $found transients] <= 16}]
 } -result {-1606 1}
@@ -98,6 +98,67 @@ test judge-glitch-fall {Q falling must not return above half swing} -body {
     list [dict get [icdot::timing::judge 1.8 0 $reference 0 0.89 $reference] pass] \
         [dict get [icdot::timing::judge 1.8 0 $reference 0 0.91 $reference] pass]
 } -result {1 0}
+
+test judge-hold-glitch-rise {a hold point of Q rising passes a 0.179 V glitch and fails a 0.181 V one, on either node} -body {
+    lmap glitches {{Q 0.179 storage 0.02} {Q 0.181 storage 0.02} {Q 0.02 storage 0.179} {Q 0.02 storage 0.181}} {
+        dict get [icdot::timing::judge 1.8 1 $reference 1.8 1.7 $reference $glitches 1.8] pass
+    }
+} -result {1 0 1 0}
+
+test judge-hold-glitch-fall {a hold point of Q falling bounds the glitch the same way} -body {
+    lmap glitches {{Q 0.179 storage 0.02} {Q 0.181 storage 0.02}} {
+        dict get [icdot::timing::judge 1.8 0 $reference 0 0.1 $reference $glitches 0] pass
+    }
+} -result {1 0}
+
+test judge-hold-worst-node {the failing node is named whichever of the two is worse} -body {
+    list [dict get [icdot::timing::judge 1.8 1 $reference 1.8 1.7 $reference {Q 0.3 storage 0.02} 1.8] why] \
+        [dict get [icdot::timing::judge 1.8 1 $reference 1.8 1.7 $reference {Q 0.02 storage 0.3} 1.8] why]
+} -result {{Q glitches by 0.3 V} {storage glitches by 0.3 V}}
+
+test judge-hold-never-settled {a node that never reaches its rail fails the point} -body {
+    dict get [icdot::timing::judge 1.8 1 $reference 1.8 1.7 $reference {Q 0.02 storage {}} 1.8] why
+} -result {storage never reaches its rail}
+
+test judge-hold-stored {Q after CLK fell must lie within 10% of the captured rail} -body {
+    list [dict get [icdot::timing::judge 1.8 1 $reference 1.8 1.7 $reference {Q 0 storage 0} 1.63] pass] \
+        [dict get [icdot::timing::judge 1.8 1 $reference 1.8 1.7 $reference {Q 0 storage 0} 1.61] pass] \
+        [dict get [icdot::timing::judge 1.8 0 $reference 0 0.1 $reference {Q 0 storage 0} 0.19] pass]
+} -result {1 0 0}
+
+puts "timing: seeds of the constraint searches"
+
+set times [icdot::timing::schedule 0.5e-9 0.01e-9]
+
+test seed-first {the first table point has no seed} -body {
+    icdot::char::seed {} 0 0 $times
+} -result {}
+
+test seed-both {a point with a left neighbour and a row above is predicted from both, with 10 ps steps} -body {
+    icdot::char::seed {0,0 100 0,1 220 1,0 150} 1 1 $times
+} -result {270 10}
+
+test seed-one {a point with one neighbour starts there, with a tenth of its ramps as the step} -body {
+    list [icdot::char::seed {0,0 100} 0 1 $times] [icdot::char::seed {0,0 100 0,1 220 0,2 400} 1 0 $times]
+} -result {{100 85} {100 85}}
+
+test seed-missing {a neighbour that was never searched is an error} -body {
+    catch {icdot::char::seed {0,0 100} 1 1 $times}
+} -result 1
+
+puts "timing: pacing of the time steps"
+
+test pace-windows {windows get a corner every step, merged where they overlap, and nothing between} -body {
+    icdot::spice::pace 1e-9 9e-9 {{5e-9 6e-9} {1e-9 3e-9} {2.5e-9 4e-9}}
+} -result {0 0 1.000000e-09 0 2.000000e-09 0 3.000000e-09 0 4.000000e-09 0 5.000000e-09 0 6.000000e-09 0 9.000000e-09 0}
+
+test pace-none {without windows the source has its two ends} -body {
+    icdot::spice::pace 1e-11 3e-9 {}
+} -result {0 0 3.000000e-09 0}
+
+test pace-beyond {a window past the end stops at the end} -body {
+    icdot::spice::pace 1e-9 2.5e-9 {{1e-9 5e-9}}
+} -result {0 0 1.000000e-09 0 2.000000e-09 0 2.500000e-09 0}
 
 puts "timing: ngspice output"
 
@@ -152,8 +213,11 @@ test session-fatal-load {a deck that ngspice cannot load is an error, not a hang
 
 puts "timing: points of a search against the flip-flop bench"
 
-set flop [icdot::spice::start [file join $::root build test flop_point] [icdot::spice::deck "flop point" tt \
-    [list [file join $::root build netlist icdot_dfxtp_1.spice] [file join $::root benches dfxtp_timing.spice]]]]
+set recipe [dict get $icdot::char::recipes icdot_dfxtp_1]
+set netlist [file join $::root build netlist icdot_dfxtp_1.spice]
+set bench [file join $::root build test flop_point timing.spice]
+icdot::write_file $bench [icdot::timing::bench icdot_dfxtp_1 [icdot::subckt_ports $netlist icdot_dfxtp_1] $recipe]
+set flop [icdot::spice::start [file join $::root build test flop_point] [icdot::spice::deck "flop point" tt [list $netlist $bench]]]
 set times [icdot::timing::schedule 0.1e-9 0.1e-9]
 set reference [icdot::timing::clock_to_q $flop 1.8 $times 1 5e-15]
 
@@ -165,15 +229,41 @@ test point-late-continues {a D edge 100 ps after the clock is a failing point, n
 test point-early-passes {a D edge half a phase before the clock passes} -body {
     dict get [icdot::timing::point $flop 1.8 $times setup 1 -1e-9 5e-15 $reference] pass
 } -result 1
+
+test point-hold-late {a hold point whose D moves 300 ps after the clock passes with its glitches judged} -body {
+    set falling [icdot::timing::clock_to_q $flop 1.8 $times 0 5e-15]
+    list [icdot::timing::point $flop 1.8 $times hold 1 300e-12 5e-15 $reference] \
+        [dict get [icdot::timing::point $flop 1.8 $times hold 0 300e-12 5e-15 $falling] pass]
+} -match glob -result {{pass 1 tcq * why ok} 1}
+
+test point-hold-early {a hold point whose D moves back 200 ps before the clock fails} -body {
+    dict get [icdot::timing::point $flop 1.8 $times hold 1 -200e-12 5e-15 $reference] pass
+} -result 0
 icdot::spice::stop $flop
 
 test reference-stuck {a reference point whose Q never moves stops the run} -body {
     set stuck [icdot::spice::start [file join $::root build test stuck_flop] [icdot::spice::deck "stuck flop" tt \
-        [list [file join $::cases spice stuck_flop.spice] [file join $::root benches dfxtp_timing.spice]]]]
+        [list [file join $::cases spice stuck_flop.spice] $bench]]]
     set result [message {icdot::timing::clock_to_q $stuck 1.8 $times 1 5e-15}]
     icdot::spice::stop $stuck
     set result
 } -result {icdot: reference point for Q rising failed: Q did not move at the edge}
+
+puts "timing: the bench around a flip-flop"
+
+test bench-pins {the bench puts the recipe's clock, data and outputs on its nodes, in the cell's port order} -body {
+    set text [icdot::timing::bench icdot_dfxtp_1 {CLK D VGND VNB VPB VPWR Q QN} $recipe]
+    list [regexp -inline -line {^xdut .*$} $text] [regexp -inline -line {^\.ic .*$} $text] [regexp -all -line {^cq} $text]
+} -result {{{xdut clk d vgnd vgnd vpwr vpwr q qn icdot_dfxtp_1}} {{.ic v(xdut.s)={initial*vdd}}} 2}
+
+test bench-ties {a pin that the recipe ties is held at its level} -body {
+    set tied [dict replace $recipe ties {R 0 S 1} outputs {Q {function IQ loads {0.001}}}]
+    regexp -inline -line {^xdut .*$} [icdot::timing::bench icdot_dfsrq_1 {CLK D R S VGND VNB VPB VPWR Q} $tied]
+} -result {{xdut clk d vgnd vpwr vgnd vgnd vpwr vpwr q icdot_dfsrq_1}}
+
+test bench-unknown-port {a port that the recipe does not name is an error} -body {
+    message {icdot::timing::bench icdot_dfxtp_1 {CLK D SCE VGND VNB VPB VPWR Q QN} $recipe}
+} -result {icdot: port SCE of icdot_dfxtp_1 has no node on the timing bench}
 
 test corner-unknown {an unknown corner is an error} -body {
     message {icdot::spice::corner nokit_corner}

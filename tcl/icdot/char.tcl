@@ -21,8 +21,11 @@ namespace eval icdot::char {
             loads {0.0005 0.00131775 0.00347293 0.00915291 0.0241225 0.0635748 0.167551}
         }
         icdot_dfxtp_1 {
-            kind flop clock CLK data D outputs {Q IQ QN IQN}
-            loads {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058}
+            kind flop clock CLK data D storage s
+            outputs {
+                Q {function IQ loads {0.0005 0.00130672 0.00341504 0.00892501 0.023325 0.0609586 0.159312}}
+                QN {function IQN loads {0.0005 0.00132485 0.00351048 0.00930174 0.0246469 0.0653071 0.173045}}
+            }
             constraint_slews {0.01 0.5 1.5}
         }
     }
@@ -86,6 +89,12 @@ proc icdot::char::bench {path cell ports inputs outputs} {
         lappend lines "v[string tolower $input] [string tolower $input] 0 pwl(0 0 1n 0)"
     }
     icdot::write_file $path [join $lines \n]\n
+}
+
+# Span of fine time steps around an input edge that starts at time and
+# lasts ramp: the edge and the output's response to it.
+proc icdot::char::window {time ramp {response 0.5e-9}} {
+    return [list [expr {$time - 20e-12}] [expr {$time + $ramp + $response}]]
 }
 
 proc icdot::char::drive {session input points} {
@@ -209,9 +218,6 @@ proc icdot::char::cell {root cell corner} {
     set session [icdot::spice::start $dir [icdot::spice::deck "$cell $corner" $corner [list $netlist [file join $dir bench.spice]]]]
     puts "$cell $corner: characterising in $dir"
 
-    # The capacitance and leakage transients use the same integration
-    # settings as icdot::spice::tran, so the session takes them first.
-    icdot::spice::send $session "option method=gear trtol=0.15"
     try {
         set measured [[dict get $recipe kind] $session $vdd $recipe]
         set transients [icdot::spice::transients $session]
@@ -221,7 +227,8 @@ proc icdot::char::cell {root cell corner} {
 
     # flip-flop constraints in a session of their own on the timing bench
     if {[dict get $recipe kind] eq "flop"} {
-        set bench [file join $::icdot::home benches dfxtp_timing.spice]
+        set bench [file join $dir timing.spice]
+        icdot::write_file $bench [icdot::timing::bench $cell $ports $recipe]
         set session [icdot::spice::start [file join $dir constraints] [icdot::spice::deck "$cell $corner constraints" $corner [list $netlist $bench]]]
         try {
             dict set measured constraints [constraints $session $vdd $recipe]
@@ -232,7 +239,13 @@ proc icdot::char::cell {root cell corner} {
     }
 
     set area [icdot::lef_area [file join $root build lef $cell.lef]]
-    set described [dict create name $cell area $area slews $::icdot::char::slews loads [dict get $recipe loads]]
+    set described [dict create name $cell area $area slews $::icdot::char::slews]
+    if {[dict exists $recipe loads]} {
+        dict set described loads [dict get $recipe loads]
+    }
+    if {[dict get $recipe kind] eq "domino"} {
+        dict set described dont_use 1
+    }
     if {[dict get $recipe kind] ne "flop"} {
         dict set described function [dict get $recipe function]
         dict set described output [lindex $outputs 0]
@@ -343,7 +356,7 @@ proc icdot::char::inverter {session vdd recipe} {
             set end [expr {$fall + $ramp + $settle}]
             icdot::spice::send $session "alter cload capacitance = ${load}p"
             drive $session $input [pwl $vdd $ramp 0 [list $rise 1 $fall 0]]
-            icdot::spice::tran $session $ramp $end
+            icdot::spice::tran $session $ramp $end [list [window $rise $ramp] [window $fall $ramp]]
             settled $session $vdd $output $fall 0
             settled $session $vdd $output [expr {$end - 1e-12}] 1
             lassign [edge $session $vdd $input $output rise fall $rise] delay slew_out
@@ -539,7 +552,15 @@ proc icdot::char::domino_point {session vdd clock inputs output evaluates sensit
     foreach input $inputs {
         drive $session $input [pwl $vdd $ramp 0 [dict get $input_edges $input]]
     }
-    icdot::spice::tran $session $ramp $end
+    set windows {}
+    foreach entry $times {
+        foreach time [lrange $entry 3 5] {
+            if {$time ne ""} {
+                lappend windows [window $time $ramp]
+            }
+        }
+    }
+    icdot::spice::tran $session $ramp $end $windows
 
     # measure each cycle
     set charged [expr {$load * 1e-12 * $vdd * $vdd}]
@@ -602,7 +623,6 @@ proc icdot::char::flop {session vdd recipe} {
     set clock [dict get $recipe clock]
     set data [dict get $recipe data]
     set outputs [dict get $recipe outputs]
-    set loads [dict get $recipe loads]
     set names [dict keys $outputs]
 
     # leakage in every state of CLK, D and the stored Q
@@ -622,8 +642,10 @@ proc icdot::char::flop {session vdd recipe} {
     }
 
     # input capacitance, D with CLK low and CLK with D low
+    set smallest {}
     foreach name $names {
-        icdot::spice::send $session "alter c[string tolower $name] capacitance = [lindex $loads 0]p"
+        dict set smallest $name [lindex [dict get $outputs $name loads] 0]
+        icdot::spice::send $session "alter c[string tolower $name] capacitance = [dict get $smallest $name]p"
     }
     set capacitances {}
     foreach pin [list $clock $data] other [list $data $clock] {
@@ -635,6 +657,7 @@ proc icdot::char::flop {session vdd recipe} {
     set data_ramp [ramp 0.122474e-9]
     set arcs {}
     foreach name $names {
+        set loads [dict get $outputs $name loads]
         foreach kind {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
             set table($kind) {}
         }
@@ -644,8 +667,8 @@ proc icdot::char::flop {session vdd recipe} {
             }
             set ramp [ramp [expr {$slew * 1e-9}]]
             foreach load $loads {
-                foreach other $names {
-                    set value [expr {$other eq $name ? $load : [lindex $loads 0]}]
+                set values [dict replace $smallest $name $load]
+                dict for {other value} $values {
                     icdot::spice::send $session "alter c[string tolower $other] capacitance = ${value}p"
                 }
                 set settle [expr {1.5e-9 + $load * 25e-9}]
@@ -657,52 +680,77 @@ proc icdot::char::flop {session vdd recipe} {
                 set end [expr {$c2 + $ramp + $settle}]
                 drive $session $clock [pwl $vdd $ramp 0 [list $c0 1 $f0 0 $c1 1 $f1 0 $c2 1]]
                 drive $session $data [pwl $vdd $data_ramp 0 [list [expr {$f0 + $ramp + 0.1e-9}] 1 [expr {$f1 + $ramp + 0.1e-9}] 0]]
-                icdot::spice::tran $session $ramp $end
+                icdot::spice::tran $session $ramp $end [list [window $c1 $ramp 1e-9] [window $c2 $ramp 1e-9]]
 
                 # the output moves to the value it stores
-                set stored [expr {[dict get $outputs $name] eq "IQ" ? 1 : 0}]
+                set stored [expr {[dict get $outputs $name function] eq "IQ" ? 1 : 0}]
                 settled $session $vdd $name $c1 [expr {1 - $stored}]
                 settled $session $vdd $name $c2 $stored
                 settled $session $vdd $name [expr {$end - 1e-12}] [expr {1 - $stored}]
-                set charged [expr {$load * 1e-12 * $vdd * $vdd}]
                 set first [expr {$stored ? "rise" : "fall"}]
                 set second [expr {$stored ? "fall" : "rise"}]
-                foreach edge [list $first $second] at [list $c1 $c2] until [list $f1 $end] {
+                foreach edge [list $first $second] at [list $c1 $c2] until [list $f1 $end] captured {1 0} {
                     set quiet [current $session [expr {$at - 0.3e-9}] [expr {$at - 0.05e-9}]]
                     lassign [edge $session $vdd $clock $name rise $edge $at] delay slew_out
                     set energy [energy $session $vdd $at $until $quiet]
-                    if {$edge eq "rise"} {
-                        set energy [expr {$energy - $charged}]
-                    }
                     lappend row(cell_$edge) [expr {$delay * 1e9}]
                     lappend row(${edge}_transition) [expr {$slew_out * 1e9}]
-                    lappend row(${edge}_power) [expr {$energy * 1e12}]
+                    lappend row(${edge}_power) [expr {[split_energy $vdd $energy $outputs $values $captured] * 1e12}]
                 }
             }
             foreach kind [array names table] {
                 lappend table($kind) $row($kind)
             }
         }
-        lappend arcs [dict create name $name function [dict get $outputs $name] arcs [list \
+        lappend arcs [dict create name $name function [dict get $outputs $name function] loads $loads arcs [list \
             [dict create pin $clock sense non_unate type rising_edge tables [array get table]]]]
         array unset table
     }
     return [dict create inputs $capacitances leakage $leakage outputs $arcs ff [list $clock $data] clocks [list $clock]]
 }
 
+# Internal energy of a clock event that captures a new value, in J, per
+# output. energy is the event's supply energy less leakage. The loads of
+# the outputs that rise (pF, by output) are charged from the supply and
+# left out, as for any output, and every output switches in the event,
+# so the rest is split evenly between them and a tool that adds the
+# outputs' energies counts the event once.
+proc icdot::char::split_energy {vdd energy outputs loads captured} {
+    set internal $energy
+    dict for {name facts} $outputs {
+        if {([dict get $facts function] eq "IQ") == $captured} {
+            set internal [expr {$internal - [dict get $loads $name] * 1e-12 * $vdd * $vdd}]
+        }
+    }
+    return [expr {$internal / [dict size $outputs]}]
+}
+
 # Setup and hold tables of the flip-flop over CLK slew (index_1) and D
-# slew (index_2), on benches/dfxtp_timing.spice with 5 fF on each output.
+# slew (index_2), on the timing bench with 5 fF on each output. Each
+# search after the first of a table is seeded from its neighbours (see
+# icdot::char::seed), and the setup and hold searches of a point share
+# its clock-to-Q.
 proc icdot::char::constraints {session vdd recipe} {
     set slews [dict get $recipe constraint_slews]
+    set storage [dict get $recipe storage]
+    set references {}
     set result {}
     foreach kind {setup hold} {
         foreach edge {rise fall} {
             set rows {}
-            foreach clock_slew $slews {
+            set shifts {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set clock_slew [lindex $slews $i]
                 set row {}
-                foreach data_slew $slews {
+                for {set j 0} {$j < [llength $slews]} {incr j} {
+                    set data_slew [lindex $slews $j]
                     set times [icdot::timing::schedule [expr {$clock_slew * 1e-9}] [expr {$data_slew * 1e-9}]]
-                    set found [icdot::timing::constraint $session $vdd $times $kind $edge 5e-15]
+                    set point [list $clock_slew $data_slew]
+                    set cache [expr {[dict exists $references $point] ? [dict get $references $point] : {}}]
+                    set found [icdot::timing::constraint $session $vdd $times $kind $edge 5e-15 \
+                        [seed $shifts $i $j $times] cache $storage]
+                    dict set references $point $cache
+                    dict set shifts $i,$j [dict get $found shift]
                     lappend row [expr {[dict get $found value] * 1e9}]
                 }
                 lappend rows $row
@@ -713,4 +761,23 @@ proc icdot::char::constraints {session vdd recipe} {
             type ${kind}_rising index_1 $slews index_2 $slews tables $tables($kind)]
     }
     return $result
+}
+
+# Start and step in ps of the search for table point i,j from the
+# shifts found so far (a dict i,j -> ps), or empty for the first point.
+# With a point to the left and a row above, the prediction is the left
+# point plus the step between the same columns one row up, close enough
+# for 10 ps steps. With one neighbour alone it is that neighbour, and
+# the step a tenth of the point's two ramps.
+proc icdot::char::seed {shifts i j times} {
+    set left [expr {$j > 0 ? [dict get $shifts $i,[expr {$j - 1}]] : ""}]
+    set above [expr {$i > 0 ? [dict get $shifts [expr {$i - 1}],$j] : ""}]
+    if {$left ne "" && $above ne ""} {
+        return [list [expr {$left + $above - [dict get $shifts [expr {$i - 1}],[expr {$j - 1}]]}] 10]
+    }
+    if {$left eq "" && $above eq ""} {
+        return {}
+    }
+    set step [expr {max(10, round(1e12 * ([dict get $times clock_ramp] + [dict get $times data_ramp]) / 10))}]
+    return [list [expr {$left ne "" ? $left : $above}] $step]
 }

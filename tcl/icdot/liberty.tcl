@@ -111,14 +111,19 @@ proc icdot::liberty::table {indent kind template index1 index2 rows} {
 # output inputs (name -> {rise fall} capacitance in pF), leakage (when
 # -> nW), slews (ns), loads (pF), arcs (list of dicts: pin sense tables,
 # where tables maps cell_rise rise_transition cell_fall fall_transition
-# rise_power fall_power to rows of values).
+# rise_power fall_power to rows of values), and dont_use where synthesis
+# must not pick the cell. A cell of several outputs gives outputs, a list
+# of dicts of name function loads arcs, in place of output function arcs.
 proc icdot::liberty::cell {cell} {
     set name [dict get $cell name]
     set slews [dict get $cell slews]
-    set loads [dict get $cell loads]
     set lines [list "    cell (\"$name\") \{" \
-        "        area : [number [dict get $cell area]];" \
-        "        dont_use : true;"]
+        "        area : [number [dict get $cell area]];"]
+
+    # domino cells are instantiated, never picked by synthesis
+    if {[dict exists $cell dont_use] && [dict get $cell dont_use]} {
+        lappend lines "        dont_use : true;"
+    }
     set leakage [dict get $cell leakage]
     set total 0.0
     dict for {when value} $leakage {
@@ -176,6 +181,7 @@ proc icdot::liberty::cell {cell} {
         set outputs [list [dict create name [dict get $cell output] function [dict get $cell function] arcs [dict get $cell arcs]]]
     }
     foreach output $outputs {
+        set loads [dict get [dict merge $cell $output] loads]
         lappend lines "        pin (\"[dict get $output name]\") \{" \
             "            direction : \"output\";" \
             "            function : \"[dict get $output function]\";" \

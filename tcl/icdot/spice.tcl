@@ -29,18 +29,20 @@ proc icdot::spice::corner {name} {
     return [dict get $corners $name]
 }
 
-# deck text: models and supply of a corner, the netlists, then the bench
+# Deck text: models, supply and integration settings of a corner, the
+# netlists, then the pacing source of icdot::spice::tran.
 proc icdot::spice::deck {title corner includes} {
     set values [corner $corner]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set lines [list "* $title" \
         ".lib $models [dict get $values process]" \
         ".temp [dict get $values temp]" \
-        ".param vdd=[dict get $values vdd]"]
+        ".param vdd=[dict get $values vdd]" \
+        ".option method=gear trtol=0.15"]
     foreach path $includes {
         lappend lines ".include [file normalize $path]"
     }
-    lappend lines .end
+    lappend lines "vpace pace 0 pwl(0 0 1 0)" .end
     return [join $lines \n]\n
 }
 
@@ -175,13 +177,37 @@ proc icdot::spice::measure {session name spec {may_fail 0}} {
     return [value $lines $name]
 }
 
-# A transient for inputs whose shortest ramp is ramp: a step of a
-# twentieth of it and a maximum step of half of it. Gear integration with
-# a tight truncation error shortens the steps wherever a node moves.
-proc icdot::spice::tran {session ramp end} {
-    send $session "option method=gear trtol=0.15"
+# A transient for inputs whose shortest ramp is ramp. Gear integration
+# with a tight truncation error sets the steps, and inside each window
+# the corners of the pacing source keep them fine. Outside the windows
+# only the truncation error and a 1 ns maximum step bound them, so quiet
+# phases cost few points.
+proc icdot::spice::tran {session ramp end {windows {}}} {
+    set fine [expr {max(10e-12, $ramp / 2)}]
+    send $session "alter vpace pwl = \[ [join [pace $fine $end $windows]] \]"
     send $session [format "tran %.4g %.6g 0 %.4g" \
-        [expr {max(1e-12, $ramp / 20)}] $end [expr {max(10e-12, $ramp / 2)}]]
+        [expr {max(1e-12, $ramp / 20)}] $end [expr {max(1e-9, $fine)}]]
+}
+
+# PWL points of the pacing source: a corner every fine seconds inside
+# each window {start stop}, since ngspice ends a step at every corner of
+# a PWL source, and nothing else up to end.
+proc icdot::spice::pace {fine end windows} {
+    set points [list 0 0]
+    set last 0
+    foreach window [lsort -real -index 0 $windows] {
+        lassign $window from to
+        set time [expr {max($from, $last + $fine)}]
+        while {$time <= min($to, $end)} {
+            lappend points [format %.6e $time] 0
+            set last $time
+            set time [expr {$time + $fine}]
+        }
+    }
+    if {$last < $end} {
+        lappend points [format %.6e $end] 0
+    }
+    return $points
 }
 
 proc icdot::spice::stop {session} {

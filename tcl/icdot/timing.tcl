@@ -1,12 +1,14 @@
 # Flip-flop timing measurements
 
-# Clock-to-Q, setup and hold of a rising-edge flip-flop, measured on
-# benches/dfxtp_timing.spice through an ngspice session. Times are in
-# seconds at the interface and in whole picoseconds inside the search.
+# Clock-to-Q, setup and hold of a rising-edge flip-flop through an
+# ngspice session on a bench that icdot::timing::bench writes around
+# benches/flop_timing.spice. Times are in seconds at the interface and in
+# whole picoseconds inside the search.
 
 namespace eval icdot::timing {
     variable limit 16
     variable pushout 0.10
+    variable glitch 0.10
 }
 
 # Boundary of a pass region by a bracket search and bisection to 1 ps.
@@ -76,62 +78,96 @@ proc icdot::timing::attempt {verdict shift counter limit label} {
     return $result
 }
 
-# Edge times of the bench for ramps of the given 20-80% slews, in s.
-# The clock rises at c1 and c3 and falls at c2 and c4 (50% points), each
-# phase 2 ns plus twice the longer ramp, and once more the data ramp, so
-# that a hold test's first D move in the low phase ends before a late D
-# edge of a slow ramp begins.
+# Bench text around a flip-flop: the cell on nodes clk, d, q and qn,
+# supplies, a load on each output, pins the recipe ties, and the stored
+# value set on its storage node before the first time point. ports is
+# the cell's port order, recipe as in icdot::char.
+proc icdot::timing::bench {cell ports recipe} {
+    set nodes [dict create VPWR vpwr VPB vpwr VGND vgnd VNB vgnd \
+        [dict get $recipe clock] clk [dict get $recipe data] d]
+    set loads {}
+    dict for {output facts} [dict get $recipe outputs] {
+        set node [expr {[dict get $facts function] eq "IQ" ? "q" : "qn"}]
+        dict set nodes $output $node
+        lappend loads "c$node $node 0 {load}"
+    }
+    if {[dict exists $recipe ties]} {
+        dict for {pin value} [dict get $recipe ties] {
+            dict set nodes $pin [expr {$value ? "vpwr" : "vgnd"}]
+        }
+    }
+    set pins {}
+    foreach port $ports {
+        if {![dict exists $nodes $port]} {
+            icdot::fail icdot "port $port of $cell has no node on the timing bench"
+        }
+        lappend pins [dict get $nodes $port]
+    }
+    set lines [list "* $cell timing bench" "xdut $pins $cell" "vvpwr vpwr 0 {vdd}" "vvgnd vgnd 0 0" {*}$loads \
+        ".ic v(xdut.[dict get $recipe storage])={initial*vdd}" \
+        ".include [file join $::icdot::home benches flop_timing.spice]"]
+    return [join $lines \n]\n
+}
+
+# Edge times of the bench for ramps of the given 20-80% slews, in s. The
+# stored value is set at the start, D may move during the low phase
+# before the tested edge, CLK rises at edge and falls at fall (50%
+# points). The low phase leaves room for a slow D edge well before the
+# clock, the high phase for a late D edge and Q's settling, and the tail
+# shows the stored value after CLK has fallen.
 proc icdot::timing::schedule {clock_slew data_slew} {
     set clock_ramp [expr {$clock_slew / 0.6}]
     set data_ramp [expr {$data_slew / 0.6}]
     set wide [expr {max($clock_ramp, $data_ramp)}]
-    set phase [expr {2e-9 + 2 * $wide + $data_ramp}]
-    set c1 [expr {0.5e-9 + $clock_ramp / 2}]
-    set c2 [expr {$c1 + $phase}]
-    set c3 [expr {$c2 + $phase}]
-    set c4 [expr {$c3 + $phase}]
-    return [dict create cr $clock_ramp dr $data_ramp phase $phase \
-        c1 $c1 c2 $c2 c3 $c3 c4 $c4 \
-        end [expr {$c4 + $clock_ramp / 2 + 1e-9}]]
+    set low [expr {2e-9 + 2 * $wide + $data_ramp}]
+    set high [expr {1.5e-9 + $clock_ramp + $data_ramp}]
+    set edge [expr {0.1e-9 + $low}]
+    set fall [expr {$edge + $high}]
+    return [dict create clock_ramp $clock_ramp data_ramp $data_ramp low $low \
+        edge $edge fall $fall end [expr {$fall + $clock_ramp / 2 + 1e-9}]]
 }
 
-# One transient of the bench: D starts at d0, moves to d1 at ta and to
-# d2 at c3 + shift (50% points). Values are 0 or 1. With d0 = d1 the first
-# move is empty and ta sits in the first high phase, so that D's only
-# edge may reach back into the low phase before c3. Otherwise D makes its
-# first move just after CLK falls at c2, so that a hold search may reach
-# far before c3, as a slow falling D needs. A D edge that leaves the
-# bench's window is an error, not a point.
-proc icdot::timing::run {session times d0 d1 d2 shift load} {
-    set ramp [dict get $times dr]
-    set tb [expr {[dict get $times c3] + $shift}]
-    set ta [expr {[dict get $times c2] + [dict get $times cr] / 2 + $ramp / 2 + 0.2e-9}]
-    if {$d0 == $d1} {
-        set ta [expr {([dict get $times c1] + [dict get $times c2]) / 2}]
-    }
-    set early [expr {$d0 == $d1 ? [dict get $times c1] + [dict get $times cr] : $ta + $ramp}]
-    if {$tb - $ramp / 2 < $early || $tb + $ramp / 2 > [dict get $times c4] - [dict get $times cr]} {
+# One transient of the bench: Q starts at initial, D starts at initial,
+# moves to middle at the start of the low phase and to final at edge +
+# shift (50% points). Values are 0 or 1. A D edge that leaves the bench's
+# window is an error, not a point.
+proc icdot::timing::run {session times initial middle final shift load} {
+    set ramp [dict get $times data_ramp]
+    set first [expr {0.1e-9 + $ramp / 2}]
+    set second [expr {[dict get $times edge] + $shift}]
+    set early [expr {$initial == $middle ? 0.1e-9 : $first + $ramp}]
+    set late [expr {[dict get $times fall] - [dict get $times clock_ramp]}]
+    if {$second - $ramp / 2 < $early || $second + $ramp / 2 > $late} {
         icdot::fail icdot "D edge at [format %.0f [expr {$shift * 1e12}]] ps from the clock edge is outside the bench"
     }
-    transient $session $times [dict create d0 $d0 d1 $d1 d2 $d2 ta $ta tb $tb load $load]
+    transient $session $times [dict create initial $initial middle $middle final $final \
+        first $first second $second load $load]
 }
 
-# one transient with the clock edges of times and the given D values
+# One transient with the clock edges of times and the given D values,
+# with fine steps around the tested clock edge and the last D edge.
 proc icdot::timing::transient {session times params} {
-    foreach name {cr dr c1 c2 c3 c4} {
+    foreach name {clock_ramp data_ramp edge fall} {
         dict set params $name [dict get $times $name]
     }
     dict for {name value} $params {
         icdot::spice::send $session "alterparam $name=$value"
     }
     icdot::spice::send $session reset
-    icdot::spice::tran $session [expr {min([dict get $times cr], [dict get $times dr])}] [dict get $times end]
+    set clock_half [expr {[dict get $times clock_ramp] / 2}]
+    set data_half [expr {[dict get $times data_ramp] / 2}]
+    set edge [dict get $times edge]
+    set second [dict get $params second]
+    set window [list [expr {min($edge - $clock_half, $second - $data_half) - 20e-12}] \
+        [expr {max($edge + $clock_half, $second + $data_half) + 1e-9}]]
+    icdot::spice::tran $session [expr {min([dict get $times clock_ramp], [dict get $times data_ramp])}] \
+        [dict get $times end] [list $window]
 }
 
-# Q's move at the tested edge. kind is setup (Q goes to d2, which D took
-# before the edge) or hold (Q goes to d1, which D left after the edge).
-# Returns a dict: pass, tcq (s, empty when Q did not move) and why.
-proc icdot::timing::point {session vdd times kind value shift load reference} {
+# Q's move at the tested edge. kind is setup (Q goes to final, which D
+# took before the edge) or hold (Q goes to middle, which D left after the
+# edge). Returns a dict: pass, tcq (s, empty when Q did not move) and why.
+proc icdot::timing::point {session vdd times kind value shift load reference {storage s}} {
     set old [expr {1 - $value}]
     if {$kind eq "setup"} {
         run $session $times $old $old $value $shift $load
@@ -139,29 +175,62 @@ proc icdot::timing::point {session vdd times kind value shift load reference} {
         run $session $times $old $value $old $shift $load
     }
     set half [expr {$vdd / 2.0}]
-    set c3 [dict get $times c3]
-    set start [expr {$c3 - [dict get $times cr] / 2}]
+    set edge [dict get $times edge]
+    set start [expr {$edge - [dict get $times clock_ramp] / 2}]
+    set end [dict get $times end]
     set sense [expr {$value ? "rise" : "fall"}]
     set crossing [icdot::spice::measure $session tq "when v(q)=$half $sense=1 td=$start" 1]
     if {$crossing eq ""} {
         return [dict create pass 0 tcq {} why "Q did not move at the edge"]
     }
-    set tcq [expr {$crossing - $c3}]
+    set tcq [expr {$crossing - $edge}]
 
     # Q at the end of the high phase, and no return past half swing. The
     # window starts 5 ps after the crossing, where Q sits at half swing.
-    set before [expr {[dict get $times c4] - [dict get $times cr] / 2}]
+    set before [expr {[dict get $times fall] - [dict get $times clock_ramp] / 2}]
     set final [icdot::spice::measure $session qend "find v(q) at=$before"]
     set extreme [expr {$value ? "min" : "max"}]
-    set peak [icdot::spice::measure $session qpeak "$extreme v(q) from=[expr {$crossing + 5e-12}] to=[dict get $times end]"]
-    return [judge $vdd $value $tcq $final $peak $reference]
+    set peak [icdot::spice::measure $session qpeak "$extreme v(q) from=[expr {$crossing + 5e-12}] to=$end"]
+    if {$kind eq "setup"} {
+        return [judge $vdd $value $tcq $final $peak $reference]
+    }
+
+    # Hold also bounds the glitch on Q and on the storage node once each
+    # has reached its rail, up to the falling clock edge, whose own
+    # feedthrough is no hold failure, and reads the value stored after it.
+    set glitches {}
+    foreach node [list q xdut.$storage] name {Q storage} {
+        dict set glitches $name [deviation $session $vdd $node $value $start $before]
+    }
+    set stored [icdot::spice::measure $session qstored "find v(q) at=[expr {$end - 1e-12}]"]
+    return [judge $vdd $value $tcq $final $peak $reference $glitches $stored]
+}
+
+# Largest deviation of a node from the rail of value after it first came
+# within the glitch bound of that rail, or empty when it never did.
+proc icdot::timing::deviation {session vdd node value start end} {
+    variable glitch
+    set level [expr {$value ? (1 - $glitch) * $vdd : $glitch * $vdd}]
+    set sense [expr {$value ? "rise" : "fall"}]
+    set reached [icdot::spice::measure $session reached "when v($node)=$level $sense=1 td=$start" 1]
+    if {$reached eq "" || $reached + 5e-12 >= $end} {
+        return ""
+    }
+    set extreme [expr {$value ? "min" : "max"}]
+    set worst [icdot::spice::measure $session worst "$extreme v($node) from=[expr {$reached + 5e-12}] to=$end"]
+    return [expr {$value ? $vdd - $worst : $worst}]
 }
 
 # Pass or fail of a point whose Q crossed half swing towards value after
-# tcq: Q must end within 10% of its rail, never return past half swing,
-# and be pushed out by at most 10% over the reference, where one is given.
-proc icdot::timing::judge {vdd value tcq final peak reference} {
+# tcq: Q must end the high phase within 10% of its rail, never return
+# past half swing, and be pushed out by at most 10% over the reference,
+# where one is given. A hold point gives glitches, the largest deviation
+# of each judged node from its rail once it got there (empty when it
+# never did), which must stay within the glitch bound, and stored, Q
+# after CLK fell, which must lie within 10% of its rail.
+proc icdot::timing::judge {vdd value tcq final peak reference {glitches {}} {stored {}}} {
     variable pushout
+    variable glitch
     set half [expr {$vdd / 2.0}]
     if {$value ? ($final < 0.9 * $vdd) : ($final > 0.1 * $vdd)} {
         return [dict create pass 0 tcq $tcq why "Q ends at $final V"]
@@ -172,14 +241,25 @@ proc icdot::timing::judge {vdd value tcq final peak reference} {
     if {$reference ne "" && $tcq > (1 + $pushout) * $reference} {
         return [dict create pass 0 tcq $tcq why "clock-to-Q pushed out to $tcq s"]
     }
+    dict for {node deviation} $glitches {
+        if {$deviation eq ""} {
+            return [dict create pass 0 tcq $tcq why "$node never reaches its rail"]
+        }
+        if {$deviation > $glitch * $vdd} {
+            return [dict create pass 0 tcq $tcq why "$node glitches by $deviation V"]
+        }
+    }
+    if {$stored ne "" && ($value ? ($stored < 0.9 * $vdd) : ($stored > 0.1 * $vdd))} {
+        return [dict create pass 0 tcq $tcq why "Q stores $stored V after CLK fell"]
+    }
     return [dict create pass 1 tcq $tcq why ok]
 }
 
 # Clock-to-Q of Q rising (value 1) or falling (value 0), with D moved
-# half a phase before the edge. It is the reference for the searches, so
-# a failure here stops the run.
+# half the low phase before the edge. It is the reference for the
+# searches, so a failure here stops the run.
 proc icdot::timing::clock_to_q {session vdd times value load} {
-    set shift [expr {-[dict get $times phase] / 2}]
+    set shift [expr {-[dict get $times low] / 2}]
     set result [point $session $vdd $times setup $value $shift $load {}]
     if {![dict get $result pass]} {
         icdot::fail icdot "reference point for Q [expr {$value ? "rising" : "falling"}] failed: [dict get $result why]"
@@ -190,39 +270,55 @@ proc icdot::timing::clock_to_q {session vdd times value load} {
 # Setup or hold of one D edge, in s, with the transients it took. edge
 # is D's edge in Liberty's sense: for setup the edge before the clock,
 # which Q must follow, for hold the edge after it, which Q must ignore.
-# The search starts at the clock edge with steps of a tenth of the ramps.
-proc icdot::timing::constraint {session vdd times kind edge load} {
+# Without a seed the search starts at the clock edge with steps of a
+# tenth of the two ramps, 50 ps at least. A seed {start step} in ps, a
+# shift predicted from neighbouring points and the step its doubt calls
+# for, starts it there. references names a variable that caches
+# clock-to-Q by value, so that the setup and hold searches of a point
+# share it.
+proc icdot::timing::constraint {session vdd times kind edge load {seed {}} {references {}} {storage s}} {
     if {$kind ni {setup hold} || $edge ni {rise fall}} {
         icdot::fail icdot "constraint $kind of D $edge (expected setup or hold, rise or fall)"
     }
     set value [expr {($kind eq "setup") == ($edge eq "rise")}]
-    set reference [clock_to_q $session $vdd $times $value $load]
+    set transients 0
+    if {$references ne ""} {
+        upvar 1 $references cache
+    }
+    if {![info exists cache] || ![dict exists $cache $value]} {
+        dict set cache $value [clock_to_q $session $vdd $times $value $load]
+        incr transients
+    }
+    set reference [dict get $cache $value]
     set side [expr {$kind eq "setup" ? "early" : "late"}]
-    set step [expr {max(10, 1e12 * ([dict get $times cr] + [dict get $times dr]) / 10)}]
-    set verdict [list apply {{session vdd times kind value load reference shift} {
-        dict get [icdot::timing::point $session $vdd $times $kind $value [expr {$shift * 1e-12}] $load $reference] pass
-    }} $session $vdd $times $kind $value $load $reference]
-    set result [search $verdict $side 0 $step "$kind of D $edge"]
+    if {$seed eq ""} {
+        set seed [list 0 [expr {max(50, 1e12 * ([dict get $times clock_ramp] + [dict get $times data_ramp]) / 10)}]]
+    }
+    lassign $seed start step
+    set verdict [list apply {{session vdd times kind value load reference storage shift} {
+        dict get [icdot::timing::point $session $vdd $times $kind $value [expr {$shift * 1e-12}] $load $reference $storage] pass
+    }} $session $vdd $times $kind $value $load $reference $storage]
+    set result [search $verdict $side $start $step "$kind of D $edge"]
     set boundary [expr {[dict get $result boundary] * 1e-12}]
-    return [dict create value [expr {$kind eq "setup" ? -$boundary : $boundary}] \
-        transients [dict get $result transients] reference $reference]
+    return [dict create value [expr {$kind eq "setup" ? -$boundary : $boundary}] shift [dict get $result boundary] \
+        transients [expr {$transients + [dict get $result transients]}] reference $reference]
 }
 
 # Q through a falling CLK edge with D opposite to Q: Q = value is
-# captured at c1, D moves to 1 - value in the first high phase, and CLK
-# falls at c2. Returns the voltage of Q nearest the other rail between
-# c2 and the next rising edge, which must stay past half swing.
+# captured at the edge, D moves to 1 - value in the high phase, and CLK
+# falls. Returns the voltage of Q nearest the other rail from the fall
+# to the end, which must stay past half swing.
 proc icdot::timing::falling {session vdd times value load} {
     set other [expr {1 - $value}]
-    set ta [expr {[dict get $times c1] + [dict get $times cr] / 2 + [dict get $times dr] / 2 + 0.3e-9}]
-    transient $session $times [dict create d0 $value d1 $other d2 $other ta $ta \
-        tb [expr {[dict get $times c4] - [dict get $times cr] - [dict get $times dr]}] load $load]
-    set from [expr {[dict get $times c2] - [dict get $times cr] / 2}]
-    set to [expr {[dict get $times c3] - [dict get $times cr] / 2}]
+    set clock_half [expr {[dict get $times clock_ramp] / 2}]
+    set second [expr {[dict get $times edge] + $clock_half + [dict get $times data_ramp] / 2 + 0.3e-9}]
+    transient $session $times [dict create initial $other middle $value final $other \
+        first [expr {0.1e-9 + [dict get $times data_ramp] / 2}] second $second load $load]
+    set from [expr {[dict get $times fall] - $clock_half}]
     set captured [icdot::spice::measure $session qheld "find v(q) at=$from"]
     if {$value ? ($captured < 0.9 * $vdd) : ($captured > 0.1 * $vdd)} {
         icdot::fail icdot "Q is $captured V before the falling edge, not the captured $value"
     }
     set extreme [expr {$value ? "min" : "max"}]
-    return [icdot::spice::measure $session qworst "$extreme v(q) from=$from to=$to"]
+    return [icdot::spice::measure $session qworst "$extreme v(q) from=$from to=[dict get $times end]"]
 }

@@ -4,4 +4,5 @@ rq Q VGND 1k
 rqn QN VPWR 1k
 rclk CLK VGND 1meg
 rd D VGND 1meg
+rs S VGND 1meg
 .ends
