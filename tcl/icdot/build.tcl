@@ -23,7 +23,7 @@ proc icdot::build {cell args} {
     if {[file exists $painter]} {
         set painted [file join $build paint $cell.mag]
         file delete $painted
-        set seconds [magic $command "painting $cell" [file join $logs paint.log] 300 \
+        set seconds [magic $command "painting $cell" [file join $logs paint.log] \
             [file join $here paint.tcl] $root $cell [file dirname $painted]]
         if {![file exists $painted]} {
             fail $command "painting $cell wrote no layout (log [file join $logs paint.log])"
@@ -48,7 +48,7 @@ proc icdot::build {cell args} {
     set gds [file join $build gds $cell.gds]
     set lef [file join $build lef $cell.lef]
     file delete $gds $lef
-    set seconds [magic $command "writing GDS and LEF of $cell" [file join $logs magic.log] 300 \
+    set seconds [magic $command "writing GDS and LEF of $cell" [file join $logs magic.log] \
         [file join $here magic_build.tcl] $root $cell]
     if {![file exists $done]} {
         fail $command "Magic did not finish $cell (log [file join $logs magic.log])"
@@ -62,7 +62,7 @@ proc icdot::build {cell args} {
     # extracted netlist
     set extracted [file join $build extracted $cell.spice]
     file delete $extracted
-    set seconds [run $command "extracting $cell" [file join $logs extract.log] 600 \
+    set seconds [run $command "extracting $cell" [file join $logs extract.log] \
         sh -c {cd "$1" && exec signoff extract signoff/icdot.toml "$2"} extract $root $cell]
     if {![file exists $extracted]} {
         fail $command "signoff extract wrote no $extracted"
@@ -104,10 +104,10 @@ proc icdot::netlist_cell {command root cell logs} {
     set netlist [file join $root build netlist $cell.spice]
     file mkdir [file dirname $netlist]
     file delete $netlist
-    set seconds [run $command "netlisting $cell" [file join $logs netlist.log] 120 \
+    set seconds [run $command "netlisting $cell" [file join $logs netlist.log] \
         xschem -n -s -q -x --rcfile $xschemrc \
         --tcl {set top_is_subckt 1; set undo_type memory} \
-        -o [file dirname $netlist] -N $cell.spice $schematic < /dev/null]
+        -o [file dirname $netlist] -N $cell.spice $schematic]
     check_netlist $command $cell $schematic $netlist
     puts [format "%s: schematic netlisted, %.1f s" $cell $seconds]
     return $netlist

@@ -107,26 +107,23 @@ proc icdot::project_root {command cell arguments} {
     return $root
 }
 
-# Run a tool with its output in a log. A non-zero exit or a time-out is
-# an error naming the step and the log.
-proc icdot::run {command step log seconds args} {
+# Run a tool with its output in a log. A non-zero exit is an error naming
+# the step and the log. Standard input is /dev/null, so a tool that stops
+# to wait for input reads end-of-file and exits.
+proc icdot::run {command step log args} {
     file mkdir [file dirname $log]
     set started [clock milliseconds]
-    set status [catch {exec timeout $seconds {*}$args >& $log} message options]
+    set status [catch {exec {*}$args < /dev/null >& $log}]
     set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
     if {$status} {
-        set code [lindex [dict get $options -errorcode] end]
-        if {$code == 124} {
-            fail $command "$step timed out after $seconds s (log $log)"
-        }
         fail $command "$step failed (log $log)"
     }
     return $elapsed
 }
 
-proc icdot::magic {command step log seconds script args} {
+proc icdot::magic {command step log script args} {
     variable magicrc
-    run $command $step $log $seconds magic -dnull -noconsole -rcfile $magicrc $script {*}$args
+    run $command $step $log magic -dnull -noconsole -rcfile $magicrc $script {*}$args
 }
 
 # ports of a cell's .subckt line in a SPICE netlist
