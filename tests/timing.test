@@ -146,7 +146,6 @@ test session-transients {the session counts its transients} -body {
 icdot::spice::stop $session
 
 test session-fatal-load {a deck that ngspice cannot load is an error, not a hang} -body {
-    set ::icdot::spice::seconds 60
     message {icdot::spice::start [file join $::root build test fatal] [icdot::spice::deck fatal tt [list [file join $::cases spice fatal.spice]]]}
 } -match glob -result {icdot: ngspice stopped at a fatal error in 'echo loaded' *}
 

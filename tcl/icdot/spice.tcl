@@ -7,13 +7,14 @@
 # 2-core machine, so the session uses -i with line-buffered output.
 # Every command's output is read up to a marker line. An ngspice error,
 # an unparsed figure or a failed measurement is an error, except a
-# measurement that the caller allows to fail.
+# measurement that the caller allows to fail. No limit in seconds ends a
+# session. When ngspice ends by itself, its exit status or signal is the
+# error.
 
 namespace eval icdot::spice {
     variable count 0
     variable sessions {}
     variable marker @@icdot-done
-    variable seconds 300
     variable corners {
         tt {process tt vdd 1.8 temp 25}
         ss {process ss vdd 1.6 temp 100}
@@ -44,16 +45,15 @@ proc icdot::spice::deck {title corner includes} {
     return [join $lines \n]\n
 }
 
-# Start a session on a deck in its own folder; the process ends after
-# the given seconds whatever it is doing.
-proc icdot::spice::start {dir text {seconds 1800}} {
+# Start a session on a deck in its own folder.
+proc icdot::spice::start {dir text} {
     variable count
     variable sessions
     file mkdir $dir
     set deck [file join $dir deck.spice]
     icdot::write_file $deck $text
     set log [file join $dir session.log]
-    set channel [open "|sh -c {cd \"\$0\" && OMP_NUM_THREADS=1 exec timeout $seconds stdbuf -oL ngspice -i deck.spice} [list $dir] 2>@1" r+]
+    set channel [open "|sh -c {cd \"\$0\" && OMP_NUM_THREADS=1 exec stdbuf -oL ngspice -i deck.spice} [list $dir] 2>@1" r+]
     fconfigure $channel -buffering line -blocking 0
     set session spice[incr count]
     dict set sessions $session [dict create channel $channel log $log transients 0]
@@ -68,13 +68,11 @@ proc icdot::spice::transients {session} {
 }
 
 # Send one command and return its output lines. Lines that show an
-# ngspice error raise an error that quotes them. ngspice that stops
-# answering, as it can after a fatal error while loading,
-# is an error once the command has had its seconds.
+# ngspice error raise an error that quotes them, and so do the fatal load
+# errors after which ngspice stops to ask a question instead of ending.
 proc icdot::spice::send {session command {allow {}}} {
     variable sessions
     variable marker
-    variable seconds
     set channel [dict get $sessions $session channel]
     set log [dict get $sessions $session log]
     if {[string match "tran *" $command]} {
@@ -83,25 +81,23 @@ proc icdot::spice::send {session command {allow {}}} {
 
     # Every analysis keeps its plot, and a session of hundreds of
     # transients slows down as they pile up, so the old ones go first.
-    if {[string match "tran *" $command] || $command eq "op"} {
-        puts $channel "destroy all"
+    # A write to an ngspice that has ended fails, and the read below then
+    # finds the end and its cause.
+    catch {
+        if {[string match "tran *" $command] || $command eq "op"} {
+            puts $channel "destroy all"
+        }
+        puts $channel $command
+        puts $channel "echo $marker"
     }
-    puts $channel $command
-    puts $channel "echo $marker"
     set lines {}
     set buffer ""
-    set deadline [expr {[clock milliseconds] + 1000 * $seconds}]
     set done 0
     while {!$done} {
         set chunk [read $channel]
         if {$chunk eq ""} {
             if {[eof $channel]} {
-                catch {close $channel}
-                icdot::fail icdot "ngspice ended during '$command' (log $log)"
-            }
-            if {[clock milliseconds] > $deadline} {
-                catch {close $channel}
-                icdot::fail icdot "ngspice gave no answer to '$command' within $seconds s (log $log)"
+                ended $session $command $lines $buffer
             }
             after 2
             continue
@@ -124,6 +120,7 @@ proc icdot::spice::send {session command {allow {}}} {
         # ngspice stops to ask after some load errors, with no newline
         if {[regexp {y/n \?} $buffer] || [lsearch -regexp $lines {y/n \?|fatal error|Undefined parameter|Numparam expansion errors}] >= 0} {
             catch {close $channel}
+            dict set sessions $session channel ""
             icdot::write_file $log "[icdot::read_file $log]> $command\n[join $lines \n]\n$buffer\n"
             icdot::fail icdot "ngspice stopped at a fatal error in '$command' (log $log)"
         }
@@ -142,6 +139,40 @@ proc icdot::spice::send {session command {allow {}}} {
         }
     }
     return $lines
+}
+
+# ngspice has ended during a command. The error names the exit status or
+# the signal, and quotes the last line when it looks like an error.
+proc icdot::spice::ended {session command lines buffer} {
+    variable sessions
+    set channel [dict get $sessions $session channel]
+    set log [dict get $sessions $session log]
+    icdot::write_file $log "[icdot::read_file $log]> $command\n[join $lines \n]\n$buffer\n"
+
+    # close waits for the process only on a blocking channel
+    fconfigure $channel -blocking 1
+    set cause "exited with status 0"
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        switch [lindex $code 0] {
+            CHILDSTATUS {set cause "exited with status [lindex $code 2]"}
+            CHILDKILLED {set cause "was killed by signal [lindex $code 2]"}
+            default {set cause "ended: [lindex [split [string trim $message] \n] 0]"}
+        }
+    }
+    dict set sessions $session channel ""
+
+    set last ""
+    foreach line [concat $lines [list $buffer]] {
+        if {[string trim $line] ne "" && ![regexp {^ngspice \d+ -> } $line]} {
+            set last [string trim $line]
+        }
+    }
+    set quoted ""
+    if {[regexp -nocase {error|fatal|abort|cannot|can't|could not|failed|not found|too small|singular|out of memory|segmentation} $last]} {
+        set quoted " after printing '$last'"
+    }
+    icdot::fail icdot "ngspice $cause during '$command'$quoted (log $log)"
 }
 
 # The value of 'name = number' in a command's output. A missing line, a
@@ -184,10 +215,14 @@ proc icdot::spice::tran {session ramp end} {
         [expr {max(1e-12, $ramp / 20)}] $end [expr {max(10e-12, $ramp / 2)}]]
 }
 
+# A session whose ngspice has ended has no channel left to close, and
+# its old channel name may already belong to another session.
 proc icdot::spice::stop {session} {
     variable sessions
     set channel [dict get $sessions $session channel]
-    catch {puts $channel quit}
-    catch {close $channel}
+    if {$channel ne ""} {
+        catch {puts $channel quit}
+        catch {close $channel}
+    }
     dict unset sessions $session
 }
