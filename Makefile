@@ -37,18 +37,21 @@ verify:
 # Liberty per cell and corner, merged per corner, and the Verilog views.
 # The per-cell files are named targets, so that make neither deletes them
 # nor skips one that is missing: the Verilog views and the tests read them.
+# The rules are static pattern rules over the cell list. A plain pattern
+# rule whose extracted netlist is missing does not apply, and make would
+# then keep an old Liberty file and report nothing to be done.
 char: $(CELL_LIBS) $(LIBS) $(VERILOG)
 
-build/lib/tt/%.lib: build/extracted/%.spice
+$(filter build/lib/tt/%,$(CELL_LIBS)): build/lib/tt/%.lib: build/extracted/%.spice
 	@$(ICDOT) char $* -corner tt
 
-build/lib/ss/%.lib: build/extracted/%.spice
+$(filter build/lib/ss/%,$(CELL_LIBS)): build/lib/ss/%.lib: build/extracted/%.spice
 	@$(ICDOT) char $* -corner ss
 
-build/lib/icdot__%.lib: $(CELL_LIBS)
+$(LIBS): build/lib/icdot__%.lib: $(CELL_LIBS)
 	@$(ICDOT) char -merge -corner $(firstword $(subst _, ,$*))
 
-build/verilog/%.v: build/lib/tt/%.lib
+$(VERILOG): build/verilog/%.v: build/lib/tt/%.lib
 	@$(ICDOT) verilog $*
 
 test:
