@@ -106,8 +106,8 @@ test setup-hold-report {the committed setup and hold report is the one the commi
 } -result 1
 
 test group-garbled {a file without a cell group stops the merge} -body {
-    message {icdot::liberty::group "library (x) \{\n\}\n"}
-} -result {icdot: no cell group in a Liberty file}
+    message {icdot::liberty::group icdot::char x.lib "library (x) \{\n\}\n" x}
+} -result {icdot::char: x.lib: 0 cell groups, not one of x}
 
 puts "char: commands"
 

@@ -2,6 +2,21 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# Run the command line in its own tclsh with changes to its environment
+# (arguments of env) and return its exit status and output.
+proc cli {environment args} {
+    set status [catch {exec env {*}$environment [info nameofexecutable] \
+        [file join $::root tcl icdot cli.tcl] {*}$args} output options]
+    set code 0
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set code [lindex $code 2]
+        }
+    }
+    return [list $code [string trim $output]]
+}
+
 # Run a script with PATH set as given. auto_execok keeps what it found
 # under the old PATH, so its cache is cleared on the way in and out.
 proc with_path {path script} {
@@ -18,6 +33,14 @@ proc with_path {path script} {
 
 proc lines {text} {
     llength [split [string trim $text] \n]
+}
+
+# a scratch project whose configuration lists only the given cell
+proc one_cell {name cell} {
+    set dir [scratch $name $cell]
+    edit [file join $dir signoff icdot.toml] \
+        {cells = ["icdot_clkinv_2", "icdot_dor4_1", "icdot_dfxtp_1"]} "cells = \[\"$cell\"\]"
+    return $dir
 }
 
 set stand_in [file join $::cases spice stand-in]
@@ -80,5 +103,50 @@ test make-missing-extracted {make char stops with the missing netlist and keeps 
     list $status [lines $output] $output [icdot::read_file [file join $dir build lib tt icdot_clkinv_2.lib]]
 } -match glob -result {1 1 {*No rule to make target 'build/extracted/icdot_clkinv_2.spice', needed by 'build/lib/tt/icdot_clkinv_2.lib'*} {old icdot_clkinv_2 tt
 }}
+
+puts "errors: merging per-cell Liberty files"
+
+test merge-valid {a valid one-cell Liberty file merges} -body {
+    set dir [one_cell merge_valid icdot_clkinv_2]
+    file mkdir [file join $dir build lib tt]
+    file copy [file join $::cases liberty icdot_clkinv_2.lib] [file join $dir build lib tt]
+    set text [icdot::read_file [icdot::char -merge -corner tt -root $dir]]
+    list [regexp -all {\n    cell \("icdot_clkinv_2"\) \{} $text] [string match "*0.0204, 0.0457*" $text]
+} -result {1 1}
+
+test merge-garbled-number {a figure that is not a number stops the merge, and the old merged file stays} -body {
+    set dir [one_cell merge_garbled icdot_clkinv_2]
+    file mkdir [file join $dir build lib tt]
+    file copy [file join $::cases liberty garbled_number.lib] [file join $dir build lib tt icdot_clkinv_2.lib]
+    icdot::write_file [file join $dir $merged_tt] "old merged\n"
+    lassign [cli {} char -merge -corner tt -root $dir] status output
+    list $status [lines $output] $output [icdot::read_file [file join $dir $merged_tt]] \
+        [glob -nocomplain -directory [file join $dir build lib] *.partial]
+} -match glob -result {1 1 {icdot::char: */build/lib/tt/icdot_clkinv_2.lib: line 109: values figure '0.04S7' is not a number} {old merged
+} {}}
+
+test merge-missing-brace {a group without its closing brace stops the merge, and nothing is written} -body {
+    set dir [one_cell merge_brace icdot_clkinv_2]
+    file mkdir [file join $dir build lib tt]
+    file copy [file join $::cases liberty missing_brace.lib] [file join $dir build lib tt icdot_clkinv_2.lib]
+    lassign [cli {} char -merge -corner tt -root $dir] status output
+    list $status [lines $output] $output [glob -nocomplain -tails -directory [file join $dir build lib] *]
+} -match glob -result {1 1 {icdot::char: */icdot_clkinv_2.lib: unbalanced braces, the library group of line 2 is not closed} tt}
+
+test merge-wrong-cell {a file that holds another cell stops the merge} -body {
+    set dir [one_cell merge_wrong_cell icdot_dor4_1]
+    file mkdir [file join $dir build lib tt]
+    file copy [file join $::cases liberty icdot_clkinv_2.lib] [file join $dir build lib tt icdot_dor4_1.lib]
+    list [message {icdot::char -merge -corner tt -root $dir}] [file exists [file join $dir $merged_tt]]
+} -match glob -result {{icdot::char: */icdot_dor4_1.lib: the cell group is icdot_clkinv_2, not icdot_dor4_1} 0}
+
+test merge-wrong-kit {the merge refuses a configuration of another kit, and nothing is written} -body {
+    set dir [one_cell merge_wrong_kit icdot_clkinv_2]
+    edit [file join $dir signoff icdot.limits.toml] {kit = "sky130"} {kit = "nokit"}
+    file mkdir [file join $dir build lib tt]
+    file copy [file join $::cases liberty icdot_clkinv_2.lib] [file join $dir build lib tt]
+    lassign [cli {} char -merge -corner tt -root $dir] status output
+    list $status $output [file exists [file join $dir $merged_tt]]
+} -result {1 {icdot::char: kit nokit is not supported (the library is drawn for sky130)} 0}
 
 cleanupTests

@@ -34,6 +34,7 @@ proc icdot::char {args} {
         set options [options $command [lrange $args 1 end] [list -corner "" -root $::icdot::home]]
         set root [file normalize [dict get $options -root]]
         set corner [dict get $options -corner]
+        check_kit $command $root
         char::check_corner $command $corner
         return [char::merge $root $corner]
     }
@@ -239,14 +240,15 @@ proc icdot::char::cell {root cell corner} {
     }
     set group [icdot::liberty::cell [dict merge $measured $described]]
     set path [file join $root build lib $corner $cell.lib]
-    icdot::write_file $path [icdot::liberty::merge $corner [list $group]]
+    icdot::replace_file $path [icdot::liberty::merge $corner [list $group]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts [format "%s %s: %d transients, %.1f s, wrote %s" $cell $corner $transients $seconds $path]
     return [dict create transients $transients seconds $seconds path $path]
 }
 
 # A cell of the configuration without a recipe is left out with a line
-# that says so; signoff's liberty check then fails it by name.
+# that says so; signoff's liberty check then fails it by name. Every cell
+# file is parsed before the merged file is written.
 proc icdot::char::merge {root corner} {
     variable recipes
     set groups {}
@@ -259,10 +261,10 @@ proc icdot::char::merge {root corner} {
         if {![file exists $path]} {
             icdot::fail icdot::char "no characterised $cell at $corner ($path)"
         }
-        lappend groups [icdot::liberty::group [icdot::read_file $path]]
+        lappend groups [icdot::liberty::group icdot::char $path [icdot::read_file $path] $cell]
     }
     set path [file join $root build lib icdot__[icdot::liberty::corner_name $corner].lib]
-    icdot::write_file $path [icdot::liberty::merge $corner $groups]
+    icdot::replace_file $path [icdot::liberty::merge $corner $groups]
     puts "merged [llength $groups] cells into $path"
     return $path
 }

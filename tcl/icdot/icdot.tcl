@@ -45,6 +45,24 @@ proc icdot::write_file {path text} {
     close $handle
 }
 
+# Replace a file whole. The text goes to a partial file first, which is
+# renamed over the path, so that a failed write leaves the old file.
+proc icdot::replace_file {path text} {
+    if {[file isdirectory $path]} {
+        error "couldn't write \"$path\": it is a folder"
+    }
+    set partial $path.[pid].partial
+    try {
+        write_file $partial $text
+        file rename -force $partial $path
+    } on error {message options} {
+        if {[file exists $partial]} {
+            file delete $partial
+        }
+        return -options $options $message
+    }
+}
+
 # the library's cells, in the configuration's order
 proc icdot::cells {root} {
     variable config

@@ -209,14 +209,132 @@ proc icdot::liberty::cell {cell} {
     return [join $lines \n]\n
 }
 
-# the cell group of a one-cell Liberty file that merge wrote
-proc icdot::liberty::group {text} {
-    set start [string first "\n    cell (\"" $text]
-    set end [string last "\n\}" $text]
-    if {$start < 0 || $end < $start} {
-        icdot::fail icdot "no cell group in a Liberty file"
+# a figure as this writer prints it, in decimal
+proc icdot::liberty::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# The cell group of a one-cell Liberty file that icdot::char wrote, for
+# the merge. The file must parse statement by statement into one library
+# group with balanced braces, whose last member is the one cell group of
+# the given name, and every figure of that group must be a number. The
+# errors name the command and the file.
+proc icdot::liberty::group {command path text cell} {
+    set simple {^\s*(\w+)\s*:\s*("[^"]*"|[^";]*)\s*;\s*$}
+    set complex {^\s*(\w+)\s*\(((?:"[^"]*"|[^"()])*)\)\s*;\s*$}
+    set open {^\s*(\w+)\s*\(((?:"[^"]*"|[^"()])*)\)\s*\{\s*$}
+    set close {^\s*\}\s*$}
+
+    # statements, with a line that ends in a backslash joined to the next
+    set statements {}
+    set number 0
+    set statement ""
+    foreach line [split $text \n] {
+        incr number
+        if {$statement eq ""} {
+            set first $number
+        }
+        regsub -all {/\*.*?\*/} $line "" line
+        if {[string first /* $line] >= 0 || [string first */ $line] >= 0} {
+            icdot::fail $command "$path: line $number has a comment that does not close on its line"
+        }
+        if {[regexp {\\\s*$} $line]} {
+            append statement [regsub {\\\s*$} $line ""] " "
+            continue
+        }
+        append statement $line
+        if {[string trim $statement] ne ""} {
+            lappend statements $first $statement
+        }
+        set statement ""
     }
-    return [string range $text [expr {$start + 1}] $end]
+    if {$statement ne ""} {
+        icdot::fail $command "$path: line $first continues past the end of the file"
+    }
+
+    # groups and their nesting
+    set stack {}
+    set library 0
+    set cells {}
+    set cell_end 0
+    foreach {line statement} $statements {
+        set depth [llength $stack]
+        if {$depth == 0 && $library} {
+            icdot::fail $command "$path: line $line is after the library group"
+        }
+        if {$cell_end && $depth == 1 && ![regexp $close $statement]} {
+            icdot::fail $command "$path: line $line is after the cell group"
+        }
+        if {[regexp $open $statement -> name arguments]} {
+            if {$depth == 0} {
+                if {$name ne "library"} {
+                    icdot::fail $command "$path: line $line opens a $name group outside the library group"
+                }
+                set library $line
+            }
+            if {$name eq "cell"} {
+                if {$depth != 1} {
+                    icdot::fail $command "$path: line $line opens a cell group inside a [lindex $stack end 0] group"
+                }
+                lappend cells [string trim $arguments { "}] $line
+            }
+            lappend stack [list $name $line]
+        } elseif {[regexp $close $statement]} {
+            if {$depth == 0} {
+                icdot::fail $command "$path: unbalanced braces, line $line closes a group that was not opened"
+            }
+            if {[lindex $stack end 0] eq "cell"} {
+                set cell_end $line
+            }
+            set stack [lrange $stack 0 end-1]
+        } elseif {$depth == 0} {
+            icdot::fail $command "$path: line $line is outside the library group"
+        } elseif {![regexp $simple $statement] && ![regexp $complex $statement]} {
+            icdot::fail $command "$path: line $line does not parse: [string trim $statement]"
+        }
+    }
+    if {[llength $stack]} {
+        lassign [lindex $stack end] name line
+        icdot::fail $command "$path: unbalanced braces, the $name group of line $line is not closed"
+    }
+    if {!$library} {
+        icdot::fail $command "$path: no library group"
+    }
+    if {[llength $cells] != 2} {
+        icdot::fail $command "$path: [expr {[llength $cells] / 2}] cell groups, not one of $cell"
+    }
+    lassign $cells name start
+    if {$name ne $cell} {
+        icdot::fail $command "$path: the cell group is $name, not $cell"
+    }
+
+    # Figures of the cell group. A simple attribute that is neither quoted
+    # nor a truth value is a figure.
+    foreach {line statement} $statements {
+        if {$line < $start || $line > $cell_end} {
+            continue
+        }
+        if {[regexp $simple $statement -> name value]} {
+            set value [string trim $value]
+            if {![string match {"*} $value] && $value ni {true false} && ![is_number $value]} {
+                icdot::fail $command "$path: line $line: $name '$value' is not a number"
+            }
+        } elseif {[regexp $complex $statement -> name arguments] && [regexp {^(values|index_\d+)$} $name]} {
+            set rows [regexp -all -inline {"[^"]*"} $arguments]
+            if {[llength $rows] == 0 || [regsub -all {"[^"]*"|[\s,]} $arguments ""] ne ""} {
+                icdot::fail $command "$path: line $line: $name holds something other than quoted rows"
+            }
+            foreach row $rows {
+                foreach figure [split [string trim $row \"] ,] {
+                    set figure [string trim $figure]
+                    if {![is_number $figure]} {
+                        icdot::fail $command "$path: line $line: $name figure '$figure' is not a number"
+                    }
+                }
+            }
+        }
+    }
+    return [join [lrange [split $text \n] $start-1 $cell_end-1] \n]\n
 }
 
 # Join cell groups in the given order under the corner's header.
