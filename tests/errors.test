@@ -149,4 +149,20 @@ test merge-wrong-kit {the merge refuses a configuration of another kit, and noth
     list $status $output [file exists [file join $dir $merged_tt]]
 } -result {1 {icdot::char: kit nokit is not supported (the library is drawn for sky130)} 0}
 
+puts "errors: PDK_ROOT not set"
+
+test pdk-unset-load {the package loads without PDK_ROOT} -body {
+    exec env -u PDK_ROOT [info nameofexecutable] << \
+        "lappend auto_path [list [file join $::root tcl]]; package require icdot; puts \[package present icdot\]"
+} -result 0.1
+
+test pdk-unset-commands {each command that needs the kit fails in one line without PDK_ROOT, and writes nothing} -body {
+    set dir [scratch pdk_unset icdot_clkinv_2]
+    set results {}
+    foreach arguments {{build icdot_clkinv_2} {netlist icdot_clkinv_2} {char icdot_clkinv_2 -corner tt}} {
+        lappend results [cli {-u PDK_ROOT} {*}$arguments -root $dir]
+    }
+    list $results [file exists [file join $dir build]]
+} -result {{{1 {icdot::build: PDK_ROOT is not set}} {1 {icdot::netlist: PDK_ROOT is not set}} {1 {icdot::char: PDK_ROOT is not set}}} 0}
+
 cleanupTests

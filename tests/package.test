@@ -13,7 +13,7 @@ test package-magic {the package loads inside Magic with its commands} -body {
     set out [file join $::root build test package_in_magic.txt]
     file mkdir [file dirname $out]
     file delete $out
-    catch {exec magic -dnull -noconsole -rcfile $::icdot::magicrc \
+    catch {exec magic -dnull -noconsole -rcfile [icdot::pdk test libs.tech magic sky130A.magicrc] \
         [file join $::cases package_in_magic.tcl] [file join $::root tcl] $out < /dev/null} log
     set line [string trim [icdot::read_file $out]]
     list [lindex $line 0] [lindex $line 1] \

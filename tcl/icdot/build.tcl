@@ -8,6 +8,7 @@
 proc icdot::build {cell args} {
     set command icdot::build
     set root [project_root $command $cell $args]
+    pdk $command
 
     set build [file join $root build]
     set logs [file join $build log $cell]
@@ -84,6 +85,7 @@ proc icdot::netlist {cell args} {
     set options [options $command $args [list -root $home]]
     set root [file normalize [dict get $options -root]]
     check_kit $command $root
+    pdk $command
     set schematics [lsort [glob -nocomplain -directory [file join $root cells] -tails */*.sch]]
     set known [lmap path $schematics {file dirname $path}]
     if {$cell ni $known} {
@@ -96,7 +98,7 @@ proc icdot::netlist {cell args} {
 }
 
 proc icdot::netlist_cell {command root cell logs} {
-    variable xschemrc
+    set xschemrc [pdk $command libs.tech xschem xschemrc]
     set schematic [file join $root cells $cell $cell.sch]
     if {![file exists $schematic]} {
         fail $command "no schematic $schematic"

@@ -47,6 +47,7 @@ proc icdot::char {args} {
     if {![dict exists $char::recipes $cell]} {
         fail $command "no characterisation recipe for $cell"
     }
+    pdk $command
     return [char::cell $root $cell $corner]
 }
 

@@ -5,7 +5,10 @@
 # error when it fails.
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
-package require icdot
+if {[catch {package require icdot} message]} {
+    puts stderr "icdot: [lindex [split [string trim $message] \n] 0]"
+    exit 1
+}
 
 set commands {build verify netlist char verilog}
 set command [lindex $argv 0]

@@ -6,8 +6,6 @@ namespace eval icdot {
     variable library [file dirname [file normalize [info script]]]
     variable home [file dirname [file dirname $library]]
     variable config signoff/icdot.toml
-    variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    variable xschemrc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
     namespace export build verify netlist char verilog
 }
 
@@ -116,6 +114,19 @@ proc icdot::check_cell {command root cell} {
     }
 }
 
+# A path in the sky130A kit under PDK_ROOT. The package loads without
+# PDK_ROOT, so a command that needs the kit asks for it here.
+proc icdot::pdk {command args} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail $command "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A {*}$args]
+    if {![file exists $path]} {
+        fail $command "no $path in the kit (PDK_ROOT is $::env(PDK_ROOT))"
+    }
+    return $path
+}
+
 # the project root of a cell command, from its -root option
 proc icdot::project_root {command cell arguments} {
     variable home
@@ -140,7 +151,7 @@ proc icdot::run {command step log args} {
 }
 
 proc icdot::magic {command step log script args} {
-    variable magicrc
+    set magicrc [pdk $command libs.tech magic sky130A.magicrc]
     run $command $step $log magic -dnull -noconsole -rcfile $magicrc $script {*}$args
 }
 

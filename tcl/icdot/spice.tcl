@@ -33,7 +33,7 @@ proc icdot::spice::corner {name} {
 # deck text: models and supply of a corner, the netlists, then the bench
 proc icdot::spice::deck {title corner includes} {
     set values [corner $corner]
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set models [icdot::pdk icdot libs.tech combined sky130.lib.spice]
     set lines [list "* $title" \
         ".lib $models [dict get $values process]" \
         ".temp [dict get $values temp]" \
