@@ -165,4 +165,23 @@ test pdk-unset-commands {each command that needs the kit fails in one line witho
     list $results [file exists [file join $dir build]]
 } -result {{{1 {icdot::build: PDK_ROOT is not set}} {1 {icdot::netlist: PDK_ROOT is not set}} {1 {icdot::char: PDK_ROOT is not set}}} 0}
 
+puts "errors: ngspice not on PATH"
+
+# A folder with sh and stdbuf only stands for a machine without ngspice.
+set tools [file join $::root build test no_ngspice]
+file delete -force $tools
+file mkdir $tools
+foreach tool {sh stdbuf} {
+    file link -symbolic [file join $tools $tool] [lindex [auto_execok $tool] 0]
+}
+
+test ngspice-missing {a session without ngspice on PATH says so, and char writes nothing} -body {
+    set session_dir [file join $::root build test no_ngspice_session]
+    file delete -force $session_dir
+    set started [with_path $tools {message {icdot::spice::start $session_dir "* x\n.end\n"}}]
+    set dir [scratch no_ngspice icdot_clkinv_2]
+    list $started [file exists $session_dir] [cli [list PATH=$tools] char icdot_clkinv_2 -corner tt -root $dir] \
+        [file exists [file join $dir build]]
+} -result {{icdot: ngspice is not on PATH} 0 {1 {icdot::char: ngspice is not on PATH}} 0}
+
 cleanupTests

@@ -48,6 +48,7 @@ proc icdot::char {args} {
         fail $command "no characterisation recipe for $cell"
     }
     pdk $command
+    spice::tools $command
     return [char::cell $root $cell $corner]
 }
 

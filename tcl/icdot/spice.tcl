@@ -45,10 +45,20 @@ proc icdot::spice::deck {title corner includes} {
     return [join $lines \n]\n
 }
 
+# ngspice and stdbuf on PATH, before anything is written
+proc icdot::spice::tools {command} {
+    foreach tool {ngspice stdbuf} {
+        if {[auto_execok $tool] eq ""} {
+            icdot::fail $command "$tool is not on PATH"
+        }
+    }
+}
+
 # Start a session on a deck in its own folder.
 proc icdot::spice::start {dir text} {
     variable count
     variable sessions
+    tools icdot
     file mkdir $dir
     set deck [file join $dir deck.spice]
     icdot::write_file $deck $text
