@@ -184,4 +184,31 @@ test ngspice-missing {a session without ngspice on PATH says so, and char writes
         [file exists [file join $dir build]]
 } -result {{icdot: ngspice is not on PATH} 0 {1 {icdot::char: ngspice is not on PATH}} 0}
 
+puts "errors: a build folder that cannot be written"
+
+# The tests run as root, where a read-only folder is still written, so a
+# regular file where a folder belongs stands for a folder that cannot be
+# written.
+test unwritable-build {a file named build fails the command in one line that names it} -body {
+    set dir [scratch unwritable_build icdot_clkinv_2]
+    icdot::write_file [file join $dir build] "not a folder\n"
+    list {*}[cli {} netlist icdot_clkinv_2 -root $dir] [icdot::read_file [file join $dir build]]
+} -match glob -result {1 {icdot::netlist: can't create directory "*/unwritable_build/build": file already exists} {not a folder
+}}
+
+test unwritable-output {an output folder that is a file fails the command in one line that names it} -body {
+    set dir [scratch unwritable_output icdot_clkinv_2]
+    file mkdir [file join $dir build lib tt]
+    file copy [file join $::cases liberty icdot_clkinv_2.lib] [file join $dir build lib tt]
+    icdot::write_file [file join $dir build verilog] "not a folder\n"
+    list [message {icdot::verilog icdot_clkinv_2 -root $dir}] [file isfile [file join $dir build verilog]]
+} -match glob -result {{icdot::verilog: can't create directory "*/build/verilog": file already exists} 1}
+
+test unwritable-merged {a merged Liberty path that is a folder fails the merge in one line} -body {
+    set dir [one_cell unwritable_merged icdot_clkinv_2]
+    file mkdir [file join $dir build lib tt] [file join $dir $merged_tt]
+    file copy [file join $::cases liberty icdot_clkinv_2.lib] [file join $dir build lib tt]
+    list [message {icdot::char -merge -corner tt -root $dir}] [glob -nocomplain -directory [file join $dir $merged_tt] *]
+} -match glob -result {{icdot::char: couldn't write "*/build/lib/icdot__tt_025C_1v80.lib": it is a folder} {}}
+
 cleanupTests

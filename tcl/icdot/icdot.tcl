@@ -6,6 +6,7 @@ namespace eval icdot {
     variable library [file dirname [file normalize [info script]]]
     variable home [file dirname [file dirname $library]]
     variable config signoff/icdot.toml
+    variable commands {build verify netlist char verilog}
     namespace export build verify netlist char verilog
 }
 
@@ -189,6 +190,21 @@ proc icdot::netlist_digest {path} {
 
 foreach part {spice timing crossing liberty char verilog build verify} {
     source [file join [file dirname [info script]] $part.tcl]
+}
+
+# A Tcl error that is not one of icdot's own, such as a file that cannot
+# be written, ends a command with one line that names the command.
+proc icdot::guard {command body args} {
+    set status [catch {$body {*}$args} result options]
+    if {$status == 1 && [lindex [dict get $options -errorcode] 0] ne "ICDOT"} {
+        fail $command [lindex [split [string trim $result] \n] 0]
+    }
+    return -options $options $result
+}
+
+foreach name $icdot::commands {
+    rename icdot::$name icdot::${name}_unguarded
+    proc icdot::$name {args} "icdot::guard icdot::$name icdot::${name}_unguarded {*}\$args"
 }
 
 package provide icdot 0.1
