@@ -32,6 +32,10 @@ icdot_dfxtp_1 has CLK to Q and CLK to QN tables, each with the other output at t
 
 ``tests/check_deck.test`` compares one delay of each edge, the pin capacitance and the energy of icdot_clkinv_2 at tt with ``benches/clkinv_check.spice``, a separate deck. That deck toggles the input at 100 MHz and takes the energy from the mean power less the load's CV\ :sup:`2`, and it takes the capacitance from the time a 1 uA current needs to charge the input from 20% to 80% of VDD.
 
+No time limit ends an ngspice session, so a slow machine gives the same result later. When ngspice ends by itself, the error names the command it was running and the exit status or signal, and it quotes ngspice's last line when that line reads as an error. A fatal error while the deck loads, after which ngspice stops to ask a question, is an error too. ``icdot::char`` checks that ngspice and stdbuf are on ``PATH`` before it starts.
+
+The merge parses each per-cell file before it joins them. A file must hold one library group with balanced braces, its last member the cell group of the expected cell, with a number in every figure. The merged file is written only when every file passes, through a partial file that is renamed over the old one.
+
 The figures below come from ``make studies``, which runs ``scripts/clock_crossing.tcl`` and ``scripts/dfxtp_study.tcl`` at tt and ss, and ``scripts/dfxtp_write.tcl`` at ss and at ss with -40 C, on the schematic netlist that ``icdot::netlist icdot_dfxtp_1`` writes, and collects them in ``reports/dfxtp_schematic.md``. That report records the MD5 of the netlist it measured, and ``tests/study.test`` fails when the schematic has changed since.
 
 How the flip-flop is measured

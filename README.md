@@ -51,7 +51,7 @@ The Tcl package `icdot` loads in tclsh and in Magic. From the shell you run its 
 | `icdot::verilog CELL` | writes `build/verilog/CELL.v`, the model of `cells/CELL/CELL.v` with specify delays from the tt Liberty file |
 | `icdot::netlist CELL` | netlists the schematic of any cell folder into `build/netlist/CELL.spice`, before the cell is drawn and listed in the configuration |
 
-The commands take `-root DIR` for another copy of the project, reject an unknown cell or option with a one-line error and a non-zero exit, and write only under `build/`. Magic in batch mode exits 0 after a Tcl error, so `icdot::build` judges its outputs, not Magic's exit status.
+The commands take `-root DIR` for another copy of the project, reject an unknown cell or option with a one-line error and a non-zero exit, and write only under `build/`. Every other failure also ends a command with one line that names it, including a file that cannot be written, an unset `PDK_ROOT` and ngspice missing from `PATH`. The package loads without `PDK_ROOT`, and only the commands that use the kit ask for it. `make char` stops with make's "No rule to make target" when a cell's extracted netlist is missing, and keeps the Liberty file it has. Magic in batch mode exits 0 after a Tcl error, so `icdot::build` judges its outputs, not Magic's exit status.
 
 ## Repository
 
