@@ -6,8 +6,7 @@ namespace eval icdot {
     variable library [file dirname [file normalize [info script]]]
     variable home [file dirname [file dirname $library]]
     variable config signoff/icdot.toml
-    variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    variable xschemrc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    variable commands {build verify netlist char verilog}
     namespace export build verify netlist char verilog
 }
 
@@ -43,6 +42,24 @@ proc icdot::write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
+}
+
+# Replace a file whole. The text goes to a partial file first, which is
+# renamed over the path, so that a failed write leaves the old file.
+proc icdot::replace_file {path text} {
+    if {[file isdirectory $path]} {
+        error "couldn't write \"$path\": it is a folder"
+    }
+    set partial $path.[pid].partial
+    try {
+        write_file $partial $text
+        file rename -force $partial $path
+    } on error {message options} {
+        if {[file exists $partial]} {
+            file delete $partial
+        }
+        return -options $options $message
+    }
 }
 
 # the library's cells, in the configuration's order
@@ -98,6 +115,19 @@ proc icdot::check_cell {command root cell} {
     }
 }
 
+# A path in the sky130A kit under PDK_ROOT. The package loads without
+# PDK_ROOT, so a command that needs the kit asks for it here.
+proc icdot::pdk {command args} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail $command "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A {*}$args]
+    if {![file exists $path]} {
+        fail $command "no $path in the kit (PDK_ROOT is $::env(PDK_ROOT))"
+    }
+    return $path
+}
+
 # the project root of a cell command, from its -root option
 proc icdot::project_root {command cell arguments} {
     variable home
@@ -107,26 +137,23 @@ proc icdot::project_root {command cell arguments} {
     return $root
 }
 
-# Run a tool with its output in a log. A non-zero exit or a time-out is
-# an error naming the step and the log.
-proc icdot::run {command step log seconds args} {
+# Run a tool with its output in a log. A non-zero exit is an error naming
+# the step and the log. Standard input is /dev/null, so a tool that stops
+# to wait for input reads end-of-file and exits.
+proc icdot::run {command step log args} {
     file mkdir [file dirname $log]
     set started [clock milliseconds]
-    set status [catch {exec timeout $seconds {*}$args >& $log} message options]
+    set status [catch {exec {*}$args < /dev/null >& $log}]
     set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
     if {$status} {
-        set code [lindex [dict get $options -errorcode] end]
-        if {$code == 124} {
-            fail $command "$step timed out after $seconds s (log $log)"
-        }
         fail $command "$step failed (log $log)"
     }
     return $elapsed
 }
 
-proc icdot::magic {command step log seconds script args} {
-    variable magicrc
-    run $command $step $log $seconds magic -dnull -noconsole -rcfile $magicrc $script {*}$args
+proc icdot::magic {command step log script args} {
+    set magicrc [pdk $command libs.tech magic sky130A.magicrc]
+    run $command $step $log magic -dnull -noconsole -rcfile $magicrc $script {*}$args
 }
 
 # ports of a cell's .subckt line in a SPICE netlist
@@ -163,6 +190,21 @@ proc icdot::netlist_digest {path} {
 
 foreach part {spice timing crossing liberty char verilog build verify} {
     source [file join [file dirname [info script]] $part.tcl]
+}
+
+# A Tcl error that is not one of icdot's own, such as a file that cannot
+# be written, ends a command with one line that names the command.
+proc icdot::guard {command body args} {
+    set status [catch {$body {*}$args} result options]
+    if {$status == 1 && [lindex [dict get $options -errorcode] 0] ne "ICDOT"} {
+        fail $command [lindex [split [string trim $result] \n] 0]
+    }
+    return -options $options $result
+}
+
+foreach name $icdot::commands {
+    rename icdot::$name icdot::${name}_unguarded
+    proc icdot::$name {args} "icdot::guard icdot::$name icdot::${name}_unguarded {*}\$args"
 }
 
 package provide icdot 0.1
