@@ -224,6 +224,7 @@ proc icdot::char::cell {root cell corner} {
     try {
         set measured [[dict get $recipe kind] $session $vdd $recipe]
         set transients [icdot::spice::transients $session]
+        set cpu [icdot::spice::cpu $session]
     } finally {
         icdot::spice::stop $session
     }
@@ -236,6 +237,7 @@ proc icdot::char::cell {root cell corner} {
         try {
             dict set measured constraints [constraints $session $vdd $recipe]
             incr transients [icdot::spice::transients $session]
+            set cpu [expr {$cpu + [icdot::spice::cpu $session]}]
         } finally {
             icdot::spice::stop $session
         }
@@ -257,8 +259,8 @@ proc icdot::char::cell {root cell corner} {
     set path [file join $root build lib $corner $cell.lib]
     icdot::replace_file $path [icdot::liberty::merge $corner [list $group]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts [format "%s %s: %d transients, %.1f s, wrote %s" $cell $corner $transients $seconds $path]
-    return [dict create transients $transients seconds $seconds path $path]
+    puts [format "%s %s: %d transients, %.1f s, %.1f s of ngspice CPU, wrote %s" $cell $corner $transients $seconds $cpu $path]
+    return [dict create transients $transients seconds $seconds cpu $cpu path $path]
 }
 
 # A cell of the configuration without a recipe is left out with a line

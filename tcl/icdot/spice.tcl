@@ -64,6 +64,10 @@ proc icdot::spice::start {dir text} {
     file mkdir $dir
     set deck [file join $dir deck.spice]
     icdot::write_file $deck $text
+
+    # ngspice reads .spiceinit from its folder before the deck, and
+    # otherwise shares device evaluation between threads
+    icdot::write_file [file join $dir .spiceinit] "set num_threads=1\n"
     set log [file join $dir session.log]
     set channel [open "|sh -c {cd \"\$0\" && OMP_NUM_THREADS=1 exec stdbuf -oL ngspice -i deck.spice} [list $dir] 2>@1" r+]
     fconfigure $channel -buffering line -blocking 0
@@ -111,7 +115,7 @@ proc icdot::spice::send {session command {allow {}}} {
             if {[eof $channel]} {
                 ended $session $command $lines $buffer
             }
-            after 2
+            wait $channel
             continue
         }
         append buffer $chunk
@@ -151,6 +155,15 @@ proc icdot::spice::send {session command {allow {}}} {
         }
     }
     return $lines
+}
+
+# Sleep until the channel has output or has ended, without polling.
+proc icdot::spice::wait {channel} {
+    variable ready
+    set ready 0
+    fileevent $channel readable [list set ::icdot::spice::ready 1]
+    vwait ::icdot::spice::ready
+    fileevent $channel readable {}
 }
 
 # ngspice has ended during a command. The error names the exit status or
@@ -231,8 +244,9 @@ proc icdot::spice::tran {session ramp end {windows {}}} {
 }
 
 # PWL points of the pacing source: a corner every fine seconds inside
-# each window {start stop}, since ngspice ends a step at every corner of
-# a PWL source, and nothing else up to end.
+# each window {start stop}, and nothing else up to end. ngspice ends a
+# step at a PWL corner only where the slope changes, so the source
+# alternates between 0 and 1 V.
 proc icdot::spice::pace {fine end windows} {
     set points [list 0 0]
     set last 0
@@ -240,15 +254,29 @@ proc icdot::spice::pace {fine end windows} {
         lassign $window from to
         set time [expr {max($from, $last + $fine)}]
         while {$time <= min($to, $end)} {
-            lappend points [format %.6e $time] 0
+            lappend points [format %.6e $time] [expr {[llength $points] / 2 % 2}]
             set last $time
             set time [expr {$time + $fine}]
         }
     }
     if {$last < $end} {
-        lappend points [format %.6e $end] 0
+        lappend points [format %.6e $end] [expr {[llength $points] / 2 % 2}]
     }
     return $points
+}
+
+# CPU seconds, user and system, that the session's ngspice has used. The
+# pipeline execs ngspice, so the channel's process is ngspice itself.
+proc icdot::spice::cpu {session} {
+    variable sessions
+    set channel [dict get $sessions $session channel]
+    set stat [icdot::read_file /proc/[lindex [pid $channel] 0]/stat]
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    variable ticks
+    if {![info exists ticks]} {
+        set ticks [exec getconf CLK_TCK]
+    }
+    return [expr {([lindex $fields 11] + [lindex $fields 12]) / double($ticks)}]
 }
 
 # A session whose ngspice has ended has no channel left to close, and
