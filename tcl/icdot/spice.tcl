@@ -145,7 +145,7 @@ proc icdot::spice::send {session command {allow {}}} {
 }
 
 # The value of 'name = number' in a command's output. A missing line, a
-# line printed twice or a value that is not a number is an error.
+# line printed twice or a value that is not a finite number is an error.
 proc icdot::spice::value {lines name} {
     set found {}
     foreach line $lines {
@@ -157,7 +157,9 @@ proc icdot::spice::value {lines name} {
         icdot::fail icdot "ngspice printed [llength $found] values of $name"
     }
     set value [lindex $found 0]
-    if {![string is double -strict $value]} {
+
+    # Tcl takes nan and inf for doubles, and nan compares false with all.
+    if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
         icdot::fail icdot "ngspice printed $name = $value, which is not a number"
     }
     return $value
