@@ -606,20 +606,7 @@ proc icdot::char::flop {session vdd recipe} {
     set names [dict keys $outputs]
 
     # leakage in every state of CLK, D and the stored Q
-    set leakage {}
-    foreach stored {0 1} {
-        foreach level {0 1} {
-            foreach value {0 1} {
-                drive $session $data [pwl $vdd 1e-11 $stored [list 4e-9 $value]]
-                drive $session $clock [pwl $vdd 1e-11 0 [concat {1e-9 1} [expr {$level ? {} : {3e-9 0}}]]]
-                icdot::spice::send $session "tran 10p 10e-9"
-                set first [lindex $names 0]
-                settled $session $vdd $first 9.5e-9 $stored
-                set when [list [expr {$level ? $clock : "!$clock"}] [expr {$value ? $data : "!$data"}] [expr {$stored ? $first : "!$first"}]]
-                dict set leakage [join $when &] [expr {[power $session [list $clock $data] 9e-9 10e-9] * 1e9}]
-            }
-        }
-    }
+    set leakage [flop_leakage $session $vdd $clock $data [lindex $names 0]]
 
     # input capacitance, D with CLK low and CLK with D low
     foreach name $names {
@@ -713,4 +700,84 @@ proc icdot::char::constraints {session vdd recipe} {
             type ${kind}_rising index_1 $slews index_2 $slews tables $tables($kind)]
     }
     return $result
+}
+
+# Settled leakage of a flip-flop. Each state runs to 2 us with a maximum
+# step of 20 ns, and the mean power of the window that ends at 1 us must
+# agree within 1% with that of the window that ends at 2 us. The windows
+# of icdot_dfxtp_1 agree within 1e-6, so the tolerance stops only a state
+# that is still moving.
+namespace eval icdot::char {
+    variable settling {
+        end 2e-6 step 20e-9 early {0.8e-6 1e-6} late {1.8e-6 2e-6} tolerance 0.01
+    }
+}
+
+# Leakage in nW in every state of CLK, D and the stored Q, keyed by the
+# Liberty when string, with the stored Q outermost and D innermost.
+proc icdot::char::flop_leakage {session vdd clock data output} {
+    set leakage {}
+    foreach stored {0 1} {
+        foreach level {0 1} {
+            foreach value {0 1} {
+                dict set leakage {*}[state_leakage $session $vdd $clock $data $output $stored $level $value]
+            }
+        }
+    }
+    return $leakage
+}
+
+# One state as its when string and its leakage in nW. CLK rises at 1 ns
+# and captures the stored value, falls again at 3 ns for a state with
+# CLK low, and D moves to its value at 4 ns. Q must hold the stored value
+# from the first window to the end, and the two windows must agree, or
+# the run stops with the state's name.
+proc icdot::char::state_leakage {session vdd clock data output stored level value} {
+    variable settling
+    set when [join [list [expr {$level ? $clock : "!$clock"}] [expr {$value ? $data : "!$data"}] \
+        [expr {$stored ? $output : "!$output"}]] &]
+    set end [dict get $settling end]
+
+    # set the state and hold it
+    drive $session $data [pwl $vdd 1e-11 $stored [list 4e-9 $value]]
+    drive $session $clock [pwl $vdd 1e-11 0 [concat {1e-9 1} [expr {$level ? {} : {3e-9 0}}]]]
+
+    # Trapezoidal integration rings from point to point on quiet nodes at
+    # steps of tens of ns, which reads the mean power wrong, so the state
+    # runs with gear whatever the session had. ngspice averages a window
+    # without a time point to 0, so the maximum step keeps ten in each.
+    icdot::spice::send $session "option method=gear trtol=0.15"
+    icdot::spice::send $session [format "tran 1n %g 0 %g" $end [dict get $settling step]]
+
+    # Q holds the stored value
+    foreach time [list [lindex [dict get $settling early] 0] $end] {
+        set held [measure $session held "find v([string tolower $output]) at=$time"]
+        if {abs($held - $stored * $vdd) > 0.02 * $vdd} {
+            icdot::fail icdot "leakage state $when: $output is at [format %.3g $held] V at [format %.3g $time] s, not $stored"
+        }
+    }
+
+    # both windows
+    set figures {}
+    foreach window {early late} {
+        lassign [dict get $settling $window] from to
+        lappend figures [expr {[power $session [list $clock $data] $from $to] * 1e9}]
+    }
+    return [list $when [steady $when {*}$figures]]
+}
+
+# The later of a state's two window figures in nW, once both are positive
+# finite numbers that agree within the tolerance of the later one.
+proc icdot::char::steady {when early late} {
+    variable settling
+    foreach figure [list $early $late] {
+        if {![string is double -strict $figure] || !($figure > 0 && $figure < Inf)} {
+            icdot::fail icdot "leakage state $when: a window gave '$figure' nW"
+        }
+    }
+    if {abs($early - $late) > [dict get $settling tolerance] * $late} {
+        icdot::fail icdot [format "leakage state %s has not settled: %.4g nW by %.3g s, %.4g nW by %.3g s" \
+            $when $early [lindex [dict get $settling early] 1] $late [lindex [dict get $settling late] 1]]
+    }
+    return $late
 }
