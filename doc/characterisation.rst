@@ -30,6 +30,61 @@ A precharge state's leakage comes from the DC operating point, because a transie
 
 icdot_dfxtp_1 has CLK to Q and CLK to QN tables, each with the other output at the smallest load, setup and hold tables for each D edge over CLK slews and D slews of 0.01, 0.5 and 1.5 ns, as in the hd library, and leakage in each state of CLK, D and the stored Q. A clock-to-output transient captures 0, 1 and 0 on three rising edges, the first after 1 ns of CLK low, because the DC start of a flip-flop lies close to metastable. The constraints come from the search described below, on ``benches/dfxtp_timing.spice`` in a session of their own, and ``reports/setup_hold.md`` lists them. The flip-flop takes about 540 transients and 6 minutes per corner. ``tests/flop_char.test`` checks the setup and the hold of a rising D at the 0.01 ns point against ``benches/dfxtp_sweep.spice`` and ``benches/dfxtp_hold_sweep.spice``, which step D in 2 ps with their own stimulus.
 
+A flip-flop's leakage comes from each state held until it has settled. A rising CLK edge at 1 ns captures the stored Q, CLK falls again at 3 ns where the state has CLK low, and D moves to its value at 4 ns. The transient then runs to 2 us with gear integration and a maximum step of 20 ns, and the Liberty figure is the mean power over 1.8 to 2 us. The mean over 0.8 to 1 us must agree with it within 1%, and Q must hold the stored value from 0.8 us to the end, or the run stops with a line that names the state. A figure of zero, which is what ngspice gives for a window without a time point, also stops the run. You should not read leakage from trapezoidal integration at these steps, because it leaves quiet nodes ringing from one time point to the next. In a trial of the check deck below it put 15 uA of alternating current on VPWR and the mean power 26% high. The state is reached through the clock edge rather than from a DC operating point, because a DC solution of a latch may hold the other value or sit at its metastable point. At tt without node sets, the operating point for CLK and D low lies at the metastable point and draws 46 uW.
+
+``tclsh scripts/dfxtp_leakage.tcl tt`` and ``tclsh scripts/dfxtp_leakage.tcl ss`` run this method on ``build/extracted/icdot_dfxtp_1.spice`` and print each state beside the figure in ``lib/``, which was read 5 ns after the last edge. The two agree within 0.001% in every state, so icdot_dfxtp_1 settles within those 5 ns, and in each state the two windows agree within 0.0001%. Each state takes 0.1 to 0.3 s, against about 0.25 s for the former 10 ns transient with 10 ps steps.
+
+.. list-table:: Leakage of icdot_dfxtp_1 (nW)
+   :header-rows: 1
+
+   * - State
+     - tt, 5 ns
+     - tt, settled
+     - ss, 5 ns
+     - ss, settled
+   * - !CLK&!D&!Q
+     - 0.07581
+     - 0.07581
+     - 0.08338
+     - 0.08338
+   * - !CLK&D&!Q
+     - 0.08391
+     - 0.08391
+     - 0.08545
+     - 0.08545
+   * - CLK&!D&!Q
+     - 0.08422
+     - 0.08422
+     - 0.08753
+     - 0.08753
+   * - CLK&D&!Q
+     - 0.09652
+     - 0.09652
+     - 0.08918
+     - 0.08918
+   * - !CLK&!D&Q
+     - 0.07602
+     - 0.07602
+     - 0.08312
+     - 0.08312
+   * - !CLK&D&Q
+     - 0.08401
+     - 0.08401
+     - 0.08466
+     - 0.08466
+   * - CLK&!D&Q
+     - 0.08023
+     - 0.08023
+     - 0.08769
+     - 0.08769
+   * - CLK&D&Q
+     - 0.09242
+     - 0.09242
+     - 0.08882
+     - 0.08882
+
+``tests/leakage.test`` compares the state !CLK&D&!Q at tt with ``benches/dfxtp_leakage.spice``, a separate deck that sets the state with its own 0.1 ns edges, holds it to 2 us and averages the power over 1.5 to 2 us. Both give 0.08391 nW, and the test allows 20%. The same file checks on stub figures that windows 1.01% apart stop the run, that the later window is taken whichever way the figure moves, and that a missing, garbled or zero figure stops the run.
+
 ``tests/check_deck.test`` compares one delay of each edge, the pin capacitance and the energy of icdot_clkinv_2 at tt with ``benches/clkinv_check.spice``, a separate deck. That deck toggles the input at 100 MHz and takes the energy from the mean power less the load's CV\ :sup:`2`, and it takes the capacitance from the time a 1 uA current needs to charge the input from 20% to 80% of VDD.
 
 The figures below come from ``make studies``, which runs ``scripts/clock_crossing.tcl`` and ``scripts/dfxtp_study.tcl`` at tt and ss, and ``scripts/dfxtp_write.tcl`` at ss and at ss with -40 C, on the schematic netlist that ``icdot::netlist icdot_dfxtp_1`` writes, and collects them in ``reports/dfxtp_schematic.md``. That report records the MD5 of the netlist it measured, and ``tests/study.test`` fails when the schematic has changed since.
