@@ -15,9 +15,11 @@ if {[llength $argv] != 3} {
 }
 set vdd [dict get [icdot::spice::corner $corner] vdd]
 set load 5e-15
-set bench [file join $::icdot::home benches dfxtp_timing.spice]
 # one run folder per output, so that runs on two netlists never share one
 set dir [file join $::icdot::home build study run [file rootname [file tail $output]]]
+set bench [file join $dir timing.spice]
+icdot::write_file $bench [icdot::timing::bench icdot_dfxtp_1 [icdot::subckt_ports $netlist icdot_dfxtp_1] \
+    [dict get $icdot::char::recipes icdot_dfxtp_1]]
 set figures {}
 set started [clock milliseconds]
 

@@ -146,20 +146,6 @@ test seed-missing {a neighbour that was never searched is an error} -body {
     catch {icdot::char::seed {0,0 100} 1 1 $times}
 } -result 1
 
-puts "timing: pacing of the time steps"
-
-test pace-windows {windows get an alternating corner every step, merged where they overlap, and nothing between} -body {
-    icdot::spice::pace 1e-9 9e-9 {{5e-9 6e-9} {1e-9 3e-9} {2.5e-9 4e-9}}
-} -result {0 0 1.000000e-09 1 2.000000e-09 0 3.000000e-09 1 4.000000e-09 0 5.000000e-09 1 6.000000e-09 0 9.000000e-09 1}
-
-test pace-none {without windows the source has its two ends} -body {
-    icdot::spice::pace 1e-11 3e-9 {}
-} -result {0 0 3.000000e-09 1}
-
-test pace-beyond {a window past the end stops at the end} -body {
-    icdot::spice::pace 1e-9 2.5e-9 {{1e-9 5e-9}}
-} -result {0 0 1.000000e-09 1 2.000000e-09 0 2.500000e-09 1}
-
 puts "timing: ngspice output"
 
 test value-plain {a measurement line gives its value} -body {

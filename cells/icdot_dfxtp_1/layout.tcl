@@ -1,5 +1,8 @@
 # icdot_dfxtp_1 layout
 
+# A generator that is not kept wrote this script once. Its coordinates
+# are now the source of the layout and are edited here by hand.
+
 # Left to right: D inverter, master pair, MF and M inverters, slave pair,
 # SF and Q inverters, S and QN inverters, clock inverter. In each pair the
 # two CLKB gates share one poly column (T1N under T2P, T4N under T3P) and the

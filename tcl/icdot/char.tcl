@@ -94,12 +94,6 @@ proc icdot::char::bench {path cell ports inputs outputs} {
     icdot::write_file $path [join $lines \n]\n
 }
 
-# Span of fine time steps around an input edge that starts at time and
-# lasts ramp: the edge and the output's response to it.
-proc icdot::char::window {time ramp {response 0.5e-9}} {
-    return [list [expr {$time - 20e-12}] [expr {$time + $ramp + $response}]]
-}
-
 proc icdot::char::drive {session input points} {
     icdot::spice::send $session "alter v[string tolower $input] pwl = \[ [join $points] \]"
 }
@@ -362,7 +356,7 @@ proc icdot::char::inverter {session vdd recipe} {
             set end [expr {$fall + $ramp + $settle}]
             icdot::spice::send $session "alter cload capacitance = ${load}p"
             drive $session $input [pwl $vdd $ramp 0 [list $rise 1 $fall 0]]
-            icdot::spice::tran $session $ramp $end [list [window $rise $ramp] [window $fall $ramp]]
+            icdot::spice::tran $session $ramp $end
             settled $session $vdd $output $fall 0
             settled $session $vdd $output [expr {$end - 1e-12}] 1
             lassign [edge $session $vdd $input $output rise fall $rise] delay slew_out
@@ -558,15 +552,7 @@ proc icdot::char::domino_point {session vdd clock inputs output evaluates sensit
     foreach input $inputs {
         drive $session $input [pwl $vdd $ramp 0 [dict get $input_edges $input]]
     }
-    set windows {}
-    foreach entry $times {
-        foreach time [lrange $entry 3 5] {
-            if {$time ne ""} {
-                lappend windows [window $time $ramp]
-            }
-        }
-    }
-    icdot::spice::tran $session $ramp $end $windows
+    icdot::spice::tran $session $ramp $end
 
     # measure each cycle
     set charged [expr {$load * 1e-12 * $vdd * $vdd}]
@@ -673,7 +659,7 @@ proc icdot::char::flop {session vdd recipe} {
                 set end [expr {$c2 + $ramp + $settle}]
                 drive $session $clock [pwl $vdd $ramp 0 [list $c0 1 $f0 0 $c1 1 $f1 0 $c2 1]]
                 drive $session $data [pwl $vdd $data_ramp 0 [list [expr {$f0 + $ramp + 0.1e-9}] 1 [expr {$f1 + $ramp + 0.1e-9}] 0]]
-                icdot::spice::tran $session $ramp $end [list [window $c1 $ramp 1e-9] [window $c2 $ramp 1e-9]]
+                icdot::spice::tran $session $ramp $end
 
                 # the output moves to the value it stores
                 set stored [expr {[dict get $outputs $name function] eq "IQ" ? 1 : 0}]

@@ -30,8 +30,11 @@ proc icdot::spice::corner {name} {
     return [dict get $corners $name]
 }
 
-# Deck text: models, supply and integration settings of a corner, the
-# netlists, then the pacing source of icdot::spice::tran.
+# Deck text: models, supply and integration settings of a corner, then
+# the netlists. Gear integration with a tight truncation error and a
+# relative tolerance a tenth of the default keeps the steps short where
+# nodes move, so that no short maximum step is needed (see "Time steps"
+# in doc/characterisation.rst).
 proc icdot::spice::deck {title corner includes} {
     set values [corner $corner]
     set models [icdot::pdk icdot libs.tech combined sky130.lib.spice]
@@ -39,11 +42,11 @@ proc icdot::spice::deck {title corner includes} {
         ".lib $models [dict get $values process]" \
         ".temp [dict get $values temp]" \
         ".param vdd=[dict get $values vdd]" \
-        ".option method=gear trtol=0.15"]
+        ".option method=gear trtol=0.15 reltol=1e-4"]
     foreach path $includes {
         lappend lines ".include [file normalize $path]"
     }
-    lappend lines "vpace pace 0 pwl(0 0 1 0)" .end
+    lappend lines .end
     return [join $lines \n]\n
 }
 
@@ -233,38 +236,12 @@ proc icdot::spice::measure {session name spec {may_fail 0}} {
     return [value $lines $name]
 }
 
-# A transient for inputs whose shortest ramp is ramp. Gear integration
-# with a tight truncation error sets the steps, and inside each window
-# the corners of the pacing source keep them fine. Outside the windows
-# only the truncation error and a 1 ns maximum step bound them, so quiet
-# phases cost few points.
-proc icdot::spice::tran {session ramp end {windows {}}} {
-    set fine [expr {max(10e-12, $ramp / 2)}]
-    send $session "alter vpace pwl = \[ [join [pace $fine $end $windows]] \]"
+# A transient for inputs whose shortest ramp is ramp. The truncation
+# error control of icdot::spice::deck sets the steps, short where nodes
+# move and long in quiet phases, up to 1 ns or half the ramp.
+proc icdot::spice::tran {session ramp end} {
     send $session [format "tran %.4g %.6g 0 %.4g" \
-        [expr {max(1e-12, $ramp / 20)}] $end [expr {max(1e-9, $fine)}]]
-}
-
-# PWL points of the pacing source: a corner every fine seconds inside
-# each window {start stop}, and nothing else up to end. ngspice ends a
-# step at a PWL corner only where the slope changes, so the source
-# alternates between 0 and 1 V.
-proc icdot::spice::pace {fine end windows} {
-    set points [list 0 0]
-    set last 0
-    foreach window [lsort -real -index 0 $windows] {
-        lassign $window from to
-        set time [expr {max($from, $last + $fine)}]
-        while {$time <= min($to, $end)} {
-            lappend points [format %.6e $time] [expr {[llength $points] / 2 % 2}]
-            set last $time
-            set time [expr {$time + $fine}]
-        }
-    }
-    if {$last < $end} {
-        lappend points [format %.6e $end] [expr {[llength $points] / 2 % 2}]
-    }
-    return $points
+        [expr {max(1e-12, $ramp / 20)}] $end [expr {max(1e-9, $ramp / 2)}]]
 }
 
 # CPU seconds, user and system, that the session's ngspice has used. The

@@ -144,8 +144,7 @@ proc icdot::timing::run {session times initial middle final shift load} {
         first $first second $second load $load]
 }
 
-# One transient with the clock edges of times and the given D values,
-# with fine steps around the tested clock edge and the last D edge.
+# one transient with the clock edges of times and the given D values
 proc icdot::timing::transient {session times params} {
     foreach name {clock_ramp data_ramp edge fall} {
         dict set params $name [dict get $times $name]
@@ -154,14 +153,7 @@ proc icdot::timing::transient {session times params} {
         icdot::spice::send $session "alterparam $name=$value"
     }
     icdot::spice::send $session reset
-    set clock_half [expr {[dict get $times clock_ramp] / 2}]
-    set data_half [expr {[dict get $times data_ramp] / 2}]
-    set edge [dict get $times edge]
-    set second [dict get $params second]
-    set window [list [expr {min($edge - $clock_half, $second - $data_half) - 20e-12}] \
-        [expr {max($edge + $clock_half, $second + $data_half) + 1e-9}]]
-    icdot::spice::tran $session [expr {min([dict get $times clock_ramp], [dict get $times data_ramp])}] \
-        [dict get $times end] [list $window]
+    icdot::spice::tran $session [expr {min([dict get $times clock_ramp], [dict get $times data_ramp])}] [dict get $times end]
 }
 
 # Q's move at the tested edge. kind is setup (Q goes to final, which D

@@ -6,8 +6,8 @@ icdot is a SKY130 standard-cell library of footed domino gates with keepers, of 
 
 | Cell | Function | Ports besides VPWR VGND VPB VNB | Sites | State |
 |---|---|---|---|---|
-| icdot_clkinv_2 | clock inverter, drive 2, Y = !A | A Y | 4 | drawn, clean in layout sign-off |
-| icdot_dor4_1 | footed domino OR4, Z = CLK & (A\|B\|C\|D), held until precharge | CLK A B C D Z | 11 | drawn, clean in layout sign-off |
+| icdot_clkinv_2 | clock inverter, drive 2, Y = !A | A Y | 4 | drawn, clean in layout sign-off, characterised at tt and ss |
+| icdot_dor4_1 | footed domino OR4, Z = CLK & (A\|B\|C\|D), held until precharge | CLK A B C D Z | 11 | drawn, clean in layout sign-off, characterised at tt and ss |
 | icdot_dfxtp_1 | rising-edge D flip-flop, transmission-gate master-slave | CLK D Q QN | 21 | drawn, clean in layout sign-off, characterised at tt and ss |
 
 The other cells of the plan are listed in `signoff/pending` until they are built. The datasheet is `doc/library.rst`, and `doc/characterisation.rst` describes how the cells are measured.
@@ -22,6 +22,7 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 | ngspice | transistor-level benches |
 | KLayout with its Python module (`$PYTHON_EXE`) | reading GDS in the tests |
 | Icarus Verilog | the Verilog model tests |
+| Yosys | the test that maps a register design onto the library's flip-flop |
 | netgen | used by `signoff` for LVS |
 | the sky130A kit in `$PDK_ROOT` | devices, hd cells, tool set-up |
 | `signoff` | the project's sign-off |
@@ -33,7 +34,7 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 | Command | What it does |
 |---|---|
 | `make` | builds every cell, runs the layout checks on each and characterises them at tt and ss (the main job) |
-| `make ci` | everything CI runs: build, characterisation, the project's tests, `signoff run` whole, then the open items. Each stage prints its time against its budget. |
+| `make ci` | everything CI runs: build, characterisation, the project's tests, `signoff run` whole, then the open items. Each stage prints its wall time against its budget and the CPU time it used. |
 | `make char` | Liberty per cell and corner with `make -j`, the merged `build/lib/icdot__*.lib`, and the Verilog views with specify delays |
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
 | `make netlists` | netlists every schematic in `cells/`, drawn or not |
@@ -47,7 +48,7 @@ The Tcl package `icdot` loads in tclsh and in Magic. From the shell you run its 
 |---|---|
 | `icdot::build CELL` | repaints the layout and compares it with the committed `.mag`, netlists the schematic with xschem, writes `build/gds` and `build/lef` with Magic, and runs `signoff extract` for `build/extracted/CELL.spice` |
 | `icdot::verify CELL` | runs `signoff run signoff/icdot.toml --only drc,lvs,lef,abutment,original` and prints the cell's items and the verdict |
-| `icdot::char CELL -corner C` | characterises a cell at tt or ss on its extracted netlist into `build/lib/C/CELL.lib`, printing its transient count and time. `icdot::char -merge -corner C` joins the cells in the configuration's order. |
+| `icdot::char CELL -corner C` | characterises a cell at tt or ss on its extracted netlist into `build/lib/C/CELL.lib`, printing its transient count, its time and the CPU time of its ngspice sessions. `icdot::char -merge -corner C` checks each cell's file and joins the cells in the configuration's order. |
 | `icdot::verilog CELL` | writes `build/verilog/CELL.v`, the model of `cells/CELL/CELL.v` with specify delays from the tt Liberty file |
 | `icdot::netlist CELL` | netlists the schematic of any cell folder into `build/netlist/CELL.spice`, before the cell is drawn and listed in the configuration |
 
@@ -63,7 +64,7 @@ The commands take `-root DIR` for another copy of the project, reject an unknown
 | `benches/` | ngspice decks |
 | `scripts/` | the stage timer of `make ci` and the study scripts |
 | `signoff/` | `icdot.toml`, the locked limits copy and `pending` |
-| `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults |
+| `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/faults/` for planted faults, `tests/verilog/` for the Verilog model testbenches. Files taken from elsewhere would go in `tests/fixtures/`, and there are none yet. |
 | `doc/` | the user guide in reStructuredText |
 | `reports/` | short generated reports |
 
