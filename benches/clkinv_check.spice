@@ -1,22 +1,17 @@
 * icdot_clkinv_2 check deck
 
-* A second deck for the Liberty figures of icdot::char, with its own
-* measurements. The including deck sets vdd and the load.
-* 1. A toggles at 100 MHz with 0.1225 ns slews (20-80%) into the load:
-*    the fall and rise delays of Y, and the mean VPWR power, from which
-*    the energy of one rise plus one fall follows.
-* 2. A second copy's input is held at 0 V by a switch until 1 ns and then
-*    charged by 1 uA: the time from 20% to 80% of vdd gives its
-*    capacitance as I dt / dV.
-
 .param load=4.624f ramp={0.122474n/0.6}
 
+* A toggles at 100 MHz with 0.1225 ns slews (20-80%) into the load. The
+* including deck sets vdd and the load.
 xdut a vgnd vgnd vpwr vpwr y icdot_clkinv_2
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 va a 0 pulse(0 {vdd} 1n {ramp} {ramp} {5n-ramp} 10n)
 cy y 0 {load}
 
+* A second copy's input is held at 0 V by a switch until 1 ns and then
+* charged by 1 uA.
 xcap b vgnd vgnd vpwr2 vpwr2 w icdot_clkinv_2
 vpwr2 vpwr2 0 {vdd}
 ib 0 b pwl(0 0 1n 0 1.001n 1u)
@@ -25,6 +20,11 @@ shold b 0 hold 0 closer
 .model closer sw vt=0.5 vh=0.1 ron=1 roff=1e15
 cw w 0 {load}
 
+* A second deck for the Liberty figures of icdot::char, with its own
+* measurements. It prints the fall and rise delays of Y, the mean VPWR
+* power, from which the energy of one rise plus one fall follows, and the
+* second copy's time from 20% to 80% of vdd, which gives its capacitance
+* as I dt / dV.
 .control
 set num_threads=1
 tran 2p 41n

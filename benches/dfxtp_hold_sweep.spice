@@ -1,19 +1,5 @@
 * icdot_dfxtp_1 hold by a fine D sweep
 
-* A second deck for the hold search of tcl/icdot/timing.tcl, with its own
-* stimulus and measurements. CLK rises at first, third and fourth phase
-* marks and falls between, with ramps of clock_ramp; D edges have ramps of
-* data_ramp. D starts at up, so the first edge stores up, leaves to 1 - up
-* in the following low phase and returns to up at the third edge plus
-* offset, after Q has taken 1 - up. For each offset from lo to hi in
-* steps of step the deck prints the offset, Q's crossing of half swing,
-* the glitch of Q and of the slave node S (the largest deviation from the
-* new rail from 5 ps after first coming within 10% of it up to the
-* falling clock edge, or vdd where it never came), and Q at the end, after CLK fell.
-* It also prints the clock-to-Q of a D edge 2 ns late and the time of the
-* third edge. The including deck
-* sets vdd, up, clock_ramp, data_ramp, lo, hi and step.
-
 .param wide={max(clock_ramp, data_ramp)}
 .param phase={2n + 2 * wide + data_ramp}
 .param c1={0.1n + clock_ramp / 2} c2={c1 + phase} c3={c2 + phase} c4={c3 + phase}
@@ -23,6 +9,12 @@
 xdut clk d vgnd vgnd vpwr vpwr q qn icdot_dfxtp_1
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
+
+* CLK rises at c1 and c3 and falls at c2 and c4, with ramps of
+* clock_ramp. D starts at up, so the first edge stores up, leaves to
+* 1 - up in the following low phase and returns to up at c3 plus offset,
+* after Q has taken 1 - up. D edges have ramps of data_ramp. The
+* including deck sets vdd, up, clock_ramp, data_ramp, lo, hi and step.
 vclk clk 0 pwl(0 0 {c1-clock_ramp/2} 0 {c1+clock_ramp/2} {vdd} {c2-clock_ramp/2} {vdd} {c2+clock_ramp/2} 0
 + {c3-clock_ramp/2} 0 {c3+clock_ramp/2} {vdd} {c4-clock_ramp/2} {vdd} {c4+clock_ramp/2} 0)
 vd d 0 pwl(0 {up*vdd} {ta-data_ramp/2} {up*vdd} {ta+data_ramp/2} {(1-up)*vdd}
@@ -32,6 +24,13 @@ cqn qn 0 5f
 .csparam vdd={vdd} up={up} lo={lo} hi={hi} step={step} c3={c3} finish={finish}
 .csparam from={c3 - clock_ramp / 2} until={c4 - clock_ramp / 2}
 
+* A second deck for the hold search of tcl/icdot/timing.tcl. For each
+* offset from lo to hi in steps of step it prints the offset, Q's crossing
+* of half swing, the glitch of Q and of the slave node S, and Q at the end,
+* after CLK fell. A glitch is the largest deviation from the new rail from
+* 5 ps after first coming within 10% of it up to the falling clock edge,
+* or vdd where it never came. The deck also prints the clock-to-Q of a D
+* edge 2 ns late and c3, the time of the third edge.
 .control
 set num_threads=1
 option method=gear reltol=1e-5

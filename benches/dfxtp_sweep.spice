@@ -1,19 +1,14 @@
 * icdot_dfxtp_1 setup by a fine D sweep
 
-* A second deck for the setup search of tcl/icdot/timing.tcl, with its
-* own stimulus and measurements. CLK rises at 1 ns and 6 ns and falls at
-* 3.5 ns, and every edge is a ramp of length ramp. D is 0 at the first edge and rises
-* at 6 ns + shift. For each offset from lo to hi in steps of step, the
-* deck prints the offset and the time at which Q rises through half swing,
-* or no time where Q does not rise. It also prints the clock-to-Q of a D
-* edge 1 ns early and CLK where CLK and CLK_B cross on the test edge. The
-* including deck sets vdd, ramp, lo, hi and step.
-
 .param tb=5n
 
 xdut clk d vgnd vgnd vpwr vpwr q qn icdot_dfxtp_1
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
+
+* CLK rises at 1 ns and 6 ns and falls at 3.5 ns, and every edge is a ramp
+* of length ramp. D is 0 at the first edge and rises at 6 ns + offset. The
+* including deck sets vdd, ramp, lo, hi and step.
 vclk clk 0 pwl(0 0 {1n-ramp/2} 0 {1n+ramp/2} {vdd} {3.5n-ramp/2} {vdd} {3.5n+ramp/2} 0
 + {6n-ramp/2} 0 {6n+ramp/2} {vdd} {8.5n-ramp/2} {vdd} {8.5n+ramp/2} 0)
 vd d 0 pwl(0 0 {tb-ramp/2} 0 {tb+ramp/2} {vdd})
@@ -21,6 +16,11 @@ cq q 0 5f
 cqn qn 0 5f
 .csparam vdd={vdd} lo={lo} hi={hi} step={step}
 
+* A second deck for the setup search of tcl/icdot/timing.tcl. For each
+* offset from lo to hi in steps of step it prints the offset and the time
+* at which Q rises through half swing, or no time where Q does not rise.
+* It also prints the clock-to-Q of a D edge 1 ns early and CLK where CLK
+* and CLK_B cross on the test edge.
 .control
 set num_threads=1
 * loop values live in the const plot, which every transient can read

@@ -1,10 +1,5 @@
 # Clock inverter crossing study at one corner
 
-# tclsh scripts/clock_crossing.tcl CORNER NETLIST OUTPUT
-# Sweeps the P/N ratio of the clock inverter at a 0.1 ns CLK slew and
-# writes one line per ratio: ratio, CLK at the crossing on the rising and
-# on the falling edge.
-
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icdot
 

@@ -1,11 +1,5 @@
 # icdot_dfxtp_1 settled leakage
 
-# tclsh scripts/dfxtp_leakage.tcl CORNER
-# Runs icdot::char::flop_leakage on build/extracted/icdot_dfxtp_1.spice
-# in a session of its own, on the bench of icdot::char, and prints each
-# state's leakage beside the one in the committed Liberty file under
-# lib/, with the seconds each state took.
-
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icdot
 

@@ -1,12 +1,5 @@
 # icdot_dfxtp_1 schematic study report
 
-# tclsh scripts/dfxtp_report.tcl NETLIST STUDY_DIR REPORT ?EXTRACTED?
-# Collects the figures that scripts/clock_crossing.tcl and
-# scripts/dfxtp_study.tcl wrote for tt and ss, and scripts/dfxtp_write.tcl
-# for ss and ss_cold, into a Markdown report,
-# with the MD5 of the netlist they measured. A missing file or figure
-# stops it.
-
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icdot
 

@@ -1,10 +1,5 @@
 # icdot_dfxtp_1 timing study at one corner
 
-# tclsh scripts/dfxtp_study.tcl CORNER NETLIST OUTPUT
-# Measures clock-to-Q, setup and hold of both D edges at 0.1 ns slews and
-# 5 fF, hold at a 1.5 ns CLK slew, and Q through a falling CLK edge with
-# D opposite to Q at every hd slew index. Writes 'name = value' lines.
-
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icdot
 

@@ -1,10 +1,5 @@
 # icdot_dfxtp_1 master write during clock overlap
 
-# tclsh scripts/dfxtp_write.tcl CORNER NETLIST OUTPUT
-# Runs benches/dfxtp_write.spice for each written value and each level of
-# the forced clock pair, and writes M's final voltage as a share of the
-# way from the held value to the written one (1 when the write completes).
-
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icdot
 
@@ -30,6 +25,7 @@ try {
                 error "M holds $held V before the write, not $value"
             }
             set final [icdot::spice::measure $session m_final {find v(xdut.m) at=5n}]
+            # share of the way to the written value, 1 when the write completes
             set share [expr {abs($final - $value * $vdd) / $vdd}]
             lappend lines "write_m${value}_level$level = $share"
             puts [format "%s: M from %d, CLK and CLK_B at %d, ends at %.3f V, %.2f of the way" $corner $value $level $final $share]

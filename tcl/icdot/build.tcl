@@ -1,10 +1,6 @@
 # icdot::build
 
-# icdot::build CELL ?-root DIR?
-# Netlists the schematic, repaints and checks the layout, writes GDS and
-# LEF, and extracts the netlist that characterisation and sign-off use.
-# Everything is written under DIR/build.
-
+# views and extracted netlist of one cell
 proc icdot::build {cell args} {
     set command icdot::build
     set root [project_root $command $cell $args]

@@ -1,14 +1,5 @@
 # icdot::char
 
-# icdot::char CELL -corner C ?-root DIR?
-# icdot::char -merge -corner C ?-root DIR?
-# Characterises one cell on its extracted netlist at one corner, in an
-# ngspice session of its own, and writes build/lib/CORNER/CELL.lib. The
-# merge joins the cells of the configuration, in its order, into
-# build/lib/icdot__NAME.lib. Inputs are straight ramps whose 20-80% time
-# is the slew index, delays run from 50% to 50%, and output slews are
-# 20-80% times, as in the hd library.
-
 namespace eval icdot::char {
     variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
     variable recipes {
@@ -31,6 +22,7 @@ namespace eval icdot::char {
     }
 }
 
+# one cell, or the merge of a corner
 proc icdot::char {args} {
     set command icdot::char
     if {[lindex $args 0] eq "-merge"} {
@@ -61,6 +53,7 @@ proc icdot::char::check_corner {command corner} {
     }
 }
 
+# ramp length of a 20-80% slew, as in the hd library
 proc icdot::char::ramp {slew} {
     return [expr {$slew / 0.6}]
 }

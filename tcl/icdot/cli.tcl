@@ -1,9 +1,5 @@
 # icdot command line
 
-# tclsh tcl/icdot/cli.tcl COMMAND ARGS...
-# Runs one command of the icdot package and exits non-zero with a one-line
-# error when it fails.
-
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 if {[catch {package require icdot} message]} {
     puts stderr "icdot: [lindex [split [string trim $message] \n] 0]"

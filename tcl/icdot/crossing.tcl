@@ -1,11 +1,5 @@
 # Clock inverter crossing study
 
-# Sweeps the P/N width ratio of icdot_dfxtp_1's clock inverter on
-# benches/clock_crossing.spice and measures where CLK and CLK_B cross on
-# the rising and the falling edge of CLK. The sweep runs on the cell's own
-# schematic netlist, so the transmission gates load CLK and CLK_B with
-# their real sizes and diffusion estimates.
-
 namespace eval icdot::crossing {}
 
 # devices of a flat SPICE netlist: name -> {model w l drain gate source body}
@@ -48,6 +42,8 @@ proc icdot::crossing::variant {netlist path} {
 
 # Sweep the ratios at one corner and slew. Returns rows of ratio, the
 # crossing voltage on the rising edge and on the falling edge.
+# The sweep runs on the cell's own schematic netlist, so the transmission
+# gates load CLK and CLK_B with their real sizes and diffusion estimates.
 proc icdot::crossing::sweep {corner netlist ratios slew dir} {
     file mkdir $dir
     set copy [file join $dir variant.spice]

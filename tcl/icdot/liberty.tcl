@@ -1,11 +1,5 @@
 # Liberty writer
 
-# Writes the library header of a corner and the cell groups that
-# icdot::char measures, in the units and templates of the hd library:
-# ns, pF, V, pJ for internal energy and nW for leakage. A cell group is
-# its own file under build/lib/CORNER/, and the merge joins the groups in
-# the configuration's cell order under one header.
-
 namespace eval icdot::liberty {}
 
 proc icdot::liberty::number {value} {
@@ -27,6 +21,8 @@ proc icdot::liberty::corner_name {corner} {
     return [format %s_%s%03dC_%s [dict get $values process] $sign [expr {abs(int($temp))}] $volts]
 }
 
+# Library header in the units and templates of the hd library. Internal
+# energy is in pJ.
 proc icdot::liberty::header {corner} {
     set values [icdot::spice::corner $corner]
     set name [corner_name $corner]

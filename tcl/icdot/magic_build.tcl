@@ -1,15 +1,11 @@
 # Write a cell's GDS and LEF
 
-# Run inside Magic with the sky130A technology:
-#   magic -dnull -noconsole -rcfile .../sky130A.magicrc tcl/icdot/magic_build.tcl ROOT CELL
-# Magic exits 0 after a Tcl error and makes an empty cell when a .mag is
-# missing, so this script writes build/log/CELL/magic.done only when every
-# step ran, and the caller checks that file and the outputs.
-
 set status 0
 if {[catch {
     lassign [lrange $argv end-1 end] root cell
     set mag [file join $root cells $cell $cell.mag]
+
+    # Magic makes an empty cell when the .mag is missing
     if {![file exists $mag]} {
         error "no layout $mag"
     }
@@ -35,6 +31,7 @@ if {[catch {
     gds write $gds
     lef write $lef
 
+    # Magic exits 0 after a Tcl error, so the caller checks this file.
     set done [file join $root build log $cell magic.done]
     file mkdir [file dirname $done]
     set handle [open $done w]

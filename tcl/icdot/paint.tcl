@@ -1,10 +1,5 @@
 # Paint one cell's layout
 
-# Run inside Magic with the sky130A technology:
-#   magic -dnull -noconsole -rcfile .../sky130A.magicrc tcl/icdot/paint.tcl ROOT CELL OUTDIR
-# It sources ROOT/cells/CELL/layout.tcl and writes OUTDIR/CELL.mag, with
-# a comment line naming its generator. Any Tcl error exits 1.
-
 proc icdot_paint_rewrite {path cell properties} {
     set handle [open $path r]
     set text [read $handle]

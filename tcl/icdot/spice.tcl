@@ -1,16 +1,5 @@
 # ngspice session
 
-# One interactive ngspice process per session, in its own folder and
-# with one thread, so that the models load once and each transient costs
-# a fraction of a second. Pipe mode (-p) runs each analysis in a second
-# thread while the first polls its input, which halves the speed on a
-# 2-core machine, so the session uses -i with line-buffered output.
-# Every command's output is read up to a marker line. An ngspice error,
-# an unparsed figure or a failed measurement is an error, except a
-# measurement that the caller allows to fail. No limit in seconds ends a
-# session. When ngspice ends by itself, its exit status or signal is the
-# error.
-
 namespace eval icdot::spice {
     variable count 0
     variable sessions {}
@@ -60,6 +49,9 @@ proc icdot::spice::tools {command} {
 }
 
 # Start a session on a deck in its own folder.
+# Pipe mode (-p) runs each analysis in a second thread while the first
+# polls its input, which halves the speed on a 2-core machine, so the
+# session uses -i with line-buffered output. No time limit ends a session.
 proc icdot::spice::start {dir text} {
     variable count
     variable sessions

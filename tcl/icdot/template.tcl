@@ -1,10 +1,5 @@
 # Cell template painter
 
-# These procedures run inside Magic with the sky130A technology. Every
-# coordinate is in um from the cell's lower left corner. The template
-# follows the hd row: 2.72 um high on the 0.46 um unithd site, with
-# nwell, implants and the high-Vt marker at the hd edges.
-
 namespace eval icdot::template {
     variable height 2.72
     variable site 0.46
@@ -14,6 +9,7 @@ namespace eval icdot::template {
     variable npc {}
 }
 
+# coordinates in um from the cell's lower left corner
 proc icdot::template::um {value} {
     return [format %.3fum $value]
 }
@@ -28,6 +24,8 @@ proc icdot::template::internal {value} {
     return [expr {int(round($value / 0.005))}]
 }
 
+# Fresh cell of the given number of unithd sites, with rails and nwell at
+# the hd edges. The template runs inside Magic with the sky130A technology.
 proc icdot::template::begin {name sites} {
     variable height
     variable site
@@ -123,6 +121,7 @@ proc icdot::template::npc {x1 y1 x2 y2} {
 # Property lines in the .mag file's units of 5 nm. The property command
 # reads lambda in a fresh cell and Magic saves mask hints set through it
 # empty, so tcl/icdot/paint.tcl writes these lines into the saved file.
+# The implant and high-Vt hints sit at the hd edges.
 proc icdot::template::geometry_properties {} {
     variable height
     variable width

@@ -1,10 +1,5 @@
 # Flip-flop timing measurements
 
-# Clock-to-Q, setup and hold of a rising-edge flip-flop through an
-# ngspice session on a bench that icdot::timing::bench writes around
-# benches/flop_timing.spice. Times are in seconds at the interface and in
-# whole picoseconds inside the search.
-
 namespace eval icdot::timing {
     variable limit 16
     variable pushout 0.10
@@ -17,6 +12,7 @@ namespace eval icdot::timing {
 # and above it, as hold). Returns the passing end of the final bracket
 # and the number of verdicts taken; more than limit is an error, and so
 # is a shift beyond the window of reach ps on either side of the start.
+# Shifts are whole ps here, and times elsewhere in this file are in s.
 proc icdot::timing::search {verdict side start step label {limit {}} {reach {}}} {
     if {$limit eq ""} {
         set limit $::icdot::timing::limit

@@ -1,12 +1,9 @@
 # icdot::verify
 
-# icdot::verify CELL ?-root DIR?
-# Runs the layout checks of `signoff run` and prints the items of one cell
-# and the verdict. Abutment items name rows, not cells, and every row holds
-# every cell, so all abutment items are printed.
-
 package require json
 
+# Abutment items name rows, not cells, and every row holds every cell, so
+# all abutment items are printed.
 proc icdot::verify {cell args} {
     variable config
     set command icdot::verify

@@ -1,13 +1,5 @@
 # Verilog views with specify delays
 
-# icdot::verilog CELL ?-root DIR?
-# Writes build/verilog/CELL.v: the hand-written function model of
-# cells/CELL/CELL.v with a specify block whose path delays come from the
-# tt Liberty file of the cell at a 0.1225 ns input slew and the load
-# index nearest 5 fF. An arc with rising tables only, as a domino input
-# has, gets its rise delay for both edges, because Z never falls through
-# that arc.
-
 namespace eval icdot::verilog {
     variable slew 0.122474
     variable load 0.005
@@ -32,6 +24,9 @@ proc icdot::verilog::delay {table} {
     return [lindex [dict get $table rows] $row $column]
 }
 
+# Delays are taken at the index entries nearest the slew and load above.
+# An arc with rising tables only, as a domino input has, gets its rise
+# delay for both edges, because Z never falls through that arc.
 proc icdot::verilog {cell args} {
     set command icdot::verilog
     set root [project_root $command $cell $args]
