@@ -86,7 +86,7 @@ foreach {name label} {
     hold_slow_clock_fall "Hold at a 1.5 ns CLK slew, D falling"} {
     lappend lines "| $label | [ps [figure $timing tt $name]] | [ps [figure $timing ss $name]] |"
 }
-lappend lines "" "Setup and hold pass where Q reaches its value with at most 10% clock-to-Q push-out and no return past half swing, found by a bracket search and bisection to 1 ps." ""
+lappend lines "" "Setup and hold pass where Q reaches its value with at most 10% clock-to-Q push-out and no return past half swing, found by a bracket search and bisection to 1 ps. Hold also needs Q and the slave node S to stay within 10% of VDD of their rail once they reach it, and Q to hold its value after CLK falls." ""
 
 # falling clock table
 lappend lines "## Q through a falling CLK edge with D opposite to Q" "" \

@@ -36,7 +36,8 @@ proc synthesise {flops} {
     set status [catch {exec yosys -q -p $script 2>@1} output]
     icdot::write_file [file join $dir yosys.log] $output
     if {$status} {
-        error "yosys failed: [lindex [split [string trim $output] \n] end]"
+        set reason [lsearch -inline -regexp [split $output \n] {^ERROR}]
+        error "yosys failed: [expr {$reason ne "" ? $reason : [lindex [split [string trim $output] \n] end]}]"
     }
     set counts {}
     foreach {match count cell} [regexp -all -inline -line {^\s+(\d+)\s+(\S+)$} [icdot::read_file $report]] {
@@ -62,15 +63,15 @@ test synth-dont-use {only the domino cells carry dont_use, at both corners} -bod
 
 puts "synth: a counter mapped onto icdot_dfxtp_1 alone"
 
-set counts [synthesise $library]
+set counts [message {synthesise $library}]
 puts "synth: $counts"
 
 test synth-flops {every register bit of the counter is an icdot_dfxtp_1} -body {
-    expr {[dict exists $counts icdot_dfxtp_1] ? [dict get $counts icdot_dfxtp_1] : 0}
+    expr {[dict exists $counts icdot_dfxtp_1] ? [dict get $counts icdot_dfxtp_1] : $counts}
 } -result 5
 
 test synth-no-other-flop {no unmapped flip-flop and no domino cell remain} -body {
-    lsort [dict keys [dict filter $counts key {$_*} icdot_dor*]]
+    expr {[dict exists $counts icdot_dfxtp_1] ? [lsort [dict keys [dict filter $counts key {$_*} icdot_dor*]]] : $counts}
 } -result {}
 
 test synth-refused {a Liberty file whose flip-flop says dont_use maps no register} -body {

@@ -55,7 +55,7 @@ module icdot_dfxtp_1 (
 
     specify
         (CLK => Q) = (0.312, 0.200);
-        (CLK => QN) = (0.168, 0.235);
+        (CLK => QN) = (0.169, 0.236);
     endspecify
 
 endmodule

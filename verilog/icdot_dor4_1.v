@@ -77,7 +77,7 @@ module icdot_dor4_1 (
             $display("WARNING: %m: input D fell at %0t while CLK is high", $realtime);
 
     specify
-        (CLK => Z) = (0.146, 0.360);
+        (CLK => Z) = (0.146, 0.364);
         (A => Z) = (0.140, 0.140);
         (B => Z) = (0.140, 0.140);
         (C => Z) = (0.140, 0.140);

@@ -112,10 +112,13 @@ proc icdot::char::edge {session vdd input output inputsense outputsense from} {
     return [list $delay $slew]
 }
 
-# Energy from VPWR between two times less its leakage over that time, in
-# J. leakage is the supply current of the state before the edge.
+# Energy from the supplies between two times less their leakage over
+# that time, in J. leakage is the supply current of the state before the
+# edge. The n-well supply VPB counts, since a cell's wells sit on VPWR and
+# the drain junctions to the well charge from it.
 proc icdot::char::energy {session vdd from to leakage} {
-    set charge [measure $session charge "integ i(vvpwr) from=$from to=$to"]
+    icdot::spice::send $session "let supply = i(vvpwr) + i(vvpb)"
+    set charge [measure $session charge "integ supply from=$from to=$to"]
     return [expr {$vdd * (-$charge - $leakage * ($to - $from))}]
 }
 
@@ -146,10 +149,12 @@ proc icdot::char::power {session inputs from to} {
     return [measure $session leakage "avg leakage from=$from to=$to"]
 }
 
-# VPWR current in a quiet state, read halfway through a window because
-# a short window may hold no time point at the larger time steps
+# Supply current in a quiet state, VPWR and VPB, read halfway through a
+# window because a short window may hold no time point at the larger
+# time steps
 proc icdot::char::current {session from to} {
-    return [expr {-[measure $session current "find i(vvpwr) at=[expr {($from + $to) / 2}]"]}]
+    icdot::spice::send $session "let supply = i(vvpwr) + i(vvpb)"
+    return [expr {-[measure $session current "find supply at=[expr {($from + $to) / 2}]"]}]
 }
 
 # The output must sit at its rail before an edge, or the settling time

@@ -12,7 +12,7 @@ CLK is a 0.1 ns ramp (20-80%). The table gives CLK in volts where CLK and CLK_B 
 | 1 | 1.239 | 0.262 | 1.243 | 0.127 |
 | 1.5 | 1.253 | 0.328 | 1.257 | 0.204 |
 | 2 | 1.265 | 0.366 | 1.270 | 0.238 |
-| 2.5 | 1.277 | 0.391 | 1.282 | 0.260 |
+| 2.5 | 1.277 | 0.391 | 1.281 | 0.260 |
 | 3 | 1.288 | 0.410 | 1.292 | 0.280 |
 | 3.5 | 1.299 | 0.425 | 1.303 | 0.295 |
 | 4 | 1.310 | 0.437 | 1.313 | 0.307 |
@@ -27,16 +27,16 @@ The ratio with the worse crossing nearest VDD/2 over both corners is 3.5, 0.505 
 
 | Figure | tt (ps) | ss (ps) |
 |---|---|---|
-| Clock-to-Q, Q rising | 269 | 426 |
+| Clock-to-Q, Q rising | 270 | 428 |
 | Clock-to-Q, Q falling | 182 | 275 |
-| Setup, D rising | 86 | 142 |
-| Setup, D falling | 202 | 299 |
-| Hold, D rising | -39 | -49 |
-| Hold, D falling | -141 | -205 |
-| Hold at a 1.5 ns CLK slew, D rising | -78 | 24 |
-| Hold at a 1.5 ns CLK slew, D falling | -330 | -543 |
+| Setup, D rising | 86 | 141 |
+| Setup, D falling | 203 | 302 |
+| Hold, D rising | -39 | -50 |
+| Hold, D falling | -141 | -207 |
+| Hold at a 1.5 ns CLK slew, D rising | -79 | 22 |
+| Hold at a 1.5 ns CLK slew, D falling | -333 | -548 |
 
-Setup and hold pass where Q reaches its value with at most 10% clock-to-Q push-out and no return past half swing, found by a bracket search and bisection to 1 ps.
+Setup and hold pass where Q reaches its value with at most 10% clock-to-Q push-out and no return past half swing, found by a bracket search and bisection to 1 ps. Hold also needs Q and the slave node S to stay within 10% of VDD of their rail once they reach it, and Q to hold its value after CLK falls.
 
 ## Q through a falling CLK edge with D opposite to Q
 
@@ -45,7 +45,7 @@ Q holds 1 (or 0) while CLK falls at the given slew and D has already moved to th
 | CLK slew (ns) | tt, Q = 1 | tt, Q = 0 | ss, Q = 1 | ss, Q = 0 |
 |---|---|---|---|---|
 | 0.01 | 1.799 | 0.001 | 1.599 | 0.001 |
-| 0.023 | 1.800 | 0.001 | 1.599 | 0.001 |
+| 0.023 | 1.800 | 0.001 | 1.599 | 0.000 |
 | 0.0531 | 1.800 | 0.000 | 1.600 | 0.000 |
 | 0.1224 | 1.800 | 0.000 | 1.600 | 0.000 |
 | 0.2823 | 1.800 | 0.000 | 1.600 | 0.000 |
@@ -69,12 +69,12 @@ The same timing on the netlist of `signoff extract`, MD5 1D850DADA2BD7FC500036C7
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| Clock-to-Q, Q rising | 269 | 308 | 426 | 504 |
+| Clock-to-Q, Q rising | 270 | 309 | 428 | 505 |
 | Clock-to-Q, Q falling | 182 | 197 | 275 | 307 |
-| Setup, D rising | 86 | 93 | 142 | 157 |
-| Setup, D falling | 202 | 221 | 299 | 333 |
-| Hold, D rising | -39 | -29 | -49 | -39 |
-| Hold, D falling | -141 | -144 | -205 | -216 |
+| Setup, D rising | 86 | 93 | 141 | 157 |
+| Setup, D falling | 203 | 223 | 302 | 340 |
+| Hold, D rising | -39 | -28 | -50 | -39 |
+| Hold, D falling | -141 | -144 | -207 | -220 |
 
 Through a falling CLK edge with D opposite to Q, the extracted Q strays at most 0.013 V from its rail at any of the seven slews at tt and ss.
 
@@ -82,5 +82,5 @@ Through a falling CLK edge with D opposite to Q, the extracted Q strays at most 
 
 | Corner | Transients | Seconds |
 |---|---|---|
-| tt | 84 | 43 |
-| ss | 89 | 43 |
+| tt | 84 | 62 |
+| ss | 87 | 61 |
