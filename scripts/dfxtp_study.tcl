@@ -13,8 +13,9 @@ set load 5e-15
 # one run folder per output, so that runs on two netlists never share one
 set dir [file join $::icdot::home build study run [file rootname [file tail $output]]]
 set bench [file join $dir timing.spice]
-icdot::write_file $bench [icdot::timing::bench icdot_dfxtp_1 [icdot::subckt_ports $netlist icdot_dfxtp_1] \
-    [dict get $icdot::char::recipes icdot_dfxtp_1]]
+set recipe [dict get $icdot::char::recipes icdot_dfxtp_1]
+set storage [dict get $recipe storage]
+icdot::write_file $bench [icdot::timing::bench icdot_dfxtp_1 [icdot::subckt_ports $netlist icdot_dfxtp_1] $recipe]
 set figures {}
 set started [clock milliseconds]
 
@@ -27,7 +28,7 @@ try {
     }
     foreach kind {setup hold} {
         foreach edge {rise fall} {
-            set result [icdot::timing::constraint $session $vdd $times $kind $edge $load]
+            set result [icdot::timing::constraint $session $vdd $times $kind $edge $load {} {} $storage]
             lappend figures ${kind}_$edge [dict get $result value] ${kind}_${edge}_transients [dict get $result transients]
             puts [format "%s: %s of D %s %.0f ps in %d transients" $corner $kind $edge \
                 [expr {[dict get $result value] * 1e12}] [dict get $result transients]]
@@ -37,7 +38,7 @@ try {
     puts "$corner: hold at a 1.5 ns CLK slew"
     set times [icdot::timing::schedule 1.5e-9 0.1e-9]
     foreach edge {rise fall} {
-        set result [icdot::timing::constraint $session $vdd $times hold $edge $load]
+        set result [icdot::timing::constraint $session $vdd $times hold $edge $load {} {} $storage]
         lappend figures hold_slow_clock_$edge [dict get $result value]
         puts [format "%s: hold of D %s at 1.5 ns CLK slew %.0f ps" $corner $edge [expr {[dict get $result value] * 1e12}]]
     }

@@ -217,13 +217,17 @@ test point-early-passes {a D edge half a phase before the clock passes} -body {
 
 test point-hold-late {a hold point whose D moves 300 ps after the clock passes with its glitches judged} -body {
     set falling [icdot::timing::clock_to_q $flop 1.8 $times 0 5e-15]
-    list [icdot::timing::point $flop 1.8 $times hold 1 300e-12 5e-15 $reference] \
-        [dict get [icdot::timing::point $flop 1.8 $times hold 0 300e-12 5e-15 $falling] pass]
+    list [icdot::timing::point $flop 1.8 $times hold 1 300e-12 5e-15 $reference s] \
+        [dict get [icdot::timing::point $flop 1.8 $times hold 0 300e-12 5e-15 $falling s] pass]
 } -match glob -result {{pass 1 tcq * why ok} 1}
 
 test point-hold-early {a hold point whose D moves back 200 ps before the clock fails} -body {
-    dict get [icdot::timing::point $flop 1.8 $times hold 1 -200e-12 5e-15 $reference] pass
+    dict get [icdot::timing::point $flop 1.8 $times hold 1 -200e-12 5e-15 $reference s] pass
 } -result 0
+test point-hold-no-storage {a hold point without the storage node is an error} -body {
+    message {icdot::timing::point $flop 1.8 $times hold 1 300e-12 5e-15 $reference}
+} -result {icdot: a hold point needs the flip-flop's storage node}
+
 icdot::spice::stop $flop
 
 test reference-stuck {a reference point whose Q never moves stops the run} -body {

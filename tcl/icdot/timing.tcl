@@ -155,7 +155,10 @@ proc icdot::timing::transient {session times params} {
 # Q's move at the tested edge. kind is setup (Q goes to final, which D
 # took before the edge) or hold (Q goes to middle, which D left after the
 # edge). Returns a dict: pass, tcq (s, empty when Q did not move) and why.
-proc icdot::timing::point {session vdd times kind value shift load reference {storage s}} {
+proc icdot::timing::point {session vdd times kind value shift load reference {storage {}}} {
+    if {$kind eq "hold" && $storage eq ""} {
+        icdot::fail icdot "a hold point needs the flip-flop's storage node"
+    }
     set old [expr {1 - $value}]
     if {$kind eq "setup"} {
         run $session $times $old $old $value $shift $load
@@ -264,7 +267,7 @@ proc icdot::timing::clock_to_q {session vdd times value load} {
 # for, starts it there. references names a variable that caches
 # clock-to-Q by value, so that the setup and hold searches of a point
 # share it.
-proc icdot::timing::constraint {session vdd times kind edge load {seed {}} {references {}} {storage s}} {
+proc icdot::timing::constraint {session vdd times kind edge load {seed {}} {references {}} {storage {}}} {
     if {$kind ni {setup hold} || $edge ni {rise fall}} {
         icdot::fail icdot "constraint $kind of D $edge (expected setup or hold, rise or fall)"
     }
