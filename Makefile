@@ -21,9 +21,13 @@ CELL_LIBS := $(foreach cell,$(CHAR_ORDER),$(foreach corner,$(CORNERS),build/lib/
 LIBS := $(foreach corner,$(CORNERS),build/lib/icdot__$(LIBNAME_$(corner)).lib)
 VERILOG := $(foreach cell,$(CHARACTERISED),build/verilog/$(cell).v)
 
-.PHONY: all netlists build verify char ci test signoff pending views layouts studies clean
+# cells with benches of their own, whose names start with the short name
+BENCHES := $(shell awk -F'"' '/^\[/ {bench = ($$0 == "[[bench]]")} bench && /^name *=/ {print $$2}' signoff/icdot.toml)
+MARGIN_CELLS := $(foreach cell,$(CELLS),$(if $(filter $(word 2,$(subst _, ,$(cell)))_%,$(BENCHES)),$(cell)))
 
-all: build verify char
+.PHONY: all netlists build verify char margin ci test signoff pending views layouts studies clean
+
+all: build verify char margin
 
 netlists:
 	@for cell in $(SCHEMATICS); do $(ICDOT) netlist $$cell || exit 1; done
@@ -53,6 +57,10 @@ $(LIBS): build/lib/icdot__%.lib: $(CELL_LIBS)
 
 $(VERILOG): build/verilog/%.v: build/lib/tt/%.lib
 	@$(ICDOT) verilog $*
+
+# the dynamic-node and storage benches of each cell at tt and ss
+margin:
+	@for cell in $(MARGIN_CELLS); do for corner in $(CORNERS); do $(ICDOT) margin $$cell -corner $$corner || exit 1; done; done
 
 test:
 	@$(TCLSH) tests/all.tcl

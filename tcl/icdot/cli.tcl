@@ -6,7 +6,7 @@ if {[catch {package require icdot} message]} {
     exit 1
 }
 
-set commands {build verify netlist char verilog}
+set commands $icdot::commands
 set command [lindex $argv 0]
 if {$command ni $commands} {
     puts stderr "icdot: unknown command '$command' (expected [join $commands {, }])"

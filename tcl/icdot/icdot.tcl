@@ -6,8 +6,8 @@ namespace eval icdot {
     variable library [file dirname [file normalize [info script]]]
     variable home [file dirname [file dirname $library]]
     variable config signoff/icdot.toml
-    variable commands {build verify netlist char verilog}
-    namespace export build verify netlist char verilog
+    variable commands {build verify netlist char verilog margin}
+    namespace export build verify netlist char verilog margin
 }
 
 # one-line error from a command
@@ -188,7 +188,7 @@ proc icdot::netlist_digest {path} {
     return [md5::md5 -hex [join $lines \n]]
 }
 
-foreach part {spice timing crossing liberty char verilog build verify} {
+foreach part {spice timing crossing liberty char verilog build verify margin} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

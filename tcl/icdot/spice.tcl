@@ -257,6 +257,10 @@ proc icdot::spice::stop {session} {
     set channel [dict get $sessions $session channel]
     if {$channel ne ""} {
         catch {puts $channel quit}
+
+        # A blocking close waits for ngspice to exit, so that its CPU time
+        # counts in this process's children, as make ci's stages report it.
+        catch {fconfigure $channel -blocking 1}
         catch {close $channel}
     }
     dict unset sessions $session

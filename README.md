@@ -33,7 +33,8 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell, runs the layout checks on each and characterises them at tt and ss (the main job) |
+| `make` | builds every cell, runs the layout checks on each, characterises them at tt and ss and runs their benches (the main job) |
+| `make margin` | runs `icdot::margin` on every cell that has benches of its own, at tt and ss |
 | `make ci` | everything CI runs: build, characterisation, the project's tests, `signoff run` whole, then the open items. Each stage prints its wall time against its budget and the CPU time it used. |
 | `make char` | Liberty per cell and corner with `make -j`, the merged `build/lib/icdot__*.lib`, and the Verilog views with specify delays |
 | `make test` | the project's own tests, ending with a line `N passed, N failed` |
@@ -50,6 +51,7 @@ The Tcl package `icdot` loads in tclsh and in Magic. From the shell you run its 
 | `icdot::verify CELL` | runs `signoff run signoff/icdot.toml --only drc,lvs,lef,abutment,original` and prints the cell's items and the verdict |
 | `icdot::char CELL -corner C` | characterises a cell at tt or ss on its extracted netlist into `build/lib/C/CELL.lib`, printing its transient count, its time and the CPU time of its ngspice sessions. `icdot::char -merge -corner C` checks each cell's file and joins the cells in the configuration's order. |
 | `icdot::verilog CELL` | writes `build/verilog/CELL.v`, the model of `cells/CELL/CELL.v` with specify delays from the tt Liberty file |
+| `icdot::margin CELL -corner C` | runs the cell's own benches, those whose names start with its short name (`dor4_keeper` for icdot_dor4_1), through `signoff sim` at tt or ss and prints what signoff prints. It judges nothing itself. |
 | `icdot::netlist CELL` | netlists the schematic of any cell folder into `build/netlist/CELL.spice`, before the cell is drawn and listed in the configuration |
 
 The commands take `-root DIR` for another copy of the project, reject an unknown cell or option with a one-line error and a non-zero exit, and write only under `build/`. Every other failure also ends a command with one line that names it, including a file that cannot be written, an unset `PDK_ROOT` and ngspice missing from `PATH`. The package loads without `PDK_ROOT`, and only the commands that use the kit ask for it. `make char` stops with make's "No rule to make target" when a cell's extracted netlist is missing, and keeps the Liberty file it has. Magic in batch mode exits 0 after a Tcl error, so `icdot::build` judges its outputs, not Magic's exit status.
