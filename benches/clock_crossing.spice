@@ -10,7 +10,7 @@ vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 
 * D is held at 1. CLK is an ideal ramp of full length cr rising at 1 ns
-* and falling at 3 ns. The figures are CLK in volts where CLK and CLK_B
+* and falling at 3 ns. The figures are CLK in volts where CLK and CLKB
 * cross on each edge.
 vd d 0 {vdd}
 vclk clk 0 pwl(0 0 {1n-cr/2} 0 {1n+cr/2} {vdd} {3n-cr/2} {vdd} {3n+cr/2} 0)

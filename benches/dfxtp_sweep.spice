@@ -20,7 +20,7 @@ cqn qn 0 5f
 * offset from lo to hi in steps of step it prints the offset and the time
 * at which Q rises through half swing, or no time where Q does not rise.
 * It also prints the clock-to-Q of a D edge 1 ns early and CLK where CLK
-* and CLK_B cross on the test edge.
+* and CLKB cross on the test edge.
 .control
 set num_threads=1
 * loop values live in the const plot, which every transient can read

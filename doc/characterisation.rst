@@ -6,7 +6,7 @@ This page describes how the library's cells are measured and what the measuremen
 Liberty characterisation
 ------------------------
 
-``icdot::char CELL -corner C`` characterises one cell on the netlist that ``signoff extract`` writes, which is the netlist that ``signoff run`` simulates again. It runs one interactive ngspice session in ``build/char/CELL/C``, with the kit's combined models loaded once, and writes ``build/lib/C/CELL.lib``. A flip-flop's constraints run in a second session of their own. ngspice's pipe mode is not used, because it runs each analysis in a second thread while the first polls its input, which halves the speed on a 2-core machine. ``icdot::char -merge -corner C`` joins the cells in the configuration's order into ``build/lib/icdot__tt_025C_1v80.lib`` or ``build/lib/icdot__ss_100C_1v60.lib``, and ``icdot::verilog CELL`` writes ``build/verilog/CELL.v`` with specify delays from the tt file. ``make char`` runs all of them, with ``make -j`` over cells and corners and the flip-flops and domino cells first. ``make views`` copies the results over ``lib/`` and ``verilog/``, and ``signoff run`` compares the two in its rebuilt check.
+``icdot::char CELL -corner C`` characterises one cell on the netlist that ``signoff extract`` writes, which is the netlist that ``signoff run`` simulates again. It runs one interactive ngspice session in ``build/char/CELL/C``, with the kit's combined models loaded once, and writes ``build/lib/C/CELL.lib``. A flip-flop's constraints run in a second session of their own. ``icdot::char -merge -corner C`` joins the cells in the configuration's order into ``build/lib/icdot__tt_025C_1v80.lib`` or ``build/lib/icdot__ss_100C_1v60.lib``, and ``icdot::verilog CELL`` writes ``build/verilog/CELL.v`` with specify delays from the tt file. ``make char`` runs all of them, with ``make -j`` over cells and corners and the flip-flops and domino cells first. ``make views`` copies the results over ``lib/`` and ``verilog/``, and ``signoff run`` compares the two in its rebuilt check.
 
 .. list-table:: What the tables hold
    :header-rows: 1
@@ -14,89 +14,143 @@ Liberty characterisation
    * - Quantity
      - How it is measured
    * - Delay and output slew
-     - 7 input slews by 7 loads, the slew index of the hd library and the load index of the nearest hd cell (clkinv_2, or4_1). Inputs are straight ramps whose 20% to 80% time is the slew. Delays run from 50% to 50%, output slews are 20% to 80% times.
+     - 7 input slews by 7 loads, the slew index of the hd library and the load index of the nearest hd cell (clkinv_2, or4_1, and for the flip-flop's Q and QN the Q and Q_N of dfxbp_1). Inputs are straight ramps whose 20% to 80% time is the slew. Delays run from 50% to 50%, output slews are 20% to 80% times.
    * - Internal energy
-     - the charge drawn from VPWR over each transition times VDD, less the leakage over that time, and less the load's CV\ :sup:`2` where the output rises
+     - the charge drawn from VPWR and from the n-well supply VPB over each transition times VDD, less the leakage over that time, and less the CV\ :sup:`2` of each output load that the transition charges. VPB counts because it sits on VPWR in every row, and the drain junctions to the well charge from it. Where one clock event switches several outputs, as Q and QN, the rest is split evenly between them, so that a power tool that adds the outputs' energies counts the event once.
    * - Pin capacitance
      - charge over swing on a 0.1225 ns rising and falling ramp, with the cell in a quiet state. The Liberty capacitance is the greater of the two.
    * - Leakage
-     - power from every source, supplies, wells and input drivers, in every input state
+     - power from every source, supplies, wells and input drivers, in every input state, once the state has settled
+   * - Setup and hold
+     - the search described under "How the flip-flop is measured", over 3 CLK slews by 3 D slews
 
 Each table point is one transient. The output must be back at its rail before every edge, or the run stops, so a load too large for the settling time cannot pass unnoticed.
+
+Only the domino cells carry ``dont_use``, because a data signal on their CLK pin breaks the domino rule. Synthesis may map registers onto icdot_dfxtp_1 and inverters onto icdot_clkinv_2. ``tests/synth.test`` maps a counter with Yosys onto the committed tt file and the hd cells, and every register bit becomes an icdot_dfxtp_1.
+
+Domino cells
+~~~~~~~~~~~~
 
 icdot_dor4_1 has three kinds of arc. CLK to Z rising is evaluation with the inputs already high. CLK to Z falling is precharge. Each input to Z rising is an input that rises during evaluation. A transient holds one cycle per side state: each single input high when CLK rises, all inputs high, and then each input rising during evaluation. A table holds the slowest side state at each point. Single inputs are slowest for CLK rising, and all inputs high is slowest for the precharge, because four pull-downs then fight the precharge pfet while the footer turns off. The side states come from the Liberty function, so the same recipe serves the other domino cells.
 
 A precharge state's leakage comes from the DC operating point, because a transient still sees the foot charging through a subthreshold pull-down hundreds of nanoseconds later. An evaluation state with no input high has a second DC solution with X low, so that state is reached through a precharge and a rising CLK, and its leakage read from the transient.
 
-icdot_dfxtp_1 has CLK to Q and CLK to QN tables, each with the other output at the smallest load, setup and hold tables for each D edge over CLK slews and D slews of 0.01, 0.5 and 1.5 ns, as in the hd library, and leakage in each state of CLK, D and the stored Q. A clock-to-output transient captures 0, 1 and 0 on three rising edges, the first after 1 ns of CLK low, because the DC start of a flip-flop lies close to metastable. The constraints come from the search described below, on ``benches/dfxtp_timing.spice`` in a session of their own, and ``reports/setup_hold.md`` lists them. The flip-flop takes about 540 transients and 6 minutes per corner. ``tests/flop_char.test`` checks the setup and the hold of a rising D at the 0.01 ns point against ``benches/dfxtp_sweep.spice`` and ``benches/dfxtp_hold_sweep.spice``, which step D in 2 ps with their own stimulus.
+Flip-flops
+~~~~~~~~~~
 
-A flip-flop's leakage comes from each state held until it has settled. A rising CLK edge at 1 ns captures the stored Q, CLK falls again at 3 ns where the state has CLK low, and D moves to its value at 4 ns. The transient then runs to 2 us with gear integration and a maximum step of 20 ns, and the Liberty figure is the mean power over 1.8 to 2 us. The mean over 0.8 to 1 us must agree with it within 1%, and Q must hold the stored value from 0.8 us to the end, or the run stops with a line that names the state. A figure of zero, which is what ngspice gives for a window without a time point, also stops the run. You should not read leakage from trapezoidal integration at these steps, because it leaves quiet nodes ringing from one time point to the next. In a trial of the check deck below it put 15 uA of alternating current on VPWR and the mean power 26% high. The state is reached through the clock edge rather than from a DC operating point, because a DC solution of a latch may hold the other value or sit at its metastable point. At tt without node sets, the operating point for CLK and D low lies at the metastable point and draws 46 uW.
+icdot_dfxtp_1 has CLK to Q and CLK to QN tables, each with the other output at its smallest load, setup and hold tables for each D edge over CLK slews and D slews of 0.01, 0.5 and 1.5 ns, as in the hd library, and leakage in each state of CLK, D and the stored Q. A clock-to-output transient captures 0, 1 and 0 on three rising edges, the first after 1 ns of CLK low, because the DC start of a flip-flop lies close to metastable. ``reports/setup_hold.md`` lists the constraints.
 
-``tclsh scripts/dfxtp_leakage.tcl tt`` and ``tclsh scripts/dfxtp_leakage.tcl ss`` run this method on ``build/extracted/icdot_dfxtp_1.spice`` and print each state beside the figure in ``lib/``, which was read 5 ns after the last edge. The two agree within 0.001% in every state, so icdot_dfxtp_1 settles within those 5 ns, and in each state the two windows agree within 0.0001%. Each state takes 0.1 to 0.3 s, against about 0.25 s for the former 10 ns transient with 10 ps steps.
+A flip-flop's recipe in ``tcl/icdot/char.tcl`` names its clock and data pins, its outputs with their functions (IQ or IQN) and load indexes, its slave storage node, which has the sense of Q, and any pins to tie, such as the set and reset of a flip-flop that has them. ``icdot::timing::bench`` writes the constraint bench from the recipe around the stimulus of ``benches/flop_timing.spice``, so a second flip-flop needs no bench of its own.
 
-.. list-table:: Leakage of icdot_dfxtp_1 (nW)
+At one point, 0.1225 ns and the smallest loads, the Q and QN energies of one clock event add up, with Q's load, to the supply energy of that event in ``benches/dfxtp_energy.spice``, a separate deck that ``tests/check_deck.test`` runs. On the files that the committed views were copied from, the test printed 34.97 fJ from the tables against 35.06 fJ from the deck for Q rising, and 27.92 fJ against 27.98 fJ for Q falling. The test allows 10%, and with the event counted in both outputs, as before this split, the sum reads about twice the deck's figure.
+
+A flip-flop's leakage comes from each state held until it has settled. A rising CLK edge at 1 ns captures the stored Q, CLK falls again at 3 ns where the state has CLK low, and D moves to its value at 4 ns. The transient then runs to 2 us with a maximum step of 20 ns, and the Liberty figure is the mean power over 1.8 to 2 us. The mean over 0.8 to 1 us must agree with it within 1%, and Q must hold the stored value from 0.8 us to the end, or the run stops with a line that names the state. A figure of zero, which is what ngspice gives for a window without a time point, also stops the run. The state is reached through the clock edge rather than from a DC operating point, because a DC solution of a latch may hold the other value or sit at its metastable point. At tt without node sets, the operating point for CLK and D low lies at the metastable point and draws 46 uW.
+
+``tclsh scripts/dfxtp_leakage.tcl tt`` and ``tclsh scripts/dfxtp_leakage.tcl ss`` run this method on ``build/extracted/icdot_dfxtp_1.spice`` and print each state beside the figure in ``lib/``. Against the former figures, read 5 ns after the last edge, they agreed within 0.001% in every state, so icdot_dfxtp_1 settles within those 5 ns. The method guards cells that settle more slowly. ``tests/leakage.test`` compares the state !CLK&D&!Q at tt with ``benches/dfxtp_leakage.spice``, a separate deck that sets the state with its own edges, holds it to 2 us and averages the power over 1.5 to 2 us. Both gave 0.08391 nW, and the test allows 20%.
+
+Time steps
+~~~~~~~~~~
+
+Every session integrates with gear, a truncation error tolerance (trtol) of 0.15 and a relative tolerance (reltol) of 1e-4, a tenth of ngspice's default. The steps are then short where a node moves and long where nothing does, up to 1 ns or half the input ramp. You should not read leakage or energy from trapezoidal integration at long steps, because it leaves quiet nodes ringing from one time point to the next. In a trial of the leakage deck it put 15 uA of alternating current on VPWR and the mean power 26% high.
+
+The tolerance replaced a maximum step of half the shortest ramp, at least 10 ps, over the whole transient. A maximum step forced only around the edges, through the corners of an extra PWL source, was tried first and dropped, because ngspice restarts its integration at every corner with a short first-order step, so the paced transients took more time points than the former ones and were no more accurate.
+
+``tclsh scripts/fine_steps.tcl tt`` and ``tclsh scripts/fine_steps.tcl ss`` search the flip-flop's setup and hold tables again with a 1 ps maximum step and print them beside the characterised ones in ``build/study/fine_steps_CORNER.txt``. Against the committed tables they differed by at most 2 ps at tt and 3 ps at ss, in 309 and 321 transients.
+
+Against the tables that the former 10 ps step gave, the setup and hold tables moved by at most 6 ps at tt and 9 ps at ss, the new hold criterion included. The largest moves sit where clock-to-Q grows slowly with the D edge, as setup of a falling D at slow CLK edges, so a fraction of a picosecond in Q's crossing moves the 10% push-out boundary by several picoseconds.
+
+Cost
+~~~~
+
+``icdot::char`` prints each cell's transient count, its wall time and the CPU time of its ngspice sessions, and ``make ci`` prints the wall and CPU time of each stage. The table gives the CPU time of the ngspice sessions per cell and corner before and after the changes above, each from one ``icdot::char`` run on an 8-core machine that other runs shared, so the figures carry a few percent of noise. The former sessions ran two threads each, which their CPU time includes. Each session now runs one thread, set by a ``.spiceinit`` in its folder, because ngspice otherwise shares device evaluation between threads. In a trial on the loaded machine the second thread saved 5% of the wall time of a transient for 15% more CPU time.
+
+.. list-table:: Characterisation cost per cell and corner
    :header-rows: 1
 
-   * - State
-     - tt, 5 ns
-     - tt, settled
-     - ss, 5 ns
-     - ss, settled
-   * - !CLK&!D&!Q
-     - 0.07581
-     - 0.07581
-     - 0.08338
-     - 0.08338
-   * - !CLK&D&!Q
-     - 0.08391
-     - 0.08391
-     - 0.08545
-     - 0.08545
-   * - CLK&!D&!Q
-     - 0.08422
-     - 0.08422
-     - 0.08753
-     - 0.08753
-   * - CLK&D&!Q
-     - 0.09652
-     - 0.09652
-     - 0.08918
-     - 0.08918
-   * - !CLK&!D&Q
-     - 0.07602
-     - 0.07602
-     - 0.08312
-     - 0.08312
-   * - !CLK&D&Q
-     - 0.08401
-     - 0.08401
-     - 0.08466
-     - 0.08466
-   * - CLK&!D&Q
-     - 0.08023
-     - 0.08023
-     - 0.08769
-     - 0.08769
-   * - CLK&D&Q
-     - 0.09242
-     - 0.09242
-     - 0.08882
-     - 0.08882
+   * - Cell
+     - Corner
+     - Transients before
+     - CPU before (s)
+     - Transients now
+     - CPU now (s)
+   * - icdot_clkinv_2
+     - tt
+     - 50
+     - 15.5
+     - 50
+     - 13.2
+   * - icdot_clkinv_2
+     - ss
+     - 50
+     - 26.5
+     - 50
+     - 12.8
+   * - icdot_dor4_1
+     - tt
+     - 70
+     - 71.0
+     - 70
+     - 54.2
+   * - icdot_dor4_1
+     - ss
+     - 70
+     - 83.9
+     - 70
+     - 53.4
+   * - icdot_dfxtp_1
+     - tt
+     - 537
+     - 443.3
+     - 414
+     - 195.8
+   * - icdot_dfxtp_1
+     - ss
+     - 562
+     - 469.9
+     - 425
+     - 196.0
 
-``tests/leakage.test`` compares the state !CLK&D&!Q at tt with ``benches/dfxtp_leakage.spice``, a separate deck that sets the state with its own 0.1 ns edges, holds it to 2 us and averages the power over 1.5 to 2 us. Both give 0.08391 nW, and the test allows 20%. The same file checks on stub figures that windows 1.01% apart stop the run, that the later window is taken whichever way the figure moves, and that a missing, garbled or zero figure stops the run.
+The flip-flop's count fell because the setup and hold searches of a point share its clock-to-Q, and each search after the first of a table starts from a prediction. With a point to the left and a row above, the prediction is the left point plus the step between the same columns one row up, and the search starts there with 10 ps steps. With one neighbour it starts at that neighbour with steps of a tenth of the two ramps. Each transient also became cheaper, because the stored value is set on the slave node by ``.ic`` instead of a first clock cycle, and because quiet phases take long steps.
 
-``tests/check_deck.test`` compares one delay of each edge, the pin capacitance and the energy of icdot_clkinv_2 at tt with ``benches/clkinv_check.spice``, a separate deck. That deck toggles the input at 100 MHz and takes the energy from the mean power less the load's CV\ :sup:`2`, and it takes the capacitance from the time a 1 uA current needs to charge the input from 20% to 80% of VDD.
+A fresh clone's ``.ci/run`` on two cores of this machine (``taskset -c 0,1``, so that ``nproc`` gives 2), with an empty HOME, ran ``make ci`` in 643 s. Its characterisation stage printed a CPU time that left out the ngspice sessions, because they were not yet waited for when they ended. The stages now wait for them, and the table takes the characterisation's CPU time from the sessions' own figures.
 
-No time limit ends an ngspice session, so a slow machine gives the same result later. When ngspice ends by itself, the error names the command it was running and the exit status or signal, and it quotes ngspice's last line when that line reads as an error. A fatal error while the deck loads, after which ngspice stops to ask a question, is an error too. ``icdot::char`` checks that ngspice and stdbuf are on ``PATH`` before it starts.
+.. list-table:: ``make ci`` on two cores
+   :header-rows: 1
 
-The merge parses each per-cell file before it joins them. A file must hold one library group with balanced braces, its last member the cell group of the expected cell, with a number in every figure. The merged file is written only when every file passes, through a partial file that is renamed over the old one.
+   * - Stage
+     - Wall time (s)
+     - CPU time (s)
+   * - build
+     - 17.4
+     - 17.3
+   * - characterisation
+     - 305.1
+     - 552.5 in the ngspice sessions
+   * - test
+     - 276.3
+     - 249.4
+   * - signoff
+     - 43.6
+     - 77.4
+
+Sessions and errors
+~~~~~~~~~~~~~~~~~~~
+
+No time limit ends an ngspice session or a tool, so a slow machine gives the same result later. When ngspice ends by itself, the error names the command it was running and the exit status or signal, and it quotes ngspice's last line when that line reads as an error. A fatal error while the deck loads, after which ngspice stops to ask a question, is an error too. ``icdot::char`` checks that ngspice and stdbuf are on ``PATH`` before it starts.
+
+The merge parses each per-cell file before it joins them. A file must hold one library group with balanced braces, its last member the cell group of the expected cell, with a number in every figure. The merged file is written only when every file passes, through a partial file that is renamed over the old one. ``make char`` stops when a cell's extracted netlist is missing, instead of keeping the old Liberty file.
+
+Checks against second decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/check_deck.test`` compares one delay of each edge, the pin capacitance and the energy of icdot_clkinv_2 at tt with ``benches/clkinv_check.spice``, a separate deck. That deck toggles the input at 100 MHz and takes the energy from the mean power less the load's CV\ :sup:`2`, and it takes the capacitance from the time a 1 uA current needs to charge the input from 20% to 80% of VDD. Delays must agree within 2%, the energy within 5% and the capacitance within 15%, because the constant-current figure counts only the charge between 20% and 80% of the input, in which the output swings wholly. The same file checks the flip-flop's event energy, as above. ``tests/flop_char.test`` checks setup and hold against ``benches/dfxtp_sweep.spice`` and ``benches/dfxtp_hold_sweep.spice``, which step D in 1 or 2 ps with their own stimulus, as described in the next section.
 
 The figures below come from ``make studies``, which runs ``scripts/clock_crossing.tcl`` and ``scripts/dfxtp_study.tcl`` at tt and ss, and ``scripts/dfxtp_write.tcl`` at ss and at ss with -40 C, on the schematic netlist that ``icdot::netlist icdot_dfxtp_1`` writes, and collects them in ``reports/dfxtp_schematic.md``. That report records the MD5 of the netlist it measured, and ``tests/study.test`` fails when the schematic has changed since.
 
 How the flip-flop is measured
 -----------------------------
 
-The benches run in one ngspice session per corner with the kit's combined models, so the models load once and each transient costs under a second. Inputs are straight ramps. A slew is the 20% to 80% time, as in the hd Liberty files, so a ramp lasts the slew divided by 0.6. Delays run from 50% of CLK to 50% of Q. Q and QN each carry 5 fF.
+``icdot::timing::bench`` writes the study's bench around the stimulus of ``benches/flop_timing.spice``, as it does for the characterisation. The bench runs in one ngspice session per corner with the kit's combined models, so the models load once and each transient costs under a second. Inputs are straight ramps. A slew is the 20% to 80% time, as in the hd Liberty files, so a ramp lasts the slew divided by 0.6. Delays run from 50% of CLK to 50% of Q. Q and QN each carry 5 fF.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -114,9 +168,39 @@ The benches run in one ngspice session per corner with the kit's combined models
      - 1.60
      - 100
 
-Setup and hold follow "Understanding the edge-triggered D flip-flop from scratch", section 4.3. The D edge moves against the clock edge until Q fails. A point passes when Q reaches its value with at most 10% clock-to-Q push-out over a D edge half a phase away, ends within 10% of its rail, and never returns past half swing. This is the criterion of the hd tables, whose constraint groups state a 10% delay degradation. The search starts at the clock edge, doubles its step until it brackets the boundary, and bisects to 1 ps, in at most 16 transients. A reference point that fails, an ngspice error or a line that does not parse stops the run. A missing Q crossing inside a search is a failing point.
+Setup and hold follow "Understanding the edge-triggered D flip-flop from scratch", section 4.3. The D edge moves against the clock edge until Q fails. The stored value before the tested edge is set on the slave node S by ``.ic``, so each transient has one rising clock edge.
 
-``tests/study.test`` checks the search against a second deck, ``benches/dfxtp_sweep.spice``, which steps D in 2 ps with its own stimulus and measurements. At tt its last passing step for a rising D lies within 2 ps of the searched setup, and its clock-to-Q within 1 ps.
+A point passes when Q reaches its value with at most 10% clock-to-Q push-out over a D edge half the low phase away, ends the high phase within 10% of its rail, and never returns past half swing. The push-out bound is the criterion of the hd tables, whose constraint groups state a 10% delay degradation. A hold point also needs Q and S to stay within 10% of VDD of their rail from the moment each first comes within 10% of it until CLK falls, and Q to hold its value after CLK has fallen.
+
+In icdot_dfxtp_1 the push-out bound is the one that fails first. A run of the hold check 1 ps below every characterised hold point at tt and ss, with the characterisation's bench and session settings on the extracted netlist, failed each point on push-out alone. Q and S stayed within 10% of VDD of their rail, and Q held its value after CLK fell. The logs of that run are not kept in the repository.
+
+A search without a seed, as in the study, starts at the clock edge with steps of a tenth of the two ramps, at least 50 ps. It doubles the step until it brackets the boundary and then bisects to 1 ps, in at most 16 transients. The later points of a characterised table start from a prediction from their neighbours, as the Liberty characterisation above describes. A reference point that fails, an ngspice error or a line that does not parse stops the run. A missing Q crossing inside a search is a failing point.
+
+Two tests check the search against second decks, which step D with their own stimulus and measurements. ``tests/study.test`` checks the study's report, and ``tests/flop_char.test`` checks ``build/lib/tt/icdot_dfxtp_1.lib``, the tt Liberty file of the cell that ``make char`` writes.
+
+.. list-table:: Checks against second decks at tt
+   :header-rows: 1
+
+   * - Test
+     - Deck and D step
+     - Netlist
+     - Point
+     - Bound
+   * - ``tests/study.test``
+     - ``benches/dfxtp_sweep.spice``, 2 ps
+     - schematic
+     - setup of a rising D and clock-to-Q of Q rising at 0.1 ns slews
+     - setup within 2 ps, clock-to-Q within 1 ps, CLK at the crossing of CLK and CLKB on the rising edge within 50 mV of the crossing study at ratio 3.5
+   * - ``tests/flop_char.test``
+     - ``benches/dfxtp_sweep.spice``, 2 ps
+     - extracted
+     - setup of a rising D at a CLK and D slew of 0.01 ns
+     - within 2 ps
+   * - ``tests/flop_char.test``
+     - ``benches/dfxtp_hold_sweep.spice``, 1 ps
+     - extracted
+     - hold of a rising D at CLK 0.01 ns and D 0.01 ns, of a rising D at CLK 1.5 ns and D 0.01 ns, and of a falling D at CLK 1.5 ns and D 1.5 ns
+     - within 2 ps, with the deck's glitches on Q and S within 10% of VDD at the Liberty hold, and a failing point 5 ps earlier
 
 The circuit
 -----------
@@ -126,7 +210,7 @@ The circuit
 
    * - Net
      - Role
-   * - CLK_B
+   * - CLKB
      - CLK through the clock inverter
    * - DB
      - D through the input inverter, so that D lands on gates only
@@ -141,16 +225,16 @@ The circuit
 
 Q is driven from SB and QN from S, each by its own inverter, so that neither output is part of a storage loop.
 
-The connections were checked against the checklist of "Understanding the edge-triggered D flip-flop from scratch", section 3.5, with one difference. The checklist puts the first transmission gate's nfet on CLK and its pfet on CLK_B, which conducts while CLK is high, whereas its section 3.2 says the gate conducts while the clock is low. The plan's rising-edge flip-flop needs the gate to conduct while CLK is low, so icdot_dfxtp_1 puts the input gate's nfet on CLK_B and its pfet on CLK, and the master-to-slave gate the other way round. The checklist's output chain runs from S through Q to Q_B. In icdot_dfxtp_1, Q and QN come from separate inverters, so QN does not wait for Q.
+The connections were checked against the checklist of "Understanding the edge-triggered D flip-flop from scratch", section 3.5, with one difference. The checklist puts the first transmission gate's nfet on CLK and its pfet on CLKB, which conducts while CLK is high, whereas its section 3.2 says the gate conducts while the clock is low. The plan's rising-edge flip-flop needs the gate to conduct while CLK is low, so icdot_dfxtp_1 puts the input gate's nfet on CLKB and its pfet on CLK, and the master-to-slave gate the other way round. The checklist's output chain runs from S through Q to Q_B. In icdot_dfxtp_1, Q and QN come from separate inverters, so QN does not wait for Q.
 
-The three pitfalls of the same document's section 5.5 are met as follows. Each feedback gate conducts in the phase opposite to the gate it pairs with, so the feedback never fights the input gate while that gate is on. The clock inverter's pfet is wider than its nfet, by the ratio that the crossing study below gives. The benches use a 2 ps maximum time step.
+The three pitfalls of the same document's section 5.5 are met as follows. Each feedback gate conducts in the phase opposite to the gate it pairs with, so the feedback never fights the input gate while that gate is on. The clock inverter's pfet is wider than its nfet, by the ratio that the crossing study below gives. For the time step, the characterisation and study sessions integrate with gear at a relative tolerance (reltol) of 1e-4 and set no short maximum step, as "Time steps" above describes. Of the second decks, ``benches/dfxtp_sweep.spice`` keeps ngspice's default trapezoidal integration and tolerances, with a 2 ps maximum step from its 2 ps print step. ``benches/dfxtp_hold_sweep.spice`` integrates with gear at a reltol of 1e-5 and a 10 ps maximum step.
 
 Clock inverter ratio
 --------------------
 
-CLK drives the clock inverter and half of the transmission gate terminals directly. The study sweeps the pfet-to-nfet width ratio of the clock inverter, with its nfet at 0.42 um, in the cell's own netlist, so the four transmission gates load CLK and CLK_B as they do in the cell. D is held at 1, and CLK is a 0.1 ns ramp. The table gives CLK where CLK and CLK_B cross, from ``reports/dfxtp_schematic.md``.
+CLK drives the clock inverter and half of the transmission gate terminals directly. The study sweeps the pfet-to-nfet width ratio of the clock inverter, with its nfet at 0.42 um, in the cell's own netlist, so the four transmission gates load CLK and CLKB as they do in the cell. D is held at 1, and CLK is a 0.1 ns ramp. The table gives CLK where CLK and CLKB cross, from ``reports/dfxtp_schematic.md``.
 
-.. list-table:: Crossing voltage of CLK and CLK_B (V)
+.. list-table:: Crossing voltage of CLK and CLKB (V)
    :header-rows: 1
 
    * - P/N ratio
@@ -184,7 +268,7 @@ CLK drives the clock inverter and half of the transmission gate terminals direct
      - 1.332
      - 0.326
 
-The ratio of 3.5 puts the worse crossing nearest VDD/2 over both corners, 0.505 V from it at ss, so the clock pfet is 1.47 um wide. A wider pfet moves the falling-edge crossing towards VDD/2 and the rising-edge crossing away from it. Both crossings lie about 0.5 V from VDD/2 at every ratio, because CLK_B lags CLK by the inverter's delay, which is a large part of a 0.1 ns ramp. Both gates of a pair are therefore partly on together at each edge, which is why the feedback strength and the hold at slow clock edges below matter.
+The ratio of 3.5 puts the worse crossing nearest VDD/2 over both corners, 0.505 V from it at ss, so the clock pfet is 1.47 um wide. A wider pfet moves the falling-edge crossing towards VDD/2 and the rising-edge crossing away from it. Both crossings lie about 0.5 V from VDD/2 at every ratio, because CLKB lags CLK by the inverter's delay, which is a large part of a 0.1 ns ramp. Both gates of a pair are therefore partly on together at each edge, which is why the feedback strength and the hold at slow clock edges below matter.
 
 Sizes
 -----
@@ -230,13 +314,13 @@ Sizes
 
 The sizing runs compared candidates on a parametric copy of the netlist without diffusion areas, which is not kept in the repository, so their figures are lower than the schematic's below. Only the comparisons between candidates are quoted from them, and each is marked as such.
 
-The plan asks for feedback inverters of minimum width with a long channel, weak enough that the input gate writes M at ss. While CLK is low the master feedback gate is off, so the input gate writes M uncontested. The write is contested only while CLK_B lags CLK at an edge, when CLK and CLK_B stand at the same level and the input gate and the feedback gate conduct together, both through their nfets or both through their pfets. ``benches/dfxtp_write.spice`` forces that state and moves D against the value M holds. ``reports/dfxtp_schematic.md`` gives the result for the chosen sizes.
+The plan asks for feedback inverters of minimum width with a long channel, weak enough that the input gate writes M at ss. While CLK is low the master feedback gate is off, so the input gate writes M uncontested. The write is contested only while CLKB lags CLK at an edge, when CLK and CLKB stand at the same level and the input gate and the feedback gate conduct together, both through their nfets or both through their pfets. ``benches/dfxtp_write.spice`` forces that state and moves D against the value M holds. ``reports/dfxtp_schematic.md`` gives the result for the chosen sizes.
 
 .. list-table:: Share of the way M moves towards the written value in 2 ns
    :header-rows: 1
 
    * - M held
-     - CLK and CLK_B forced to
+     - CLK and CLKB forced to
      - ss, 1.60 V, 100 C
      - ss, 1.60 V, -40 C
    * - 1
@@ -273,7 +357,7 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - hd dfxtp_1
      - hd dfxbp_1
    * - Clock-to-Q, Q rising
-     - 269
+     - 270
      - 335
      - 350
    * - Clock-to-Q, Q falling
@@ -285,7 +369,7 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - 59
      - 61
    * - Setup, D falling
-     - 202
+     - 203
      - 122
      - 122
    * - Hold, D rising
@@ -305,7 +389,7 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - hd dfxtp_1
      - hd dfxbp_1
    * - Clock-to-Q, Q rising
-     - 426
+     - 428
      - 663
      - 692
    * - Clock-to-Q, Q falling
@@ -313,23 +397,23 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - 605
      - 638
    * - Setup, D rising
-     - 142
+     - 141
      - 131
      - 133
    * - Setup, D falling
-     - 299
+     - 302
      - 273
      - 273
    * - Hold, D rising
-     - -49
+     - -50
      - -74
      - -74
    * - Hold, D falling
-     - -205
+     - -207
      - -109
      - -106
 
-The schematic has no wiring, so its delays grow after extraction, as the next section shows. On the schematic, setup plus clock-to-Q, the time a path loses to the flip-flop, is 355 ps for a rising D and 384 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1.
+The schematic has no wiring, so its delays grow after extraction, as the next section shows. On the schematic, setup plus clock-to-Q, the time a path loses to the flip-flop, is 356 ps for a rising D and 385 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1.
 
 After extraction
 ----------------
@@ -347,12 +431,12 @@ The Liberty figures of the drawn cell, interpolated at 0.1 ns and 5 fF from ``li
    * - Clock-to-Q, Q rising
      - 315
      - 335
-     - 512
+     - 515
      - 663
    * - Clock-to-Q, Q falling
      - 198
      - 321
-     - 308
+     - 309
      - 605
    * - Setup, D rising
      - 96
@@ -360,7 +444,7 @@ The Liberty figures of the drawn cell, interpolated at 0.1 ns and 5 fF from ``li
      - 159
      - 131
    * - Setup, D falling
-     - 226
+     - 227
      - 122
      - 358
      - 273
@@ -370,7 +454,7 @@ The Liberty figures of the drawn cell, interpolated at 0.1 ns and 5 fF from ``li
      - -33
      - -74
    * - Hold, D falling
-     - -131
+     - -130
      - -64
      - -221
      - -109
@@ -388,10 +472,10 @@ The study below measures the same quantities at exactly 0.1 ns.
      - ss schematic
      - ss extracted
    * - Clock-to-Q, Q rising
-     - 269
-     - 308
-     - 426
-     - 504
+     - 270
+     - 309
+     - 428
+     - 505
    * - Clock-to-Q, Q falling
      - 182
      - 197
@@ -400,29 +484,29 @@ The study below measures the same quantities at exactly 0.1 ns.
    * - Setup, D rising
      - 86
      - 93
-     - 142
+     - 141
      - 157
    * - Setup, D falling
-     - 202
-     - 221
-     - 299
-     - 333
+     - 203
+     - 223
+     - 302
+     - 340
    * - Hold, D rising
      - -39
-     - -29
-     - -49
+     - -28
+     - -50
      - -39
    * - Hold, D falling
      - -141
      - -144
-     - -205
-     - -216
+     - -207
+     - -220
 
-Wiring adds 39 ps to clock-to-Q of Q rising and 15 ps to Q falling at tt, 14% and 8%. The extracted cell still reaches Q sooner than hd's dfxtp_1 (335 and 321 ps). Setup plus clock-to-Q is 401 ps for a rising D and 418 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1. Through a falling CLK edge with D opposite to Q, the extracted Q stays within 13 mV of its rail at all seven slews at tt and ss.
+Wiring adds 39 ps to clock-to-Q of Q rising and 15 ps to Q falling at tt, 14% and 8%. The extracted cell still reaches Q sooner than hd's dfxtp_1 (335 and 321 ps). On the extracted netlist, setup plus clock-to-Q is 402 ps for a rising D and 420 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1. Through a falling CLK edge with D opposite to Q, the extracted Q stays within 13 mV of its rail at all seven slews at tt and ss.
 
 Slow clock edges
 ----------------
 
-Because CLK drives the transmission gates without a second buffer, a slow CLK edge leaves both latches of a pair partly open at once. At a 1.5 ns CLK slew and a 0.1 ns D slew, hold of a rising D is -78 ps at tt and +24 ps at ss, against -39 ps and -49 ps at 0.1 ns. Hold of a falling D stays negative, at -330 ps and -543 ps. So hold grows with CLK slew for a rising D and turns positive at ss within hd's slew index. The Liberty tables in ``reports/setup_hold.md`` give hold over CLK slews up to 1.5 ns. Hold of a rising D with a 0.01 ns D slew rises from -27 ps at a 0.01 ns CLK slew to +150 ps at 1.5 ns at ss, large but bounded, so CLK keeps the library's max_transition of 1.5 ns and a timing tool reads the growth from the tables.
+Because CLK drives the transmission gates without a second buffer, a slow CLK edge leaves both latches of a pair partly open at once. On the schematic, at a 1.5 ns CLK slew and a 0.1 ns D slew, hold of a rising D is -79 ps at tt and +22 ps at ss, against -39 ps and -50 ps at 0.1 ns. Hold of a falling D stays negative, at -333 ps and -548 ps. So hold grows with CLK slew for a rising D and turns positive at ss within hd's slew index. The Liberty tables in ``reports/setup_hold.md`` give hold over CLK slews up to 1.5 ns. Hold of a rising D with a 0.01 ns D slew rises from -27 ps at a 0.01 ns CLK slew to +148 ps at 1.5 ns at ss, large but bounded, so CLK keeps the library's max_transition of 1.5 ns and a timing tool reads the growth from the tables.
 
-The second review of the plan pointed out that a slow falling CLK edge could pass a D that changed while CLK was high through both latches. ``scripts/dfxtp_study.tcl`` tests it. Q holds 1, or 0, D has moved to the other value during the high phase, and CLK falls at each of hd's seven slew index points from 0.01 to 1.5 ns. At tt and ss, Q stayed within 2 mV of its rail until the next rising edge at every slew on the schematic, and within 13 mV on the extracted netlist.
+The second review of the plan pointed out that a slow falling CLK edge could pass a D that changed while CLK was high through both latches. ``scripts/dfxtp_study.tcl`` tests it. Q holds 1, or 0, D has moved to the other value during the high phase, and CLK falls at each of hd's seven slew index points from 0.01 to 1.5 ns. At tt and ss, Q stayed within 2 mV of its rail from the start of the falling edge to 1 ns after its end at every slew on the schematic, and within 13 mV on the extracted netlist.

@@ -279,6 +279,132 @@ therefore names the project's model test, ``tests/verilog/run_model.sh``
 with ``dor4_model_tb``, which fails on the patched model with Z at 0 where
 the gate holds 1.
 
+Review of the first landing
+---------------------------
+
+A review ran the first landing as its users would and numbered its
+findings L1 to L16. The rows below are those that the characterisation
+repairs close. L8 to L12, L14 and L15 belong to the benches, the array and
+the denser layouts, and get their rows with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 25 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - Every Liberty cell said ``dont_use``, so synthesis mapped no
+       register onto icdot_dfxtp_1.
+     - high
+     - ``dont_use`` on the domino cells only. The flip-flop and the clock
+       inverter are ordinary library cells.
+     - ``tests/synth.test`` maps a counter with Yosys onto the committed tt
+       Liberty file, with icdot_dfxtp_1 as the only flip-flop, checks that
+       only the domino cells say ``dont_use``, and checks that a copy whose
+       flip-flop says ``dont_use`` maps no register.
+     - closed
+   * - L2
+     - The Q and QN energy tables each held the whole clock event, so a power
+       tool counted it twice.
+     - high
+     - The event's internal energy is split evenly between the outputs that
+       switch in it, after the load energy of each rising output.
+     - ``tests/check_deck.test`` adds the two outputs' energies at one point
+       and the rising load's CV\ :sup:`2`, and compares the sum with the
+       supply energy of the same event in ``benches/dfxtp_energy.spice``
+       within 10%, for both senses of Q.
+     - closed
+   * - L3
+     - Flip-flop leakage was read 5 ns after the last edge, before a cell
+       settles.
+     - medium
+     - Each state is held to 2 us, and two late windows must agree within
+       1% or the run stops.
+     - ``tests/leakage.test`` compares one state with the separate 2 us deck
+       ``benches/dfxtp_leakage.spice`` within 20%, and checks the stop on
+       stub figures.
+     - closed
+   * - L4
+     - Wall-clock limits killed the ngspice sessions on a busy 2-core
+       machine, and the message hid the cause.
+     - high
+     - No limit in seconds ends a session or a tool. When ngspice ends by
+       itself, the error names the command, the exit status or signal and
+       ngspice's last error line.
+     - ``tests/errors.test`` with a stand-in ngspice that exits with status
+       3, and one that is killed, in the middle of a transient.
+     - closed
+   * - L5
+     - Characterisation cost too much for a 2-core CI.
+     - high
+     - Time steps from a tighter tolerance instead of a 10 ps maximum step,
+       a state set by ``.ic`` in place of a first clock cycle, searches
+       seeded from their neighbours, a clock-to-Q shared by setup and hold,
+       one ngspice thread, and CPU time printed per stage and per cell.
+     - The counts and CPU times before and after in
+       doc/characterisation.rst, and the 2-core ``make ci`` run. The
+       flip-flop's ngspice CPU time fell from 443 to 196 s at tt and from
+       470 to 196 s at ss. Its setup and hold figures moved by up to 6 ps
+       at tt and 9 ps at ss, against the 2 ps asked for, and
+       ``scripts/fine_steps.tcl`` shows the moves to be the former step's
+       error, since the new tables lie within 2 ps (tt) and 3 ps (ss) of
+       a search with a 1 ps maximum step.
+     - closed
+   * - L6
+     - The flip-flop timing bench named icdot_dfxtp_1 and its pins, and a
+       flop recipe had one load index for all outputs.
+     - medium
+     - ``icdot::timing::bench`` writes the bench from the recipe's clock,
+       data, outputs, storage node and tied pins around the stimulus of
+       ``benches/flop_timing.spice``. Each output has its own load index.
+     - ``tests/timing.test`` writes the bench for icdot_dfxtp_1 and for a
+       set-reset recipe with tied pins, and refuses a port that the recipe
+       does not name. A second flip-flop characterised on it is still to
+       come with icdot_dfsrq_1.
+     - partly closed
+   * - L7
+     - Stale and inconsistent text in the pending list, the README and the
+       characterisation guide, a solver option written twice, an
+       unexplained 25% tolerance, and a layout script without its
+       generator.
+     - low
+     - Each mended. The integration settings live in the session's deck
+       alone. The capacitance check allows 15% and says why. The flip-flop
+       layout script says that its coordinates are now kept in it.
+     - The changed files.
+     - closed
+   * - L13
+     - Bad input passed or lost its cause: a missing extracted netlist, a
+       garbled per-cell Liberty file, a wrong kit at the merge, PDK_ROOT
+       unset, ngspice missing and a build folder that cannot be written.
+     - medium
+     - Static pattern rules in the Makefile, a merge that parses what it
+       joins and checks the kit, and a one-line error that names the
+       command in each case.
+     - ``tests/errors.test``, one case each, with a non-zero exit and
+       nothing half-written.
+     - closed
+   * - L16
+     - Hold was optimistic at slow CLK edges on another transmission-gate
+       flip-flop, because the criterion let a glitch up to half swing pass.
+     - medium
+     - A hold point also bounds the glitch on Q and on the slave node S at
+       10% of VDD once each has reached its rail, and reads Q after CLK has
+       fallen.
+     - ``tests/flop_char.test`` steps D in 1 ps with
+       ``benches/dfxtp_hold_sweep.spice`` at three points, including CLK
+       1.5 ns with D 0.01 ns. The glitches at the characterised hold lie
+       within the bound, and 5 ps earlier the point fails on push-out. A
+       run whose logs are not kept found the push-out bound failing first
+       at every hold point at tt and ss, so in icdot_dfxtp_1 the new
+       criterion moved no hold figure by more than the step control did.
+     - closed
+
 Changes to the plan
 -------------------
 

@@ -121,7 +121,7 @@ The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once an inp
 icdot_dfxtp_1
 -------------
 
-A rising-edge D flip-flop built from two transmission-gate latches. One clock inverter makes CLK_B, and CLK drives the gates directly. D passes an input inverter, so that it lands on gates only, and Q and QN come from separate inverters outside the storage loops. The cell is drawn, clean in layout sign-off and characterised at tt and ss. ``doc/characterisation.rst`` compares its clock-to-Q, setup and hold with hd's dfxtp_1, and ``reports/setup_hold.md`` lists its setup and hold tables.
+A rising-edge D flip-flop built from two transmission-gate latches. One clock inverter makes CLKB, and CLK drives the gates directly. D passes an input inverter, so that it lands on gates only, and Q and QN come from separate inverters outside the storage loops. The cell is drawn, clean in layout sign-off and characterised at tt and ss. ``doc/characterisation.rst`` compares its clock-to-Q, setup and hold with hd's dfxtp_1, and ``reports/setup_hold.md`` lists its setup and hold tables.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -148,7 +148,7 @@ A rising-edge D flip-flop built from two transmission-gate latches. One clock in
      - body
      - nwell and substrate
 
-The layout places, from left to right, the input inverter, the master gate pair, the master loop inverters, the slave gate pair, the slave loop and Q inverters, the QN inverter and the clock inverter. Two met1 lines carry CLK and CLK_B over the four transmission gates, and two short met1 jumpers carry M and S. The pfets of 1.26 um and 1.47 um are split into two fingers.
+The layout places, from left to right, the input inverter, the master gate pair, the master loop inverters, the slave gate pair, the slave loop and Q inverters, the QN inverter and the clock inverter. Two met1 lines carry CLK and CLKB over the four transmission gates, and two short met1 jumpers carry M and S. The pfets of 1.26 um and 1.47 um are split into two fingers.
 
 Area against hd
 ---------------
@@ -194,7 +194,7 @@ icdot_dfxtp_1 is 1.1 times the area of dfxbp_1, the hd flip-flop that also has a
 Delay and energy against hd
 ---------------------------
 
-The icdot figures come from ``lib/icdot__tt_025C_1v80.lib`` and ``lib/icdot__ss_100C_1v60.lib``, which ``make char`` writes from the extracted netlists. The hd figures come from the kit's Liberty files for the same corners. Both are interpolated linearly at a 0.1 ns input slew and a 5 fF load. Energy is the internal energy of one rising plus one falling output, without the load's CV\ :sup:`2`.
+The icdot figures come from ``lib/icdot__tt_025C_1v80.lib`` and ``lib/icdot__ss_100C_1v60.lib``, which ``make char`` writes from the extracted netlists and ``make views`` copies into ``lib/``. The hd figures come from the kit's Liberty files for the same corners. Both are interpolated linearly at a 0.1 ns input slew and a 5 fF load. Energy is the internal energy of one rising plus one falling output, without the load's CV\ :sup:`2`. The icdot energy counts the charge drawn from VPWR and from the n-well supply VPB.
 
 .. list-table:: tt, 1.80 V, 25 C
    :header-rows: 1
@@ -210,23 +210,23 @@ The icdot figures come from ``lib/icdot__tt_025C_1v80.lib`` and ``lib/icdot__ss_
    * - icdot_clkinv_2 A to Y
      - 65
      - 57
-     - 9.64
+     - 9.74
      - clkinv_2 A to Y
      - 64
      - 61
      - 9.73
    * - icdot_dor4_1 A to Z
-     - 138
+     - 139
      - none
-     - 19.80 (rise only)
+     - 17.76 (rise only)
      - or4_1 A to X
      - 132
      - 551
      - 21.67
    * - icdot_dor4_1 CLK to Z
      - 146
-     - 362
-     - 46.56
+     - 364
+     - 47.00
      - none
      -
      -
@@ -244,9 +244,9 @@ The icdot figures come from ``lib/icdot__tt_025C_1v80.lib`` and ``lib/icdot__ss_
      - hd fall (ps)
      - hd energy (fJ)
    * - icdot_clkinv_2 A to Y
-     - 80
+     - 81
      - 84
-     - 8.23
+     - 8.36
      - clkinv_2 A to Y
      - 83
      - 97
@@ -254,18 +254,18 @@ The icdot figures come from ``lib/icdot__tt_025C_1v80.lib`` and ``lib/icdot__ss_
    * - icdot_dor4_1 A to Z
      - 205
      - none
-     - 15.73 (rise only)
+     - 14.06 (rise only)
      - or4_1 A to X
      - 212
      - 1263
      - 18.07
    * - icdot_dor4_1 CLK to Z
      - 221
-     - 584
-     - 37.22
+     - 588
+     - 37.54
      - none
      -
      -
      -
 
-icdot_clkinv_2 matches clkinv_2 within 5% at tt. icdot_dor4_1 evaluates about as fast as or4_1 rises, and its Z never falls through an input, because precharge brings Z low instead: the CLK to Z fall of 362 ps at tt replaces or4_1's 551 ps input fall, which is what makes a domino chain fast. The price is the clock load, 1.67 fF on CLK against 0.82 fF on A, and the clock energy of every cycle.
+At tt, icdot_clkinv_2 rises within 3% of clkinv_2's delay, falls 7% sooner and takes the same energy within 1%. icdot_dor4_1 evaluates about as fast as or4_1 rises, and its Z never falls through an input, because precharge brings Z low instead. The CLK to Z fall of 364 ps at tt replaces or4_1's 551 ps input fall, which is what makes a domino chain fast. The price is the clock load, 1.67 fF on CLK against 0.82 fF on A, and the clock energy of every cycle.

@@ -28,7 +28,7 @@ try {
             # share of the way to the written value, 1 when the write completes
             set share [expr {abs($final - $value * $vdd) / $vdd}]
             lappend lines "write_m${value}_level$level = $share"
-            puts [format "%s: M from %d, CLK and CLK_B at %d, ends at %.3f V, %.2f of the way" $corner $value $level $final $share]
+            puts [format "%s: M from %d, CLK and CLKB at %d, ends at %.3f V, %.2f of the way" $corner $value $level $final $share]
         }
     }
 } finally {

@@ -43,7 +43,7 @@ proc icdot::crossing::variant {netlist path} {
 # Sweep the ratios at one corner and slew. Returns rows of ratio, the
 # crossing voltage on the rising edge and on the falling edge.
 # The sweep runs on the cell's own schematic netlist, so the transmission
-# gates load CLK and CLK_B with their real sizes and diffusion estimates.
+# gates load CLK and CLKB with their real sizes and diffusion estimates.
 proc icdot::crossing::sweep {corner netlist ratios slew dir} {
     file mkdir $dir
     set copy [file join $dir variant.spice]

@@ -5,7 +5,7 @@ The schematic netlist measured, without its comment lines, has MD5 FA6CA2B812A13
 
 ## Clock inverter crossing
 
-CLK is a 0.1 ns ramp (20-80%). The table gives CLK in volts where CLK and CLK_B cross.
+CLK is a 0.1 ns ramp (20-80%). The table gives CLK in volts where CLK and CLKB cross.
 
 | P/N ratio | tt rising | tt falling | ss rising | ss falling |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ Setup and hold pass where Q reaches its value with at most 10% clock-to-Q push-o
 
 ## Q through a falling CLK edge with D opposite to Q
 
-Q holds 1 (or 0) while CLK falls at the given slew and D has already moved to the other value. The table gives Q's voltage nearest the other rail until the next rising edge.
+Q holds 1 (or 0) while CLK falls at the given slew and D has already moved to the other value. The table gives Q's voltage nearest the other rail from the start of the falling edge to 1 ns after its end.
 
 | CLK slew (ns) | tt, Q = 1 | tt, Q = 0 | ss, Q = 1 | ss, Q = 0 |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ Q holds 1 (or 0) while CLK falls at the given slew and D has already moved to th
 
 ## Master write during clock overlap
 
-CLK and CLK_B are forced to the same level, so the input gate and the master feedback gate conduct together through their nfets (level 1) or their pfets (level 0), and D moves so that the input gate drives M away from the value it holds. The table gives how far M got in 2 ns, as a share of the way to the written rail. ss_cold is the ss models at 1.60 V and -40 C.
+CLK and CLKB are forced to the same level, so the input gate and the master feedback gate conduct together through their nfets (level 1) or their pfets (level 0), and D moves so that the input gate drives M away from the value it holds. The table gives how far M got in 2 ns, as a share of the way to the written rail. ss_cold is the ss models at 1.60 V and -40 C.
 
 | M held | Forced level | ss | ss_cold |
 |---|---|---|---|
