@@ -53,7 +53,7 @@ Time steps
 
 Every session integrates with gear, a truncation error tolerance (trtol) of 0.15 and a relative tolerance (reltol) of 1e-4, a tenth of ngspice's default. The steps are then short where a node moves and long where nothing does, up to 1 ns or half the input ramp. You should not read leakage or energy from trapezoidal integration at long steps, because it leaves quiet nodes ringing from one time point to the next. In a trial of the leakage deck it put 15 uA of alternating current on VPWR and the mean power 26% high.
 
-The tolerance replaced a maximum step of half the shortest ramp, at least 10 ps, over the whole transient. A maximum step forced only around the edges, through the corners of an extra PWL source, was tried first and dropped, because ngspice restarts its integration at every corner with a short first-order step, so the paced transients took more time points than the former ones and were no more accurate.
+The tolerance replaced a maximum step of half the shortest ramp, at least 10 ps, over the whole transient. A maximum step forced only around the edges, through the corners of an extra PWL source, was tried first and dropped. ngspice cuts the step and the integration order at every such corner, so on one flip-flop transient with a 2.5 ns CLK edge the paced run took 1,684 time points against the former 1,389, although it put Q's crossing nearer that of a 1 ps step. The tolerance took 308 points for that transient.
 
 ``tclsh scripts/fine_steps.tcl tt`` and ``tclsh scripts/fine_steps.tcl ss`` search the flip-flop's setup and hold tables again with a 1 ps maximum step and print them beside the characterised ones in ``build/study/fine_steps_CORNER.txt``. Against the committed tables they differed by at most 2 ps at tt and 3 ps at ss, in 309 and 321 transients.
 
