@@ -165,4 +165,30 @@ test verilog-missing-lib {a cell without a tt Liberty file has no Verilog view} 
     message {icdot::verilog icdot_clkinv_2 -root $dir}
 } -match glob -result {icdot::verilog: no tt Liberty file *}
 
+puts "char: the flip-flop's event energy"
+
+set outputs {Q {function IQ} QN {function IQN}}
+
+test split-capture-one {capturing 1 leaves out Q's load and splits the rest between Q and QN} -body {
+    format %.4g [expr {[icdot::char::split_energy 1.8 40e-15 $outputs {Q 0.001 QN 0.0005} 1] * 1e15}]
+} -result 18.38
+
+test split-capture-zero {capturing 0 leaves out QN's load instead} -body {
+    format %.4g [expr {[icdot::char::split_energy 1.8 40e-15 $outputs {Q 0.001 QN 0.0005} 0] * 1e15}]
+} -result 19.19
+
+test split-single-output {a flip-flop with Q alone keeps the whole event} -body {
+    format %.4g [expr {[icdot::char::split_energy 1.8 40e-15 {Q {function IQ}} {Q 0.001} 1] * 1e15}]
+} -result 36.76
+
+puts "char: dont_use in the Liberty writer"
+
+test writer-dont-use {a cell marked dont_use says so, and an unmarked one does not} -body {
+    set cell [dict create name test_cell area 1 function "(!A)" output Y slews {0.01} loads {0.001} \
+        leakage {!A 1 A 3} arcs {} inputs {A {0.002 0.003}}]
+    set plain [regexp {dont_use} [icdot::liberty::cell $cell]]
+    dict set cell dont_use 1
+    list $plain [regexp -all {\n        dont_use : true;} [icdot::liberty::cell $cell]]
+} -result {0 1}
+
 cleanupTests
