@@ -143,7 +143,126 @@ The merge parses each per-cell file before it joins them. A file must hold one l
 Checks against second decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/check_deck.test`` compares one delay of each edge, the pin capacitance and the energy of icdot_clkinv_2 at tt with ``benches/clkinv_check.spice``, a separate deck. That deck toggles the input at 100 MHz and takes the energy from the mean power less the load's CV\ :sup:`2`, and it takes the capacitance from the time a 1 uA current needs to charge the input from 20% to 80% of VDD. Delays must agree within 2%, the energy within 5% and the capacitance within 15%, because the constant-current figure counts only the charge between 20% and 80% of the input, in which the output swings wholly. The same file checks the flip-flop's event energy, as above. ``tests/flop_char.test`` checks setup and hold against ``benches/dfxtp_sweep.spice`` and ``benches/dfxtp_hold_sweep.spice``, which step D in 1 or 2 ps with their own stimulus, as described in the next section.
+``tests/check_deck.test`` compares one delay of each edge, the pin capacitance and the energy of icdot_clkinv_2 at tt with ``benches/clkinv_check.spice``, a separate deck. That deck toggles the input at 100 MHz and takes the energy from the mean power less the load's CV\ :sup:`2`, and it takes the capacitance from the time a 1 uA current needs to charge the input from 20% to 80% of VDD. Delays must agree within 2%, the energy within 5% and the capacitance within 15%, because the constant-current figure counts only the charge between 20% and 80% of the input, in which the output swings wholly. The same file checks the flip-flop's event energy, as above. ``tests/flop_char.test`` checks setup and hold against ``benches/dfxtp_sweep.spice`` and ``benches/dfxtp_hold_sweep.spice``, which step D in 1 or 2 ps with their own stimulus, as described under "How the flip-flop is measured".
+
+Dynamic-node and storage benches
+--------------------------------
+
+``signoff run`` judges the specification rows of the dynamic node of icdot_dor4_1, of the storage of icdot_dfxtp_1 and of the static supply current of every drawn cell on decks in ``benches/``, each a ``[[bench]]`` entry of ``signoff/icdot.toml``. Signoff supplies the models, the temperature and the extracted cells, runs each bench at every corner and at the temperatures that its rows add, and judges the figures against the limits of the specification. Each deck prints only the figures that its rows name. ``icdot::margin CELL -corner C`` runs a cell's own benches through ``signoff sim`` and prints what signoff prints, and ``make margin`` does so for every cell that has benches at tt and ss.
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - dor4_keeper
+     - After 2 ns of precharge with every input low, CLK rises and one input rises as CLK reaches VDD, A, B, C and D in turn. Edges are 0.1 ns ramps (20% to 80%), Z carries 10 fF and evaluation lasts 5 ns.
+     - z_delay_ps, input 50% to Z 50% for the slowest input. dyn_final_v, the highest X as CLK starts to fall.
+   * - dor4_leak
+     - 2 ns of precharge, then 100 us of evaluation with every input low, at 125 C
+     - droop_v, X 100 ps after the CLK edge less the lowest X after it. z_peak_v, the highest Z from the edge on.
+   * - dor4_precharge
+     - 1 ns of evaluation with every input high, then 2 ns of precharge with the inputs still high
+     - idd_ua, the mean current into VPWR and VPB over the last 1 ns. dyn_high_pct, X at the end as a share of VDD.
+   * - dfxtp_hold
+     - icdot_dfxtp_1 captures D = 0, and D inverts 0.5 ns later. CLK stays high for 100 us and low for 100 us, at 125 C. The same follows for D = 1.
+     - droop_v, the largest deviation from its rail of each node that stores in the phase, from 1 ns after each clock edge to the end of the phase. M, S, Q and QN are judged while CLK is high, and S, Q and QN while CLK is low, when the master follows D.
+   * - static
+     - each cell with its own supplies, in every input and storage state, each held 1 us
+     - clkinv_idd_ua, dor4_idd_ua and dfxtp_idd_ua, the largest current into VPWR and VPB at the end of a hold
+
+The keeper row is defined at a 0.1 ns input ramp, because the verdict turns on the ramp. At ss and -40 C the slowest input reaches Z in 245.8 ps at 0.1 ns, and in 398.3 ps at 0.5 ns, above the 300 ps limit, in a run of a copy of the deck with the longer ramp.
+
+The droop of icdot_dor4_1 is almost all clock feedthrough. The keeper holds X within a few microvolts of its DC level, and the figure is the height of X above VDD 100 ps after the CLK edge. The first 20 ns of the evaluation come from a run at 1 ps steps and the rest from a run at 1 ns steps, because at 1 ns steps throughout X reads 0.7 mV high 100 ps after the edge, with a false dip of up to 2.5 mV a nanosecond later.
+
+The precharge starts from an evaluation with the inputs high, as it does in use, so FOOT starts low, and most of the current in the last 1 ns still charges FOOT through the pull-downs. The figure is therefore far above the leakage of the same state, and far below the tens of microamperes that flow without the footer.
+
+The static bench enters each domino evaluation state from a precharge, with the inputs set while CLK is low, and sets each flip-flop state with a clock edge. It runs with gear integration and a maximum step of 20 ns. A state whose output is not at the level it should hold, or whose measure found nothing, leaves the cell without a figure, and so do the keeper and leakage benches when a measure finds nothing. Signoff then reports the row as not measured. The static currents are tens of picoamperes, so the bench lists its figures under ``as_printed``, and they agree with the Liberty leakage divided by VDD.
+
+.. list-table:: Bench figures of ``signoff sim`` on the extracted cells
+   :header-rows: 1
+
+   * - Figure (limit)
+     - tt
+     - ss
+   * - dor4_keeper.z_delay_ps at -40 C (max 300)
+     - 159.6
+     - 245.8
+   * - dor4_keeper.z_delay_ps at 125 C (max 300)
+     - 163.1
+     - 236.3
+   * - dor4_keeper.dyn_final_v at -40 C (max 0.15)
+     - 1.5e-8
+     - 1.2e-8
+   * - dor4_keeper.dyn_final_v at 125 C (max 0.15)
+     - 7.0e-8
+     - 4.3e-8
+   * - dor4_leak.droop_v at 125 C (max 0.1)
+     - 0.0443
+     - 0.0442
+   * - dor4_leak.z_peak_v at 125 C (max 0.15)
+     - 0.0031
+     - 0.0039
+   * - dor4_precharge.idd_ua (max 1)
+     - 0.085
+     - 0.253
+   * - dor4_precharge.dyn_high_pct (min 95)
+     - 99.98
+     - 99.94
+   * - dfxtp_hold.droop_v at 125 C (max 0.15)
+     - 0.00075
+     - 0.00140
+   * - static.clkinv_idd_ua (max 0.1)
+     - 9.9e-6
+     - 9.2e-6
+   * - static.dor4_idd_ua (max 0.1)
+     - 7.9e-5
+     - 1.0e-4
+   * - static.dfxtp_idd_ua (max 0.1)
+     - 5.4e-5
+     - 5.6e-5
+
+The worst keeper delay is 245.8 ps at ss and -40 C, and at 125 C it is 236.3 ps, also at ss. The worst final dynamic node is at tt at both temperatures.
+
+``tests/benches.test`` runs the keeper, leakage and precharge benches through ``signoff sim`` at tt and checks that every figure is a number. It also checks that a misspelt figure, a missing deck and a run cut short each fail. It compares the droop with ``benches/dor4_leak_check.spice``, which takes the held level of X from a DC operating point instead of the 100 us transient, and gave 44.331 mV against the bench's 44.325 mV at tt and 125 C.
+
+The flip-flop's storage holds within 0.8 mV at tt and 1.4 mV at ss, both at the start of the high phase after capturing 1, the tail of the write at the clock edge. From 10 ns after each edge to the end of each phase, no node moves by more than 1 uV, because each latch is static in the phase in which it stores. The deck integrates with gear and a 1 ns maximum step between edges, and halving that step leaves the figure unchanged. Its judged windows are masks on the time vector, because ngspice substitutes ``$&`` values to six digits only, which is too few for times of hundreds of microseconds.
+
+``tests/hold_bench.test`` runs the deck at tt and 125 C and checks the figure, and that a copy whose figure line is garbled and a deck that stops ngspice both fail. A copy that writes M four times in each CLK low phase checks that M is not judged while the master follows D. Its figure stays at 9.4 mV, where judging M would give nearly VDD. It does move by 8.6 mV from the bench's, because each write swings MB from rail to rail and kicks the storing node S through the closed master-to-slave gate. That case allows 5 mV, so it stays in ``tests/misses.txt`` as a listed miss.
+
+With the master feedback gate forced open in a copy of the netlist, M droops 265 mV after capturing 0 and 261 mV after capturing 1 over a 100 us phase at tt and 125 C. A hand integration of dV/dt = I(V)/C, with the leakage of M against its level from a DC sweep (26 pA and 30 pA at the rail) and its capacitance (3.8 fF and 4.4 fF), gives 262 mV and 259 mV. The copy and the sweep are not kept in the repository.
+
+Faults
+~~~~~~
+
+Three planted faults show that the benches catch what they are there for. Each is a patch under ``tests/faults/`` that changes the schematic, the layout script, the painted layout and the LEF together, so that the faulty copy passes DRC and LVS. The faults check of ``signoff run`` applies each to a copy, rebuilds only the cell it touches, and runs the one row the entry names.
+
+.. list-table:: Faults and their failing figures in the faults check of ``signoff run``
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - tt
+     - ss
+   * - keeper_deleted, the keeper of icdot_dor4_1 removed
+     - dor4_leak_droop at 125 C (max 0.1 V)
+     - 1.134 V
+     - 0.767 V
+   * - footer_deleted, the footer of icdot_dor4_1 removed and the foot tied to VGND
+     - dor4_precharge_current (max 1 uA)
+     - 55.3 uA
+     - 30.5 uA
+   * - feedback_tg_swapped, CLK and CLKB exchanged on the master feedback gate of icdot_dfxtp_1
+     - dfxtp_hold_droop at 125 C (max 0.15 V)
+     - 0.257 V
+     - 0.106 V, within the limit
+   * - feedback_tg_swapped_logic, the same patch
+     - logic
+     - 5 of 23 steps differ
+     - 5 of 23 steps differ
+
+The feedback fault leaves M floating while CLK is high, and at ss M drifts only 106 mV in the 100 us phase, so the hold row catches it at tt alone. While CLK is low the closed feedback gate also fights the input gate, and the feedback inverter wins, so a 0 is never captured after a 1. The logic check catches that at both corners, and the fault has an entry for each check.
 
 The figures below come from ``make studies``, which runs ``scripts/clock_crossing.tcl`` and ``scripts/dfxtp_study.tcl`` at tt and ss, and ``scripts/dfxtp_write.tcl`` at ss and at ss with -40 C, on the schematic netlist that ``icdot::netlist icdot_dfxtp_1`` writes, and collects them in ``reports/dfxtp_schematic.md``. That report records the MD5 of the netlist it measured, and ``tests/study.test`` fails when the schematic has changed since.
 

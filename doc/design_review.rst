@@ -69,16 +69,22 @@ Findings
      - high
      - Leakage and flop hold benches run at 125 C for 100 us. Droop is
        measured from X 100 ps after the CLK edge.
-     - ``signoff sim`` of dor4_leak on the fault copy at tt and ss, printing
-       droop above 0.1 V. The same for dfxtp_hold with the feedback fault.
-     - open
+     - The faults check of ``signoff run`` with the fault keeper_deleted:
+       dor4_leak prints a droop of 1.134 V at tt and 0.767 V at ss, at
+       125 C. With the fault feedback_tg_swapped, dfxtp_hold prints
+       0.257 V at tt and 0.106 V at ss, so that row catches it at tt, and
+       the logic check, through the entry feedback_tg_swapped_logic, at tt
+       and ss.
+     - closed
    * - R6
      - With the footer deleted, the foot floats at 1.13 V and
        dor4_precharge passes.
      - medium
      - The fault removes the footer and ties the foot to VGND.
-     - ``signoff sim`` of dor4_precharge on the fault copy at tt and ss.
-     - open
+     - The faults check of ``signoff run`` with the fault footer_deleted:
+       dor4_precharge prints 55.3 uA at tt and 30.5 uA at ss, against a
+       1 uA limit.
+     - closed
    * - R7
      - The setup search finds no bracket for slow D edges, and the hold
        criterion finds the setup boundary again.
@@ -112,9 +118,11 @@ Findings
      - Keeper and charge-sharing rows also run at -40 C and 125 C. ss_low
        gets its own limits. Skew corners are named by measured device
        currents.
-     - ``signoff sim`` of dor4_keeper at ss at both temperatures, and the
-       corner current bench.
-     - open
+     - ``signoff sim`` of dor4_keeper at both temperatures: the worst
+       delay is 245.8 ps at ss and -40 C, and at 125 C 236.3 ps at ss. The
+       ss_low limits and the corner current bench come with
+       ``make corners``.
+     - partly closed
    * - R10
      - Magic in batch mode exits 0 after a Tcl error and loads a missing
        .mag as an empty cell, so a broken build looks successful.
@@ -284,8 +292,9 @@ Review of the first landing
 
 A review ran the first landing as its users would and numbered its
 findings L1 to L16. The rows below are those that the characterisation
-repairs close. L8 to L12, L14 and L15 belong to the benches, the array and
-the denser layouts, and get their rows with that work.
+repairs and the benches close. L9, L12, L14 and L15 belong to the clock
+power, the dao21 benches and the denser layouts, and get their rows with
+that work.
 
 .. list-table::
    :header-rows: 1
@@ -378,6 +387,40 @@ the denser layouts, and get their rows with that work.
        layout script says that its coordinates are now kept in it.
      - The changed files.
      - closed
+   * - L8
+     - Nothing bounded static current, so two miswired flip-flops that draw
+       98 to 170 uA in some states passed every check.
+     - high
+     - The static bench holds every drawn cell in every input and storage
+       state for 1 us and prints the largest supply current of each.
+     - ``benches/static.spice`` on a copy of the extracted icdot_dfxtp_1
+       with the gates of the input inverter's pfet and the master feedback
+       inverter's pfet exchanged prints 160.4 uA at tt and 97.0 uA at ss,
+       against a 0.1 uA limit, where the drawn cell draws 54 and 56 pA. The
+       copy is not kept in the repository.
+     - closed
+   * - L10
+     - The keeper delay rows stated no input ramp, and the verdict turns
+       on it.
+     - medium
+     - The locked rows state a 0.1 ns ramp (20% to 80%), and the bench
+       uses it.
+     - A copy of ``benches/dor4_keeper.spice`` at a 0.5 ns ramp gives
+       398.3 ps at ss and -40 C, against 245.8 ps at 0.1 ns and a 300 ps
+       limit.
+     - closed
+   * - L11
+     - The storage row judged M while CLK is low, when the master follows
+       the new D.
+     - medium
+     - The locked row names the nodes that store in each phase, and the
+       bench judges M only while CLK is high.
+     - ``tests/hold_bench.test`` runs a copy that writes M four times in
+       each CLK low phase. Its figure stays at 9.4 mV at tt, far from the
+       swing of M. It moves by 8.6 mV from the bench's, because each write
+       kicks S through the closed master-to-slave gate, so the case that
+       allows 5 mV is a listed miss.
+     - partly closed
    * - L13
      - Bad input passed or lost its cause: a missing extracted netlist, a
        garbled per-cell Liberty file, a wrong kit at the merge, PDK_ROOT
