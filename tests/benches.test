@@ -163,4 +163,29 @@ test benches-droop-check {the bench's droop lies within 5% of the check deck's} 
     expr {$check_droop > 0 && abs($bench_droop - $check_droop) <= 0.05 * $check_droop}
 } -result 1
 
+puts "benches: precharge current at tt against benches/dor4_precharge_check.spice"
+set precharge_dir [file join $::output_root precharge_check]
+file mkdir $precharge_dir
+set precharge_deck [file join $precharge_dir deck.spice]
+icdot::write_file $precharge_deck [join [list "* dor4 precharge current check at tt" \
+    ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
+    ".temp 25" ".param vdd=1.8" \
+    ".include [file join $::root build extracted icdot_dor4_1.spice]" \
+    ".include [file join $::root benches dor4_precharge_check.spice]" .end] \n]\n
+set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b $precharge_deck 2>@1} precharge]
+icdot::write_file [file join $precharge_dir ngspice.log] $precharge
+if {$status || [regexp -nocase -line {^\s*error} $precharge]} {
+    error "the precharge check deck failed (log [file join $precharge_dir ngspice.log])"
+}
+set check_idd [icdot::spice::value [split $precharge \n] idd_check_ua]
+puts "benches: [format %.4g $check_idd] uA on the check deck"
+
+# The check deck evaluates longer and drops CLK faster, so the foot
+# starts its charge from a slightly different level. The two read 0.082
+# and 0.086 uA at tt, and 20% keeps a factor of 2 far outside.
+test benches-precharge-check {the bench's precharge current lies within 20% of the check deck's} -body {
+    set bench_idd [dict get $runs {dor4_precharge tt} idd_ua]
+    expr {$check_idd > 0 && abs($bench_idd - $check_idd) <= 0.2 * $check_idd}
+} -result 1
+
 cleanupTests

@@ -2,11 +2,16 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# A scratch project whose configuration gains the given text
+# A scratch project whose configuration has the given text in place of
+# its own benches
 proc margin_project {name text} {
     set dir [scratch $name {}]
     set path [file join $dir signoff icdot.toml]
-    icdot::write_file $path "[icdot::read_file $path]\n$text\n"
+    set config [regsub -all {\[\[bench\]\]\n(?:[^\n\[][^\n]*\n|\n)*} [icdot::read_file $path] ""]
+    if {[string first {[[bench]]} $config] >= 0} {
+        error "the scratch configuration kept a \[\[bench\]\] entry"
+    }
+    icdot::write_file $path "$config\n$text\n"
     return $dir
 }
 
@@ -67,5 +72,22 @@ deck = "benches/dor4_missing.spice"}]
     file copy [file join $::root cells icdot_dor4_1] [file join $dir cells icdot_dor4_1]
     message {icdot::margin icdot_dor4_1 -corner tt -root $dir}
 } -match glob -result {icdot::margin: signoff sim failed for dor4_missing at tt *}
+
+puts "margin: a bench that signoff runs"
+
+test margin-prints {the cell's bench runs and signoff's rows are printed} -body {
+    set dir [margin_project margin_precharge {[[bench]]
+name = "dor4_precharge"
+deck = "benches/dor4_precharge.spice"}]
+    file mkdir [file join $dir build] [file join $dir benches]
+    foreach folder {extracted netlist} {
+        file copy [file join $::root build $folder] [file join $dir build $folder]
+    }
+    file copy [file join $::root cells icdot_dor4_1] [file join $dir cells icdot_dor4_1]
+    file copy [file join $::root benches dor4_precharge.spice] [file join $dir benches]
+    set status [catch {exec tclsh [file join $::root tcl icdot cli.tcl] margin icdot_dor4_1 -corner tt -root $dir} output]
+    puts $output
+    list $status [regexp -line {^row dor4_precharge_current, met: } $output] [regexp -line {^row dor4_precharge_level, met: } $output]
+} -result {0 1 1}
 
 cleanupTests
