@@ -191,4 +191,35 @@ test writer-dont-use {a cell marked dont_use says so, and an unmarked one does n
     list $plain [regexp -all {\n        dont_use : true;} [icdot::liberty::cell $cell]]
 } -result {0 1}
 
+puts "char: input energy, pulse widths and non-sequential constraints in the writer"
+
+set base [dict create name test_cell area 1 function "(CLK&A)" output Z slews {0.01 0.1 1.5} loads {0.001} \
+    leakage {!A 1 A 3} arcs {} inputs {CLK {0.002 0.002} A {0.001 0.001}} clocks {CLK}]
+
+test writer-pin-power {an input's own energy is a one-index table per edge in its pin group} -body {
+    set text [icdot::liberty::cell [dict replace $base pin_power {CLK {rise_power {0.01 0.02 0.03} fall_power {0.04 0.05 0.06}}}]]
+    list [regexp {pin \("CLK"\) \{[^\}]*internal_power \(\) \{\s*rise_power \("power_inputs_1"\) \{\s*index_1 \("0.01, 0.1, 1.5"\);\s*values \("0.01, 0.02, 0.03"\);} $text] \
+        [regexp {fall_power \("power_inputs_1"\) \{\s*index_1 \("0.01, 0.1, 1.5"\);\s*values \("0.04, 0.05, 0.06"\);} $text]
+} -result {1 1}
+
+test writer-pulse-width {a minimum pulse width is a one-index constraint group on CLK} -body {
+    set width [dict create pin CLK related CLK type min_pulse_width index_1 {0.01 0.5 1.5} \
+        tables {rise_constraint {0.2 0.9 2.5} fall_constraint {0.3 1.0 2.6}}]
+    set text [icdot::liberty::cell [dict replace $base constraints [list $width]]]
+    list [regexp {timing_type : "min_pulse_width";\s*rise_constraint \("constraint_3_0_1"\) \{\s*index_1 \("0.01, 0.5, 1.5"\);\s*values \("0.2, 0.9, 2.5"\);} $text] \
+        [regexp {fall_constraint \("constraint_3_0_1"\) \{\s*index_1 \("0.01, 0.5, 1.5"\);\s*values \("0.3, 1, 2.6"\);} $text]
+} -result {1 1}
+
+test writer-non-sequential {a falling input's setup to CLK has its fall table alone} -body {
+    set setup [dict create pin A related CLK type non_seq_setup_rising index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5} \
+        tables {fall_constraint {{0.1 0.2 0.3} {0.1 0.2 0.3} {0.1 0.2 0.3}}}]
+    set text [icdot::liberty::cell [dict replace $base constraints [list $setup]]]
+    list [regexp {pin \("A"\) \{[^\}]*timing \(\) \{\s*related_pin : "CLK";\s*timing_type : "non_seq_setup_rising";\s*fall_constraint \("vio_3_3_1"\)} $text] \
+        [regexp {non_seq_setup_rising";\s*rise_constraint} $text]
+} -result {1 0}
+
+test writer-short-row {a one-index table with a value missing stops the writer} -body {
+    message {icdot::liberty::table 0 rise_power power_inputs_1 {0.01 0.1} {} {{1}}}
+} -result {icdot: rise_power has 1 values for 2 index values}
+
 cleanupTests

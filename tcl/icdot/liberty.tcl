@@ -74,18 +74,35 @@ proc icdot::liberty::header {corner} {
         "        index_1 (\"1, 2, 3\");" \
         "        index_2 (\"1, 2, 3\");" \
         "    \}" \
+        "    lu_table_template (\"constraint_3_0_1\") \{" \
+        "        variable_1 : \"related_pin_transition\";" \
+        "        index_1 (\"1, 2, 3\");" \
+        "    \}" \
         "    power_lut_template (\"power_outputs_1\") \{" \
         "        variable_1 : \"input_transition_time\";" \
         "        variable_2 : \"total_output_net_capacitance\";" \
         "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");" \
         "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");" \
+        "    \}" \
+        "    power_lut_template (\"power_inputs_1\") \{" \
+        "        variable_1 : \"input_transition_time\";" \
+        "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");" \
         "    \}"]
     return [join $lines \n]\n
 }
 
-# A table group: rows over index_1, columns over index_2.
+# A table group: rows over index_1, columns over index_2. Without
+# index_2 the table is one row over index_1.
 proc icdot::liberty::table {indent kind template index1 index2 rows} {
     set pad [string repeat " " $indent]
+    if {$index2 eq ""} {
+        if {[llength [lindex $rows 0]] != [llength $index1] || [llength $rows] != 1} {
+            icdot::fail icdot "$kind has [llength [lindex $rows 0]] values for [llength $index1] index values"
+        }
+        return [join [list "$pad$kind (\"$template\") \{" \
+            "$pad    index_1 ([list_of $index1]);" \
+            "$pad    values ([list_of [lindex $rows 0]]);" "$pad\}"] \n]
+    }
     if {[llength $rows] != [llength $index1]} {
         icdot::fail icdot "$kind has [llength $rows] rows for [llength $index1] index values"
     }
@@ -108,7 +125,11 @@ proc icdot::liberty::table {indent kind template index1 index2 rows} {
 # -> nW), slews (ns), loads (pF), arcs (list of dicts: pin sense tables,
 # where tables maps cell_rise rise_transition cell_fall fall_transition
 # rise_power fall_power to rows of values), and dont_use where synthesis
-# must not pick the cell. A cell of several outputs gives outputs, a list
+# must not pick the cell. pin_power gives an input's own energy (pin ->
+# rise_power and fall_power, one value per slew, in pJ), and constraints
+# the timing groups of input pins (dicts of pin related type index_1,
+# index_2 where the table has two indexes, and tables of rise_constraint
+# and fall_constraint, either or both). A cell of several outputs gives outputs, a list
 # of dicts of name function loads arcs, in place of output function arcs.
 proc icdot::liberty::cell {cell} {
     set name [dict get $cell name]
@@ -156,16 +177,31 @@ proc icdot::liberty::cell {cell} {
         if {$pin in $clocks} {
             lappend lines "            clock : true;"
         }
+        if {[dict exists $cell pin_power $pin]} {
+            lappend lines "            internal_power () \{"
+            foreach kind {rise_power fall_power} {
+                if {[dict exists $cell pin_power $pin $kind]} {
+                    lappend lines [table 16 $kind power_inputs_1 $slews {} [list [dict get $cell pin_power $pin $kind]]]
+                }
+            }
+            lappend lines "            \}"
+        }
         foreach constraint $constraints {
             if {[dict get $constraint pin] ne $pin} {
                 continue
             }
             set tables [dict get $constraint tables]
+            set index2 [expr {[dict exists $constraint index_2] ? [dict get $constraint index_2] : ""}]
+            set template [expr {$index2 eq "" ? "constraint_3_0_1" : "vio_3_3_1"}]
             lappend lines "            timing () \{" \
                 "                related_pin : \"[dict get $constraint related]\";" \
                 "                timing_type : \"[dict get $constraint type]\";"
             foreach kind {rise_constraint fall_constraint} {
-                lappend lines [table 16 $kind vio_3_3_1 [dict get $constraint index_1] [dict get $constraint index_2] [dict get $tables $kind]]
+                if {[dict exists $tables $kind]} {
+                    set rows [dict get $tables $kind]
+                    lappend lines [table 16 $kind $template [dict get $constraint index_1] $index2 \
+                        [expr {$index2 eq "" ? [list $rows] : $rows}]]
+                }
             }
             lappend lines "            \}"
         }
