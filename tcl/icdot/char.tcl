@@ -383,7 +383,8 @@ proc icdot::char::inverter {session vdd recipe} {
 # early in precharge and fall once CLK is fully low. The CLK side states
 # are those with the fewest inputs high, slowest for the rise, and all
 # inputs high, slowest for the fall through precharge. A table holds the
-# slowest side state at each point.
+# slowest side state at each point. The timing checks and the energy of
+# CLK alone follow (see icdot::char::domino_timing).
 proc icdot::char::domino {session vdd recipe} {
     variable slews
     set clock [dict get $recipe clock]
@@ -482,7 +483,10 @@ proc icdot::char::domino {session vdd recipe} {
         }
         lappend arcs [dict create pin $input sense positive_unate tables $tables]
     }
-    return [dict create inputs $capacitances leakage $leakage arcs $arcs]
+
+    # setup of falling inputs, pulse widths and clock energy
+    set timing [domino_timing $session $vdd $recipe]
+    return [dict merge [dict create inputs $capacitances leakage $leakage arcs $arcs] $timing]
 }
 
 proc icdot::char::rows {values count} {
