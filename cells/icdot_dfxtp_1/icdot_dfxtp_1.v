@@ -37,6 +37,7 @@ module icdot_dfxtp_1 (
 
     reg state;
     reg previous_clock;
+    reg notifier;
 
     // Slave state
     // Only a clean 0 to 1 step captures D. An unknown or floating CLK makes
@@ -48,6 +49,14 @@ module icdot_dfxtp_1 (
             state = 1'bx;
         previous_clock = CLK;
     end
+
+    // Timing violations
+    // A timing check of the generated view toggles the notifier, and the
+    // state is unknown until the next clean rising edge. The assignment is
+    // nonblocking, so that a violation found at a rising edge outlasts the
+    // capture in the same time step.
+    always @(notifier)
+        state <= 1'bx;
 
     assign Q  = state;
     assign QN = ~state;

@@ -75,6 +75,24 @@ module icdot_dor4_1 (
         if (CLK === 1'b1)
             $display("WARNING: %m: input D fell at %0t while CLK is high", $realtime);
 
+    // Timing violations
+    // A timing check of the generated view toggles the notifier, and Z is
+    // unknown until CLK next falls. A second driver on Z does this, since x
+    // against either level of the dynamic node resolves to x, and so the
+    // dynamic node above stays as the fault dor4_combinational_model
+    // expects it. The set is nonblocking, so that a violation found as CLK
+    // falls outlasts the clear in the same time step.
+    reg notifier;
+    reg violated = 1'b0;
+
+    always @(notifier)
+        violated <= 1'b1;
+
+    always @(negedge CLK)
+        violated = 1'b0;
+
+    assign Z = violated ? 1'bx : 1'bz;
+
 endmodule
 `endcelldefine
 

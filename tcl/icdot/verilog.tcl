@@ -3,6 +3,9 @@
 namespace eval icdot::verilog {
     variable slew 0.122474
     variable load 0.005
+    variable constraint_types {setup_rising setup_falling hold_rising hold_falling min_pulse_width
+        minimum_period recovery_rising recovery_falling removal_rising removal_falling
+        non_seq_setup_rising non_seq_setup_falling non_seq_hold_rising non_seq_hold_falling}
 }
 
 # the position in a list of numbers nearest a value, the first of equals
@@ -24,9 +27,176 @@ proc icdot::verilog::delay {table} {
     return [lindex [dict get $table rows] $row $column]
 }
 
+# A value at the slew above, linear between the two index entries around
+# it. The index must rise and span the slew.
+proc icdot::verilog::interpolate {index values what} {
+    variable slew
+    if {[llength $index] < 2} {
+        icdot::fail icdot::verilog "$what has [llength $index] index values, not two or more"
+    }
+    for {set at 1} {$at < [llength $index]} {incr at} {
+        if {[lindex $index $at] <= [lindex $index $at-1]} {
+            icdot::fail icdot::verilog "$what has an index that does not rise: [join $index {, }]"
+        }
+    }
+    if {$slew < [lindex $index 0] || $slew > [lindex $index end]} {
+        icdot::fail icdot::verilog "$what has an index from [lindex $index 0] to [lindex $index end], which does not span $slew ns"
+    }
+    set at 1
+    while {[lindex $index $at] < $slew} {
+        incr at
+    }
+    set low [lindex $index $at-1]
+    set high [lindex $index $at]
+    set share [expr {($slew - $low) / ($high - $low)}]
+    return [expr {[lindex $values $at-1] + $share * ([lindex $values $at] - [lindex $values $at-1])}]
+}
+
+# The pin groups of a cell text that this package's writer made, as a
+# dict of pin name -> group text.
+proc icdot::verilog::pins {text} {
+    set pins {}
+    set starts [regexp -all -indices -inline {\n        pin \("(\w+)"\) \{} $text]
+    foreach {whole name} $starts {
+        set from [lindex $whole 0]
+        set next [string first "\n        pin (" $text [expr {$from + 1}]]
+        dict set pins [string range $text {*}$name] [string range $text $from [expr {$next < 0 ? "end" : $next}]]
+    }
+    return $pins
+}
+
+# The timing groups of a pin group, each from its opening line to its
+# closing brace.
+proc icdot::verilog::timing_groups {block} {
+    set groups {}
+    set at 0
+    while {[set at [string first "\n            timing () \{" $block $at]] >= 0} {
+        set end [string first "\n            \}" $block [expr {$at + 1}]]
+        if {$end < 0} {
+            icdot::fail icdot::verilog "a timing group does not close"
+        }
+        lappend groups [string range $block $at $end]
+        set at $end
+    }
+    return $groups
+}
+
+# A constraint value at the slew above. A table with two indexes is
+# interpolated on index_2 in each row and then on index_1.
+proc icdot::verilog::constraint {lib pins pin type kind} {
+    set what "the $kind table of the $type group on pin $pin in $lib"
+    set group ""
+    if {[dict exists $pins $pin]} {
+        foreach candidate [timing_groups [dict get $pins $pin]] {
+            if {[string first "timing_type : \"$type\";" $candidate] >= 0} {
+                set group $candidate
+                break
+            }
+        }
+    }
+    if {$group eq ""} {
+        icdot::fail icdot::verilog "$lib has no $type group on pin $pin"
+    }
+    set start [string first "$kind (" $group]
+    if {$start < 0} {
+        icdot::fail icdot::verilog "the $type group on pin $pin in $lib has no $kind table"
+    }
+    set end [string first "\}" $group $start]
+    set table [string range $group $start $end]
+    set pattern {^\w+ \("\w+"\) \{\s*index_1 \("([^"]*)"\);\s*(?:index_2 \("([^"]*)"\);\s*)?values \(((?:"[^"]*"|[\s,\\])*)\);\s*\}$}
+    if {![regexp $pattern $table -> index1 index2 values]} {
+        icdot::fail icdot::verilog "$what does not parse"
+    }
+    set numbers {}
+    foreach {name list} [list index_1 \"$index1\" index_2 [expr {$index2 eq "" ? "" : "\"$index2\""}] values $values] {
+        set rows {}
+        foreach {match row} [regexp -all -inline {"([^"]*)"} $list] {
+            set figures {}
+            foreach figure [split $row ,] {
+                set figure [string trim $figure]
+                if {![icdot::liberty::is_number $figure]} {
+                    icdot::fail icdot::verilog "$what holds '$figure' in $name, which is not a number"
+                }
+                lappend figures $figure
+            }
+            lappend rows $figures
+        }
+        dict set numbers $name $rows
+    }
+    set index1 [lindex [dict get $numbers index_1] 0]
+    set rows [dict get $numbers values]
+    if {$index2 eq ""} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $index1]} {
+            icdot::fail icdot::verilog "$what does not hold one row of [llength $index1] values"
+        }
+        return [interpolate $index1 [lindex $rows 0] $what]
+    }
+    set index2 [lindex [dict get $numbers index_2] 0]
+    if {[llength $rows] != [llength $index1]} {
+        icdot::fail icdot::verilog "$what has [llength $rows] rows for [llength $index1] index_1 values"
+    }
+    set column {}
+    foreach row $rows {
+        if {[llength $row] != [llength $index2]} {
+            icdot::fail icdot::verilog "$what has a row of [llength $row] values for [llength $index2] index_2 values"
+        }
+        lappend column [interpolate $index2 $row $what]
+    }
+    return [interpolate $index1 $column $what]
+}
+
+# a limit in ns as the specify block writes it
+proc icdot::verilog::limit {value} {
+    set text [format %.3f $value]
+    if {$text eq "-0.000"} {
+        set text 0.000
+    }
+    return $text
+}
+
+# Timing checks of a cell whose model has a notifier, on its clock CLK. A
+# flip-flop (a cell with an ff group) gets a $setuphold per data input and
+# edge, a domino cell a $setup per input for its falling edge, and both a
+# $width per level of CLK.
+proc icdot::verilog::checks {lib text} {
+    set pins [pins $text]
+    set clock CLK
+    if {![dict exists $pins $clock]} {
+        icdot::fail icdot::verilog "$lib has no pin $clock for the timing checks"
+    }
+    set inputs {}
+    dict for {pin block} $pins {
+        if {$pin ne $clock && [regexp {\n            direction : "input";} $block]} {
+            lappend inputs $pin
+        }
+    }
+    set checks {}
+    if {[regexp {\n        ff \(} $text]} {
+        foreach pin $inputs {
+            foreach {edge kind} {posedge rise_constraint negedge fall_constraint} {
+                set setup [constraint $lib $pins $pin setup_rising $kind]
+                set hold [constraint $lib $pins $pin hold_rising $kind]
+                lappend checks "\$setuphold(posedge $clock, $edge $pin, [limit $setup], [limit $hold], notifier);"
+            }
+        }
+    } else {
+        foreach pin $inputs {
+            set setup [constraint $lib $pins $pin non_seq_setup_rising fall_constraint]
+            lappend checks "\$setup(negedge $pin, posedge $clock, [limit $setup], notifier);"
+        }
+    }
+    foreach {edge kind} {posedge rise_constraint negedge fall_constraint} {
+        set width [constraint $lib $pins $clock min_pulse_width $kind]
+        lappend checks "\$width($edge $clock, [limit $width], 0, notifier);"
+    }
+    return $checks
+}
+
 # Delays are taken at the index entries nearest the slew and load above.
 # An arc with rising tables only, as a domino input has, gets its rise
-# delay for both edges, because Z never falls through that arc.
+# delay for both edges, because Z never falls through that arc. Timing
+# check limits are interpolated at that slew on every slew index of their
+# constraint tables, which are too coarse for the nearest entry.
 proc icdot::verilog {cell args} {
     set command icdot::verilog
     set root [project_root $command $cell $args]
@@ -64,7 +234,23 @@ proc icdot::verilog {cell args} {
         fail $command "$lib has no timing arc"
     }
 
-    set block "    specify\n[join $paths \n]\n    endspecify\n\n"
+    # Timing checks
+    # A model with a notifier takes its checks from the Liberty file. A
+    # Liberty file with constraint groups for a model without a notifier
+    # is an error, so that no group is dropped unseen.
+    set checks {}
+    set types [lmap type $verilog::constraint_types {
+        if {[string first "timing_type : \"$type\";" $text] < 0} continue
+        set type
+    }]
+    if {[regexp {\mreg\s+notifier\s*;} $source]} {
+        set checks [verilog::checks $lib $text]
+    } elseif {[llength $types]} {
+        fail $command "$lib has [join $types {, }] groups, and $model has no notifier for their timing checks"
+    }
+
+    set lines [concat $paths [lmap check $checks {format "        %s" $check}]]
+    set block "    specify\n[join $lines \n]\n    endspecify\n\n"
     set at [string last "endmodule" $source]
     if {$at < 0} {
         fail $command "$model has no endmodule"
@@ -72,6 +258,6 @@ proc icdot::verilog {cell args} {
     set header "// Generated by icdot::verilog from cells/$cell/$cell.v and the tt Liberty file. Do not edit.\n"
     set path [file join $root build verilog $cell.v]
     replace_file $path "$header[string range $source 0 [expr {$at - 1}]]$block[string range $source $at end]"
-    puts "$cell: wrote $path with [llength $paths] specify paths"
+    puts "$cell: wrote $path with [llength $paths] specify paths and [llength $checks] timing checks"
     return $path
 }
