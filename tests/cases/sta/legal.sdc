@@ -1,0 +1,7 @@
+# Input A falls 3 ns before the domino clock rises
+
+create_clock -name clk -period 10 -waveform {-3 2} [get_ports clk]
+create_clock -name dclk -period 10 -waveform {0 5} [get_ports dclk]
+set_clock_transition 0.1225 [all_clocks]
+set_input_transition 0.1225 [get_ports d]
+set_input_delay 1 -clock clk [get_ports d]
