@@ -683,7 +683,142 @@ proc icdot::char::flop {session vdd recipe} {
             [dict create pin $clock sense non_unate type rising_edge tables [array get table]]]]
         array unset table
     }
-    return [dict create inputs $capacitances leakage $leakage outputs $arcs ff [list $clock $data] clocks [list $clock]]
+
+    # energy of CLK and D edges that leave Q alone
+    dict for {name value} $smallest {
+        icdot::spice::send $session "alter c[string tolower $name] capacitance = ${value}p"
+    }
+    set first [lindex $names 0]
+    set follows [expr {[dict get $outputs $first function] eq "IQ"}]
+    set pin_power [flop_pin_energy $session $vdd $clock $data $first $follows]
+    return [dict create inputs $capacitances leakage $leakage outputs $arcs ff [list $clock $data] clocks [list $clock] \
+        pin_power $pin_power]
+}
+
+# Edges of the pin energy transient: pin, value, and the table that the
+# edge's energy goes to, or empty. The first rising edge of CLK captures
+# D = 0. Measured CLK edges have D equal to the stored value, 0 and then
+# 1, and measured D edges come with CLK low, while the master follows D
+# and the slave holds Q, and with CLK high, while the master is closed.
+namespace eval icdot::char {
+    variable pin_edges {
+        {clock 1 {}}
+        {clock 0 {}}
+        {clock 1 {clock rise_power}}
+        {clock 0 {clock fall_power}}
+        {data 1 {data rise_power}}
+        {data 0 {data fall_power}}
+        {clock 1 {}}
+        {data 1 {data rise_power}}
+        {clock 0 {}}
+        {clock 1 {}}
+        {clock 0 {clock fall_power}}
+        {clock 1 {clock rise_power}}
+        {data 0 {data fall_power}}
+    }
+}
+
+# Internal energy of CLK and D edges that do not switch the outputs, in
+# pJ, as pin -> rise_power and fall_power, one value per slew. Each slew
+# is one transient of the edges above, both inputs with ramps of that
+# slew, each edge 1.5 ns after the end of the one before. An edge's
+# energy is that of icdot::char::energy from the start of its ramp to
+# the next edge, less the leakage read just before it, and a table
+# value is the mean of the edge's two cases. output follows the stored
+# value when follows is 1, and is its complement otherwise, and it must
+# sit at its rail before and after each measured edge.
+proc icdot::char::flop_pin_energy {session vdd clock data output follows} {
+    variable slews
+    variable pin_edges
+    set pins [dict create clock $clock data $data]
+    set collected {}
+    foreach slew $slews {
+        set ramp [ramp [expr {$slew * 1e-9}]]
+        set slot [expr {$ramp + 1.5e-9}]
+
+        # drive and run
+        set edges [dict create clock {} data {}]
+        set time 1e-9
+        foreach edge $pin_edges {
+            dict lappend edges [lindex $edge 0] $time [lindex $edge 1]
+            set time [expr {$time + $slot}]
+        }
+        foreach role {clock data} {
+            drive $session [dict get $pins $role] [pwl $vdd $ramp 0 [dict get $edges $role]]
+        }
+        icdot::spice::tran $session $ramp $time
+
+        # measure each marked edge
+        set time 1e-9
+        set captured 0
+        foreach edge $pin_edges {
+            lassign $edge role value table
+            set next [expr {$time + $slot}]
+            if {$table ne ""} {
+                set level [expr {$follows ? $captured : 1 - $captured}]
+                settled $session $vdd $output [expr {$time - 0.05e-9}] $level
+                settled $session $vdd $output [expr {$next - 0.05e-9}] $level
+                set quiet [current $session [expr {$time - 0.3e-9}] [expr {$time - 0.05e-9}]]
+                set energy [expr {[energy $session $vdd $time $next $quiet] * 1e12}]
+                set pairs [expr {[dict exists $collected {*}$table] ? [dict get $collected {*}$table] : {}}]
+                dict set collected {*}$table [concat $pairs [list $slew $energy]]
+            }
+            if {$role eq "clock" && $value == 1} {
+                set captured [data_at $edges $time]
+            }
+            set time $next
+        }
+    }
+    set result {}
+    dict for {role tables} $collected {
+        dict set result [dict get $pins $role] [pin_rows "[dict get $pins $role] energy" $tables $slews]
+    }
+    return $result
+}
+
+# D's value before a time of the pin energy transient
+proc icdot::char::data_at {edges time} {
+    set value 0
+    foreach {at level} [dict get $edges data] {
+        if {$at < $time} {
+            set value $level
+        }
+    }
+    return $value
+}
+
+# Table rows of one pin's edge energies: tables maps rise_power and
+# fall_power to a flat list of slew and energy pairs, two energies per
+# slew. Each row value is the mean of a slew's two. A slew with another
+# count, an energy that is not a number or a table that is missing stops
+# the run with a line that names the pin.
+proc icdot::char::pin_rows {label tables slews} {
+    set rows {}
+    foreach kind {rise_power fall_power} {
+        if {![dict exists $tables $kind]} {
+            icdot::fail icdot "$label: no $kind"
+        }
+        set row {}
+        foreach slew $slews {
+            set values {}
+            foreach {at value} [dict get $tables $kind] {
+                if {$at == $slew} {
+                    lappend values $value
+                }
+            }
+            if {[llength $values] != 2} {
+                icdot::fail icdot "$label: $kind at $slew ns has [llength $values] values, not 2"
+            }
+            foreach value $values {
+                if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+                    icdot::fail icdot "$label: $kind at $slew ns is '$value', not a number"
+                }
+            }
+            lappend row [expr {([lindex $values 0] + [lindex $values 1]) / 2.0}]
+        }
+        dict set rows $kind $row
+    }
+    return $rows
 }
 
 # Internal energy of a clock event that captures a new value, in J, per
@@ -703,7 +838,8 @@ proc icdot::char::split_energy {vdd energy outputs loads captured} {
 }
 
 # Setup and hold tables of the flip-flop over CLK slew (index_1) and D
-# slew (index_2), on the timing bench with 5 fF on each output. Each
+# slew (index_2), and its minimum pulse widths over CLK slew, on the
+# timing bench with 5 fF on each output. Each
 # search after the first of a table is seeded from its neighbours (see
 # icdot::char::seed), and the setup and hold searches of a point share
 # its clock-to-Q.
@@ -737,6 +873,23 @@ proc icdot::char::constraints {session vdd recipe} {
         lappend result [dict create pin [dict get $recipe data] related [dict get $recipe clock] \
             type ${kind}_rising index_1 $slews index_2 $slews tables $tables($kind)]
     }
+
+    # Minimum pulse widths of the clock, high and low, over CLK slew. A
+    # high pulse follows the D edge of the setup reference, so it takes
+    # that clock-to-Q from the cache where the D slew is 0.01 ns.
+    set clock [dict get $recipe clock]
+    set widths {}
+    foreach kind {high low} table {rise_constraint fall_constraint} {
+        set row {}
+        foreach clock_slew $slews {
+            set point [list $clock_slew 0.01]
+            set cache [expr {$kind eq "high" && [dict exists $references $point] ? [dict get $references $point] : {}}]
+            set found [icdot::timing::pulse_width $session $vdd [expr {$clock_slew * 1e-9}] $kind 5e-15 $cache]
+            lappend row [expr {[dict get $found value] * 1e9}]
+        }
+        dict set widths $table $row
+    }
+    lappend result [dict create pin $clock related $clock type min_pulse_width index_1 $slews tables $widths]
     return $result
 }
 

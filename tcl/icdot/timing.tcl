@@ -145,6 +145,7 @@ proc icdot::timing::transient {session times params} {
     foreach name {clock_ramp data_ramp edge fall} {
         dict set params $name [dict get $times $name]
     }
+    dict set params again [expr {[dict exists $times again] ? [dict get $times again] : 1}]
     dict for {name value} $params {
         icdot::spice::send $session "alterparam $name=$value"
     }
@@ -312,4 +313,162 @@ proc icdot::timing::falling {session vdd times value load} {
     }
     set extreme [expr {$value ? "min" : "max"}]
     return [icdot::spice::measure $session qworst "$extreme v(q) from=$from to=[dict get $times end]"]
+}
+
+# Times of a pulse transient of CLK in s: high, a rising edge at edge
+# and a falling edge width later, or low, a falling edge at fall and a
+# rising edge at again, width later. The other times are those of
+# schedule with a 0.01 ns D slew, and the run ends 1.5 ns after the
+# pulse's second ramp.
+proc icdot::timing::pulse_schedule {clock_slew kind width} {
+    set times [schedule $clock_slew 0.01e-9]
+    set ramp [dict get $times clock_ramp]
+    if {$kind eq "high"} {
+        dict set times fall [expr {[dict get $times edge] + $width}]
+        dict set times end [expr {[dict get $times fall] + $ramp / 2 + 1.5e-9}]
+        dict set times measured [dict get $times edge]
+    } elseif {$kind eq "low"} {
+        dict set times again [expr {[dict get $times fall] + $width}]
+        dict set times end [expr {[dict get $times again] + $ramp / 2 + 1.5e-9}]
+        dict set times measured [dict get $times again]
+    } else {
+        icdot::fail icdot "pulse kind $kind (expected high or low)"
+    }
+    return $times
+}
+
+# One pulse transient that should make Q take value. A high pulse
+# follows a D edge half the low phase before its rising edge, as the
+# clock-to-Q reference does. A low pulse follows a rising edge that keeps
+# the old value, and D moves in the high phase 0.3 ns after that edge's
+# ramp. Q must cross half swing after the rising edge of the pulse, the
+# first edge of a high pulse and the second of a low one, at most 10%
+# later than reference, never return past half swing and end within 10%
+# of VDD of its rail. Returns a dict of pass, tcq (s from that edge,
+# empty when Q did not move) and why.
+proc icdot::timing::pulse {session vdd clock_slew kind value width load reference} {
+    set times [pulse_schedule $clock_slew $kind $width]
+    set old [expr {1 - $value}]
+    set data_ramp [dict get $times data_ramp]
+    set clock_ramp [dict get $times clock_ramp]
+    if {$kind eq "high"} {
+        set second [expr {[dict get $times edge] - [dict get $times low] / 2}]
+    } else {
+        set second [expr {[dict get $times edge] + $clock_ramp / 2 + $data_ramp / 2 + 0.3e-9}]
+    }
+    transient $session $times [dict create initial $old middle $old final $value \
+        first [expr {0.1e-9 + $data_ramp / 2}] second $second load $load]
+
+    set half [expr {$vdd / 2.0}]
+    set edge [dict get $times measured]
+    set end [dict get $times end]
+    set sense [expr {$value ? "rise" : "fall"}]
+    set crossing [icdot::spice::measure $session tq "when v(q)=$half $sense=1 td=[expr {$edge - $clock_ramp / 2}]" 1]
+    if {$crossing eq ""} {
+        return [pulse_judge $vdd $value {} {} {} $reference]
+    }
+    set final [icdot::spice::measure $session qend "find v(q) at=[expr {$end - 1e-12}]"]
+    set extreme [expr {$value ? "min" : "max"}]
+    set peak [icdot::spice::measure $session qpeak "$extreme v(q) from=[expr {$crossing + 5e-12}] to=$end"]
+    return [pulse_judge $vdd $value [expr {$crossing - $edge}] $final $peak $reference]
+}
+
+# The pass criterion of a pulse point: judge's, with Q's level at the end
+# of the run as final. An empty tcq, Q that did not move, fails. Any
+# other figure that is not a number stops the run. An empty reference,
+# for the reference run itself, bounds no push-out.
+proc icdot::timing::pulse_judge {vdd value tcq final peak reference} {
+    if {$tcq eq ""} {
+        return [dict create pass 0 tcq {} why "Q did not move after the pulse"]
+    }
+    set figures [list tcq $tcq final $final peak $peak]
+    if {$reference ne ""} {
+        lappend figures reference $reference
+    }
+    foreach {name figure} $figures {
+        if {![string is double -strict $figure] || !($figure > -Inf && $figure < Inf)} {
+            icdot::fail icdot "pulse point: $name '$figure' is not a number"
+        }
+    }
+    return [judge $vdd $value $tcq $final $peak $reference]
+}
+
+# Clock-to-Q of a pulse transient with a long pulse, the normal high
+# phase or the low phase of schedule. A failure stops the run.
+proc icdot::timing::pulse_reference {session vdd clock_slew kind value load} {
+    set times [schedule $clock_slew 0.01e-9]
+    set width [dict get $times [expr {$kind eq "high" ? "fall" : "low"}]]
+    if {$kind eq "high"} {
+        set width [expr {$width - [dict get $times edge]}]
+    }
+    set result [pulse $session $vdd $clock_slew $kind $value $width $load {}]
+    if {![dict get $result pass]} {
+        icdot::fail icdot "reference of the $kind pulse at [format %g [expr {$clock_slew * 1e9}]] ns for Q = $value failed: [dict get $result why]"
+    }
+    return [dict get $result tcq]
+}
+
+# Shortest width in ps at which every verdict passes, no shorter than
+# floor, the ramp of the clock edge. Each verdict is tried where the
+# ones before it left the width, and searched from there when it fails,
+# so the result is the widest of their own boundaries. The first search
+# starts at guess with the given step, if that is above the width, and
+# the later ones at the width with steps of 10 ps. A width under the
+# floor cuts a ramp short and counts as failing without a transient.
+# Returns the width and the number of verdicts taken, those under the
+# floor included.
+proc icdot::timing::width {verdicts floor guess step label} {
+    set width $floor
+    set count 0
+    foreach verdict $verdicts {
+        incr count
+        set passed [{*}$verdict $width]
+        if {$passed ni {0 1}} {
+            icdot::fail icdot "verdict '$passed' for $label at $width ps"
+        }
+        if {$passed} {
+            continue
+        }
+        set known [list apply {{verdict floor failed shift} {
+            expr {$shift < $floor || $shift == $failed ? 0 : [{*}$verdict $shift]}
+        }} $verdict $floor $width]
+        set start [expr {int(ceil(max($width, $guess)))}]
+        set found [search $known late $start $step $label]
+        set width [dict get $found boundary]
+        incr count [dict get $found transients]
+        set guess $width
+        set step 10
+    }
+    return [dict create boundary $width verdicts $count]
+}
+
+# Minimum pulse width of CLK in s, high or low, at a CLK slew in s: the
+# shortest pulse after which Q takes both values by the criterion of
+# icdot::timing::pulse, with both ramps whole. The search starts at half
+# the longer clock-to-Q, near the boundary at short ramps. references gives
+# clock-to-Q by value where it is known, as the setup search's cache for
+# a high pulse. Returns a dict of value, the width in s, and verdicts,
+# the number of pulse verdicts taken.
+proc icdot::timing::pulse_width {session vdd clock_slew kind load {references {}}} {
+    set verdicts {}
+    set ramp [expr {$clock_slew / 0.6}]
+    set guess 0
+    foreach value {1 0} {
+        if {[dict exists $references $value]} {
+            set reference [dict get $references $value]
+        } else {
+            set reference [pulse_reference $session $vdd $clock_slew $kind $value $load]
+        }
+        set guess [expr {max($guess, $reference * 1e12 / 2)}]
+        lappend verdicts [list apply {{session vdd clock_slew kind value load reference shift} {
+            dict get [icdot::timing::pulse $session $vdd $clock_slew $kind $value [expr {$shift * 1e-12}] $load $reference] pass
+        }} $session $vdd $clock_slew $kind $value $load $reference]
+    }
+    set label "$kind pulse of CLK at a [format %g [expr {$clock_slew * 1e9}]] ns slew"
+
+    # The ramp rounded up to whole fs, and 1 fs more, so that the PWL
+    # times of the pulse's two ramps never meet or cross.
+    set floor [expr {(ceil(round($ramp * 1e18) / 1000.0) + 1) / 1000.0}]
+    set found [width $verdicts $floor $guess 20 $label]
+    return [dict create value [expr {[dict get $found boundary] * 1e-12}] verdicts [dict get $found verdicts]]
 }
