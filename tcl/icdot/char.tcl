@@ -690,7 +690,9 @@ proc icdot::char::flop {session vdd recipe} {
     }
     set first [lindex $names 0]
     set follows [expr {[dict get $outputs $first function] eq "IQ"}]
+    set before [icdot::spice::transients $session]
     set pin_power [flop_pin_energy $session $vdd $clock $data $first $follows]
+    puts "energy of $clock and $data edges: [expr {[icdot::spice::transients $session] - $before}] transients"
     return [dict create inputs $capacitances leakage $leakage outputs $arcs ff [list $clock $data] clocks [list $clock] \
         pin_power $pin_power]
 }
@@ -878,6 +880,7 @@ proc icdot::char::constraints {session vdd recipe} {
     # high pulse follows the D edge of the setup reference, so it takes
     # that clock-to-Q from the cache where the D slew is 0.01 ns.
     set clock [dict get $recipe clock]
+    set before [icdot::spice::transients $session]
     set widths {}
     foreach kind {high low} table {rise_constraint fall_constraint} {
         set row {}
@@ -889,6 +892,7 @@ proc icdot::char::constraints {session vdd recipe} {
         }
         dict set widths $table $row
     }
+    puts "minimum pulse widths of $clock: [expr {[icdot::spice::transients $session] - $before}] transients"
     lappend result [dict create pin $clock related $clock type min_pulse_width index_1 $slews tables $widths]
     return $result
 }
