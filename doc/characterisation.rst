@@ -35,6 +35,31 @@ icdot_dor4_1 has three kinds of arc. CLK to Z rising is evaluation with the inpu
 
 A precharge state's leakage comes from the DC operating point, because a transient still sees the foot charging through a subthreshold pull-down hundreds of nanoseconds later. An evaluation state with no input high has a second DC solution with X low, so that state is reached through a precharge and a rising CLK, and its leakage read from the transient.
 
+icdot_dor4_1 also has the setup of each input's falling edge to CLK rising, minimum pulse widths on CLK and the energy of CLK alone, measured in a session of their own with Z at 5 fF. You find them in Liberty as a non_seq_setup_rising group with a fall_constraint table on each input, over CLK slew and input slew, a min_pulse_width group on CLK, and an internal_power group on CLK.
+
+.. list-table:: Domino timing checks and clock energy
+   :header-rows: 1
+
+   * - Figure
+     - Stimulus
+     - A point passes when
+   * - Setup of an input's fall
+     - An evaluation with every input low grounds the foot. The input rises as CLK falls and stays high through the precharge, with the other inputs low, and falls at the CLK edge plus the shift.
+     - Z stays at or below 10% of VDD from the start of CLK's ramp to the end of the evaluation.
+   * - CLK high pulse
+     - The slowest single input, found per CLK slew from one reference transient, is high when CLK rises.
+     - Z crosses 90% of VDD rising before CLK starts to fall.
+   * - CLK low pulse
+     - Every input is high through the evaluation before and through the precharge.
+     - X crosses 95% of VDD rising before CLK starts to rise.
+   * - CLK energy
+     - Every input is low, so Z does not switch. One transient per slew.
+     - Z stays at ground. The figure is each edge's supply energy, VPWR and VPB, less leakage.
+
+The setup values are negative. At tt and a 0.01 ns CLK slew an input may fall up to 57 ps after CLK's 50% point and Z still stays low, because the pull-down needs that long to take X down. Widths run from 50% to 50% of the two CLK edges, and a width is never shorter than its ramp, so at 0.5 and 1.5 ns the widths are mostly the ramps themselves, as in hd. The CLK energy is negative on the rising edge and positive on the falling edge, about 2 fJ each at tt. CLK couples X above VDD through the precharge pfet as it rises and below as it falls, and the precharge pfet returns that charge to VPWR and then draws it again. A power tool that adds the CLK pin's energy to the CLK to Z arc's counts the edge twice where Z switches, about 2 fJ on 40 fJ.
+
+Signoff's arcs check notes the non-sequential setups and the domino pulse widths as not simulated, because no allowed input sequence shows them, and the pending list says so. ``tests/domino_timing.test`` stands in with second decks that step the input's fall, the CLK high width and the CLK low width in 2 ps around one table point each, ``benches/dor4_setup_sweep.spice`` and ``benches/dor4_width_sweep.spice``, and with ``benches/dor4_clock_energy.spice``, which toggles CLK at 100 MHz. At tt the setup sweep passes up to 266 ps after CLK where the table gives 268 ps, the high pulse sweep gives 169 ps against the table's 171 ps, the low pulse sweep 469 ps against 469 ps, and the energy deck -2.004 and 2.004 fJ against the table's -1.960 and 1.979 fJ, in the test's run.
+
 Flip-flops
 ~~~~~~~~~~
 
@@ -47,6 +72,36 @@ At one point, 0.1225 ns and the smallest loads, the Q and QN energies of one clo
 A flip-flop's leakage comes from each state held until it has settled. A rising CLK edge at 1 ns captures the stored Q, CLK falls again at 3 ns where the state has CLK low, and D moves to its value at 4 ns. The transient then runs to 2 us with a maximum step of 20 ns, and the Liberty figure is the mean power over 1.8 to 2 us. The mean over 0.8 to 1 us must agree with it within 1%, and Q must hold the stored value from 0.8 us to the end, or the run stops with a line that names the state. A figure of zero, which is what ngspice gives for a window without a time point, also stops the run. The state is reached through the clock edge rather than from a DC operating point, because a DC solution of a latch may hold the other value or sit at its metastable point. At tt without node sets, the operating point for CLK and D low lies at the metastable point and draws 46 uW.
 
 ``tclsh scripts/dfxtp_leakage.tcl tt`` and ``tclsh scripts/dfxtp_leakage.tcl ss`` run this method on ``build/extracted/icdot_dfxtp_1.spice`` and print each state beside the figure in ``lib/``. Against the former figures, read 5 ns after the last edge, they agreed within 0.001% in every state, so icdot_dfxtp_1 settles within those 5 ns. The method guards cells that settle more slowly. ``tests/leakage.test`` compares the state !CLK&D&!Q at tt with ``benches/dfxtp_leakage.spice``, a separate deck that sets the state with its own edges, holds it to 2 us and averages the power over 1.5 to 2 us. Both gave 0.08391 nW, and the test allows 20%.
+
+icdot_dfxtp_1 also has minimum pulse widths on CLK, in a min_pulse_width group over the three CLK slews, and the energy of CLK and D edges that leave Q alone, in internal_power groups on both pins.
+
+.. list-table:: Flip-flop pulse widths and pin energy
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - CLK high pulse
+     - D moves to the new value half the low phase before the rising edge, and CLK falls the width later, 50% to 50%. Q must reach the new value with at most 10% push-out over a normal high phase, never return past half swing and end within 10% of its rail 1.5 ns after CLK fell, for both values.
+   * - CLK low pulse
+     - CLK rises and keeps the old value, D moves 0.3 ns after that ramp ends, and CLK falls and rises again the width later. The same bounds apply from the second rising edge, for both values.
+   * - CLK energy
+     - one transient per slew with D equal to Q, for Q at 0 and at 1, and the mean of the two
+   * - D energy
+     - D edges with CLK low, when the master follows D, and with CLK high, when it is closed, and the mean of the two phases, which stands for D edges spread over a 50% duty cycle
+
+A width is never shorter than the ramp of its edges, and the search tries that floor first. The widths at 0.5 and 1.5 ns are the ramps. Almost all of the clock energy is on the falling edge, when CLKB charges from VPWR. On the rising edge the CLK driver charges the gates, which is no supply energy. The D energy of the two phases differs by about 5 times, so a tool that knows the phase cannot use the mean.
+
+``tests/flop_timing.test`` compares the clock energy of one cycle at tt and 0.1225 ns with ``benches/dfxtp_clock_energy.spice``, in which two flip-flops share a 100 MHz CLK with D held at 0 on one and 1 on the other. The deck gave 17.48 and 17.50 fJ per cycle, and the tables 17.38 fJ, in the test's run. ``benches/dfxtp_pulse_sweep.spice`` steps the CLK high width in 2 ps at a 0.01 ns slew and passes from 173 ps, where the table gives 172 ps, and fails on push-out at 167 ps.
+
+Verilog timing checks and OpenSTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Verilog views carry timing checks from the tt Liberty file, each limit the constraint table interpolated linearly at a 0.1225 ns slew on every slew index. icdot_dfxtp_1 gets ``$setuphold`` for each D edge and ``$width`` for each CLK level, and icdot_dor4_1 gets ``$width`` for each CLK level and a ``$setup`` of each input's falling edge to CLK rising. When a check fails, the flip-flop's Q and QN are unknown until the next clean rising CLK edge, and the domino gate's Z is unknown until CLK falls. The installed Icarus Verilog runs no timing checks, so you need a simulator that does to see them. ``tests/timing_checks.test`` finds every limit equal to its tt Liberty value, and its Icarus testbenches toggle the notifier and see the outputs go unknown.
+
+``tests/sta.test`` times a launch icdot_dfxtp_1, an icdot_dor4_1 and a capture icdot_dfxtp_1 with OpenSTA on the committed Liberty files. An input that falls 0.4 ns after CLK rises is reported as a violated non-sequential setup at tt and ss, a legal phase is met, and a CLK high or low phase that is too short is reported as a pulse width violation on all three cells. Two limits of OpenSTA 3.1 shape how you write the constraints.
+
+* OpenSTA takes the domino clock edge of a non-sequential setup at time 0, whatever the clock's waveform, so you write the domino clock rising at 0 and give the launch clock a negative edge where the input must fall earlier.
+* OpenSTA checks the pulse width of a clock only where the clock ends, and the CLK to Z arc of a domino gate carries it on, so you disable that arc (``set_disable_timing -from CLK -to Z``) for the domino pulse widths to be checked.
 
 Time steps
 ~~~~~~~~~~
@@ -109,6 +164,8 @@ Cost
      - 469.9
      - 425
      - 196.0
+
+The timing checks and pin energies of the sections above added transients. In the ``make char`` run that made the committed files, on 8 cores, icdot_dor4_1 took 425 transients and 69.0 s of ngspice CPU at tt and 428 and 63.5 s at ss, and icdot_dfxtp_1 took 464 and 192.0 s at tt and 479 and 199.3 s at ss. Most of the domino's count is its four 3 by 3 setup tables, whose transients are short.
 
 The flip-flop's count fell because the setup and hold searches of a point share its clock-to-Q, and each search after the first of a table starts from a prediction. With a point to the left and a row above, the prediction is the left point plus the step between the same columns one row up, and the search starts there with 10 ps steps. With one neighbour it starts at that neighbour with steps of a tenth of the two ramps. Each transient also became cheaper, because the stored value is set on the slave node by ``.ic`` instead of a first clock cycle, and because quiet phases take long steps.
 

@@ -241,18 +241,28 @@ has no minimum pulse width. The open parts stay under the pending rows
      - Setup of each domino input's falling edge to CLK rising, as a
        non-sequential setup constraint in Liberty checked by OpenSTA at tt
        and ss.
-     - ``tests/late_fall.test`` shows the mechanism on the real cell. The
-       Liberty constraint is not built yet and stays under the pending row
-       ``release1:command:char``.
-     - open
+     - ``tests/late_fall.test`` shows the mechanism on the real cell.
+       Liberty holds non_seq_setup_rising on each input of icdot_dor4_1 at
+       tt and ss, ``tests/domino_timing.test`` checks one point against a
+       2 ps sweep deck, and ``tests/sta.test`` has OpenSTA report the input
+       that falls 0.4 ns after CLK as violated at tt and ss, and a legal
+       phase as met. OpenSTA places the domino clock edge of that check at
+       time 0 whatever the clock's waveform, so a design's SDC must write
+       the domino clock rising at 0.
+     - closed
    * - S3. No minimum pulse width is characterised, so a short S or R can be
        lost in icdot_dfsrq_1, and CLK high and low widths are missing too.
      - yes, not simulated
      - Minimum pulse widths for S and R at both CLK levels and for CLK high
        and low on flops and domino cells, written to Liberty and checked by
        OpenSTA.
-     - Characterisation of the flip-flops and domino cells, not built yet.
-     - open
+     - CLK high and low widths of icdot_dfxtp_1 and icdot_dor4_1 in
+       Liberty at tt and ss, checked by 2 ps sweep decks in
+       ``tests/flop_timing.test`` and ``tests/domino_timing.test``, and in
+       OpenSTA by ``tests/sta.test``. Signoff re-simulates the flip-flop's
+       widths and notes the domino's as not simulated. The S and R widths
+       come with icdot_dfsrq_1.
+     - partly closed
    * - S4. The combinational domino model returns Z to 0 when an input falls
        during evaluation, where the circuit keeps Z at 1.
      - yes
@@ -292,9 +302,9 @@ Review of the first landing
 
 A review ran the first landing as its users would and numbered its
 findings L1 to L16. The rows below are those that the characterisation
-repairs and the benches close. L9, L12, L14 and L15 belong to the clock
-power, the dao21 benches and the denser layouts, and get their rows with
-that work.
+repairs, the benches and the timing checks close. L12, L14 and L15 belong
+to the dao21 benches and the denser layouts, and get their rows with that
+work.
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +408,18 @@ that work.
        inverter's pfet exchanged prints 160.4 uA at tt and 97.0 uA at ss,
        against a 0.1 uA limit, where the drawn cell draws 54 and 56 pA. The
        copy is not kept in the repository.
+     - closed
+   * - L9
+     - No internal power on the clock pin of the flip-flop or the domino
+       cell, so a clock that toggles a holding flip-flop cost nothing.
+     - medium
+     - CLK internal_power on both cells, and D internal power on the
+       flip-flop, per slew, for edges that switch no output.
+     - ``tests/flop_timing.test`` compares one clock cycle at tt and
+       0.1225 ns with ``benches/dfxtp_clock_energy.spice``: 17.38 fJ from
+       the tables, 17.48 and 17.50 fJ from the deck.
+       ``tests/domino_timing.test`` does the same per edge for
+       icdot_dor4_1, about 2 fJ each.
      - closed
    * - L10
      - The keeper delay rows stated no input ramp, and the verdict turns

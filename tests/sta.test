@@ -2,14 +2,8 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# The folder of the merged Liberty files that OpenSTA reads. The files of
-# lib/ hold no pulse widths or non-sequential setups yet, so the test reads
-# the hand-made copies of tests/cases/sta until the characterisation
-# writes those groups. ICDOT_STA_LIBERTY names another folder.
-set liberty [file join $::cases sta]
-if {[info exists ::env(ICDOT_STA_LIBERTY)]} {
-    set liberty [file normalize $::env(ICDOT_STA_LIBERTY)]
-}
+# the committed Liberty files, as a user reads them
+set liberty [file join $::root lib]
 set corners {tt tt_025C_1v80 ss ss_100C_1v60}
 
 # Runs sta on tests/cases/sta/chain.v with one SDC case and one corner,

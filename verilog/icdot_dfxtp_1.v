@@ -38,6 +38,7 @@ module icdot_dfxtp_1 (
 
     reg state;
     reg previous_clock;
+    reg notifier;
 
     // Slave state
     // Only a clean 0 to 1 step captures D. An unknown or floating CLK makes
@@ -50,12 +51,24 @@ module icdot_dfxtp_1 (
         previous_clock = CLK;
     end
 
+    // Timing violations
+    // A timing check of the generated view toggles the notifier, and the
+    // state is unknown until the next clean rising edge. The assignment is
+    // nonblocking, so that a violation found at a rising edge outlasts the
+    // capture in the same time step.
+    always @(notifier)
+        state <= 1'bx;
+
     assign Q  = state;
     assign QN = ~state;
 
     specify
         (CLK => Q) = (0.312, 0.200);
         (CLK => QN) = (0.169, 0.236);
+        $setuphold(posedge CLK, posedge D, 0.096, -0.024, notifier);
+        $setuphold(posedge CLK, negedge D, 0.242, -0.143, notifier);
+        $width(posedge CLK, 0.324, 0, notifier);
+        $width(negedge CLK, 0.332, 0, notifier);
     endspecify
 
 endmodule

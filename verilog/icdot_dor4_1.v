@@ -76,12 +76,36 @@ module icdot_dor4_1 (
         if (CLK === 1'b1)
             $display("WARNING: %m: input D fell at %0t while CLK is high", $realtime);
 
+    // Timing violations
+    // A timing check of the generated view toggles the notifier, and Z is
+    // unknown until CLK next falls. A second driver on Z does this, since x
+    // against either level of the dynamic node resolves to x, and so the
+    // dynamic node above stays as the fault dor4_combinational_model
+    // expects it. The set is nonblocking, so that a violation found as CLK
+    // falls outlasts the clear in the same time step.
+    reg notifier;
+    reg violated = 1'b0;
+
+    always @(notifier)
+        violated <= 1'b1;
+
+    always @(negedge CLK)
+        violated = 1'b0;
+
+    assign Z = violated ? 1'bx : 1'bz;
+
     specify
         (CLK => Z) = (0.146, 0.364);
         (A => Z) = (0.140, 0.140);
         (B => Z) = (0.140, 0.140);
         (C => Z) = (0.140, 0.140);
         (D => Z) = (0.140, 0.140);
+        $setup(negedge A, posedge CLK, -0.107, notifier);
+        $setup(negedge B, posedge CLK, -0.107, notifier);
+        $setup(negedge C, posedge CLK, -0.107, notifier);
+        $setup(negedge D, posedge CLK, -0.108, notifier);
+        $width(posedge CLK, 0.323, 0, notifier);
+        $width(negedge CLK, 0.615, 0, notifier);
     endspecify
 
 endmodule
