@@ -169,7 +169,7 @@ The timing checks and pin energies of the sections above added transients. In th
 
 The flip-flop's count fell because the setup and hold searches of a point share its clock-to-Q, and each search after the first of a table starts from a prediction. With a point to the left and a row above, the prediction is the left point plus the step between the same columns one row up, and the search starts there with 10 ps steps. With one neighbour it starts at that neighbour with steps of a tenth of the two ramps. Each transient also became cheaper, because the stored value is set on the slave node by ``.ic`` instead of a first clock cycle, and because quiet phases take long steps.
 
-A fresh clone's ``.ci/run`` on two cores of this machine (``taskset -c 0,1``, so that ``nproc`` gives 2), with an empty HOME, ran ``make ci`` in 643 s. Its characterisation stage printed a CPU time that left out the ngspice sessions, because they were not yet waited for when they ended. The stages now wait for them, and the table takes the characterisation's CPU time from the sessions' own figures.
+A fresh clone's ``.ci/run`` on two cores of this machine (``taskset -c 0,1``, so that ``nproc`` gives 2), with an empty HOME, ran ``make ci`` in 1206 s on the commit that added the timing checks and pin energies. The table gives its stages. The characterisation stage's CPU time includes the ngspice sessions, which the stages now wait for.
 
 .. list-table:: ``make ci`` on two cores
    :header-rows: 1
@@ -178,17 +178,19 @@ A fresh clone's ``.ci/run`` on two cores of this machine (``taskset -c 0,1``, so
      - Wall time (s)
      - CPU time (s)
    * - build
-     - 17.4
-     - 17.3
+     - 13.2
+     - 13.4
    * - characterisation
-     - 305.1
-     - 552.5 in the ngspice sessions
+     - 217.2
+     - 430.0
    * - test
-     - 276.3
-     - 249.4
+     - 584.7
+     - 711.7
    * - signoff
-     - 43.6
-     - 77.4
+     - 391.3
+     - 587.0
+
+The test stage used 585 s of its 600 s budget. Its longest files run hold benches of 200 us and sweep decks, one file at a time.
 
 Sessions and errors
 ~~~~~~~~~~~~~~~~~~~
