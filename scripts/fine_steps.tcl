@@ -26,19 +26,13 @@ proc icdot::spice::tran {session ramp end} {
 
 # the characterised tables, by timing type and edge, in ps
 proc characterised {path} {
-    set text [icdot::read_file $path]
+    set pins [icdot::liberty::pins [icdot::read_file $path]]
     set result {}
     foreach type {setup_rising hold_rising} {
-        set start [string first "timing_type : \"$type\";" $text]
         foreach edge {rise fall} {
-            set pattern "${edge}_constraint "
-            append pattern {\("vio_3_3_1"\) \{[^\}]*?values \(([^)]*)\)}
-            if {$start < 0 || ![regexp $pattern [string range $text $start end] -> values]} {
-                puts stderr "fine_steps.tcl: no $type $edge table in $path"
-                exit 1
-            }
-            dict set result $type $edge [lmap row [regexp -all -inline {"[^"]*"} $values] {
-                lmap value [split [string trim $row \"] ,] {expr {round($value * 1000)}}
+            set table [icdot::liberty::constraint_table fine_steps.tcl $path $pins D $type ${edge}_constraint]
+            dict set result $type $edge [lmap row [dict get $table rows] {
+                lmap value $row {expr {round($value * 1000)}}
             }]
         }
     }

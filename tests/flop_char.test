@@ -5,18 +5,10 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # A constraint of the tt Liberty group of icdot_dfxtp_1 at index point
 # row, column (CLK slew, D slew), in ps.
 proc constraint {type kind {row 0} {column 0}} {
-    set text [icdot::read_file [file join $::root build lib tt icdot_dfxtp_1.lib]]
-    set start [string first "timing_type : \"$type\";" $text]
-    if {$start < 0} {
-        error "no $type group"
-    }
-    set pattern "$kind "
-    append pattern {\("vio_3_3_1"\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^)]*)\);}
-    if {![regexp $pattern [string range $text $start end] -> index1 index2 values]} {
-        error "no $kind table in the $type group"
-    }
-    set rows [regexp -all -inline {"[^"]*"} $values]
-    return [expr {[lindex [split [string trim [lindex $rows $row] \"] ,] $column] * 1000}]
+    set path [file join $::root build lib tt icdot_dfxtp_1.lib]
+    set pins [icdot::liberty::pins [icdot::read_file $path]]
+    set table [icdot::liberty::constraint_table flop_char $path $pins D $type $kind]
+    return [expr {[lindex [dict get $table rows] $row $column] * 1000}]
 }
 
 # A sweep deck on the extracted netlist at tt with the given parameters,

@@ -252,6 +252,99 @@ proc icdot::liberty::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
+# The pin groups of a cell text that this writer made, as a dict of pin
+# name -> group text.
+proc icdot::liberty::pins {text} {
+    set pins {}
+    set starts [regexp -all -indices -inline {\n        pin \("(\w+)"\) \{} $text]
+    foreach {whole name} $starts {
+        set from [lindex $whole 0]
+        set next [string first "\n        pin (" $text [expr {$from + 1}]]
+        dict set pins [string range $text {*}$name] [string range $text $from [expr {$next < 0 ? "end" : $next}]]
+    }
+    return $pins
+}
+
+# The timing groups of a pin group, each from its opening line to its
+# closing brace.
+proc icdot::liberty::timing_groups {command block} {
+    set groups {}
+    set at 0
+    while {[set at [string first "\n            timing () \{" $block $at]] >= 0} {
+        set end [string first "\n            \}" $block [expr {$at + 1}]]
+        if {$end < 0} {
+            icdot::fail $command "a timing group does not close"
+        }
+        lappend groups [string range $block $at $end]
+        set at $end
+    }
+    return $groups
+}
+
+# One table of a constraint group of a pin, from the pin groups of a
+# cell in source, as a dict of index_1, index_2 (empty for a table of one
+# index) and rows of numbers. A missing group or table, a figure that is
+# not a number and rows of the wrong shape are errors of command.
+proc icdot::liberty::constraint_table {command source pins pin type kind} {
+    set what "the $kind table of the $type group on pin $pin in $source"
+    set group ""
+    if {[dict exists $pins $pin]} {
+        foreach candidate [timing_groups $command [dict get $pins $pin]] {
+            if {[string first "timing_type : \"$type\";" $candidate] >= 0} {
+                set group $candidate
+                break
+            }
+        }
+    }
+    if {$group eq ""} {
+        icdot::fail $command "$source has no $type group on pin $pin"
+    }
+    set start [string first "$kind (" $group]
+    if {$start < 0} {
+        icdot::fail $command "the $type group on pin $pin in $source has no $kind table"
+    }
+    set end [string first "\}" $group $start]
+    set table [string range $group $start $end]
+    set pattern {^\w+ \("\w+"\) \{\s*index_1 \("([^"]*)"\);\s*(?:index_2 \("([^"]*)"\);\s*)?values \(((?:"[^"]*"|[\s,\\])*)\);\s*\}$}
+    if {![regexp $pattern $table -> index1 index2 values]} {
+        icdot::fail $command "$what does not parse"
+    }
+    set numbers {}
+    foreach {name list} [list index_1 \"$index1\" index_2 [expr {$index2 eq "" ? "" : "\"$index2\""}] values $values] {
+        set rows {}
+        foreach {match row} [regexp -all -inline {"([^"]*)"} $list] {
+            set figures {}
+            foreach figure [split $row ,] {
+                set figure [string trim $figure]
+                if {![is_number $figure]} {
+                    icdot::fail $command "$what holds '$figure' in $name, which is not a number"
+                }
+                lappend figures $figure
+            }
+            lappend rows $figures
+        }
+        dict set numbers $name $rows
+    }
+    set index1 [lindex [dict get $numbers index_1] 0]
+    set rows [dict get $numbers values]
+    if {$index2 eq ""} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $index1]} {
+            icdot::fail $command "$what does not hold one row of [llength $index1] values"
+        }
+        return [dict create index_1 $index1 index_2 {} rows $rows]
+    }
+    set index2 [lindex [dict get $numbers index_2] 0]
+    if {[llength $rows] != [llength $index1]} {
+        icdot::fail $command "$what has [llength $rows] rows for [llength $index1] index_1 values"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $index2]} {
+            icdot::fail $command "$what has a row of [llength $row] values for [llength $index2] index_2 values"
+        }
+    }
+    return [dict create index_1 $index1 index_2 $index2 rows $rows]
+}
+
 # The cell group of a one-cell Liberty file that icdot::char wrote, for
 # the merge. The file must parse statement by statement into one library
 # group with balanced braces, whose last member is the one cell group of

@@ -52,96 +52,17 @@ proc icdot::verilog::interpolate {index values what} {
     return [expr {[lindex $values $at-1] + $share * ([lindex $values $at] - [lindex $values $at-1])}]
 }
 
-# The pin groups of a cell text that this package's writer made, as a
-# dict of pin name -> group text.
-proc icdot::verilog::pins {text} {
-    set pins {}
-    set starts [regexp -all -indices -inline {\n        pin \("(\w+)"\) \{} $text]
-    foreach {whole name} $starts {
-        set from [lindex $whole 0]
-        set next [string first "\n        pin (" $text [expr {$from + 1}]]
-        dict set pins [string range $text {*}$name] [string range $text $from [expr {$next < 0 ? "end" : $next}]]
-    }
-    return $pins
-}
-
-# The timing groups of a pin group, each from its opening line to its
-# closing brace.
-proc icdot::verilog::timing_groups {block} {
-    set groups {}
-    set at 0
-    while {[set at [string first "\n            timing () \{" $block $at]] >= 0} {
-        set end [string first "\n            \}" $block [expr {$at + 1}]]
-        if {$end < 0} {
-            icdot::fail icdot::verilog "a timing group does not close"
-        }
-        lappend groups [string range $block $at $end]
-        set at $end
-    }
-    return $groups
-}
-
 # A constraint value at the slew above. A table with two indexes is
 # interpolated on index_2 in each row and then on index_1.
 proc icdot::verilog::constraint {lib pins pin type kind} {
     set what "the $kind table of the $type group on pin $pin in $lib"
-    set group ""
-    if {[dict exists $pins $pin]} {
-        foreach candidate [timing_groups [dict get $pins $pin]] {
-            if {[string first "timing_type : \"$type\";" $candidate] >= 0} {
-                set group $candidate
-                break
-            }
-        }
-    }
-    if {$group eq ""} {
-        icdot::fail icdot::verilog "$lib has no $type group on pin $pin"
-    }
-    set start [string first "$kind (" $group]
-    if {$start < 0} {
-        icdot::fail icdot::verilog "the $type group on pin $pin in $lib has no $kind table"
-    }
-    set end [string first "\}" $group $start]
-    set table [string range $group $start $end]
-    set pattern {^\w+ \("\w+"\) \{\s*index_1 \("([^"]*)"\);\s*(?:index_2 \("([^"]*)"\);\s*)?values \(((?:"[^"]*"|[\s,\\])*)\);\s*\}$}
-    if {![regexp $pattern $table -> index1 index2 values]} {
-        icdot::fail icdot::verilog "$what does not parse"
-    }
-    set numbers {}
-    foreach {name list} [list index_1 \"$index1\" index_2 [expr {$index2 eq "" ? "" : "\"$index2\""}] values $values] {
-        set rows {}
-        foreach {match row} [regexp -all -inline {"([^"]*)"} $list] {
-            set figures {}
-            foreach figure [split $row ,] {
-                set figure [string trim $figure]
-                if {![icdot::liberty::is_number $figure]} {
-                    icdot::fail icdot::verilog "$what holds '$figure' in $name, which is not a number"
-                }
-                lappend figures $figure
-            }
-            lappend rows $figures
-        }
-        dict set numbers $name $rows
-    }
-    set index1 [lindex [dict get $numbers index_1] 0]
-    set rows [dict get $numbers values]
-    if {$index2 eq ""} {
-        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $index1]} {
-            icdot::fail icdot::verilog "$what does not hold one row of [llength $index1] values"
-        }
+    set table [icdot::liberty::constraint_table icdot::verilog $lib $pins $pin $type $kind]
+    set index1 [dict get $table index_1]
+    set rows [dict get $table rows]
+    if {[dict get $table index_2] eq ""} {
         return [interpolate $index1 [lindex $rows 0] $what]
     }
-    set index2 [lindex [dict get $numbers index_2] 0]
-    if {[llength $rows] != [llength $index1]} {
-        icdot::fail icdot::verilog "$what has [llength $rows] rows for [llength $index1] index_1 values"
-    }
-    set column {}
-    foreach row $rows {
-        if {[llength $row] != [llength $index2]} {
-            icdot::fail icdot::verilog "$what has a row of [llength $row] values for [llength $index2] index_2 values"
-        }
-        lappend column [interpolate $index2 $row $what]
-    }
+    set column [lmap row $rows {interpolate [dict get $table index_2] $row $what}]
     return [interpolate $index1 $column $what]
 }
 
@@ -159,7 +80,7 @@ proc icdot::verilog::limit {value} {
 # edge, a domino cell a $setup per input for its falling edge, and both a
 # $width per level of CLK.
 proc icdot::verilog::checks {lib text} {
-    set pins [pins $text]
+    set pins [icdot::liberty::pins $text]
     set clock CLK
     if {![dict exists $pins $clock]} {
         icdot::fail icdot::verilog "$lib has no pin $clock for the timing checks"
