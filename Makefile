@@ -63,7 +63,7 @@ margin:
 	@for cell in $(MARGIN_CELLS); do for corner in $(CORNERS); do $(ICDOT) margin $$cell -corner $$corner || exit 1; done; done
 
 test:
-	@$(TCLSH) tests/all.tcl
+	@ICDOT_TEST_JOBS=$(JOBS) $(TCLSH) tests/all.tcl
 
 signoff:
 	signoff run signoff/icdot.toml
@@ -86,6 +86,7 @@ views:
 	cp build/lib/icdot__*.lib lib/
 	cp build/verilog/*.v verilog/
 	$(TCLSH) scripts/constraints_report.tcl reports/setup_hold.md $(foreach corner,$(CORNERS),lib/icdot__$(LIBNAME_$(corner)).lib)
+	$(TCLSH) scripts/hd_compare.tcl doc/hd_comparison.rst $(foreach corner,$(CORNERS),lib/icdot__$(LIBNAME_$(corner)).lib)
 
 # Repaint the committed layouts from their scripts. CI never runs this.
 layouts:

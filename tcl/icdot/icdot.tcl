@@ -188,7 +188,7 @@ proc icdot::netlist_digest {path} {
     return [md5::md5 -hex [join $lines \n]]
 }
 
-foreach part {spice timing crossing liberty char domino verilog build verify margin} {
+foreach part {spice timing crossing liberty char domino verilog build verify margin compare} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
