@@ -37,7 +37,7 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 | `make margin` | runs `icdot::margin` on every cell that has benches of its own, at tt and ss |
 | `make ci` | everything CI runs: build, characterisation, the project's tests, `signoff run` whole, then the open items. Each stage prints its wall time against its budget and the CPU time it used. |
 | `make char` | Liberty per cell and corner with `make -j`, the merged `build/lib/icdot__*.lib`, and the Verilog views with specify delays |
-| `make test` | the project's own tests, ending with a line `N passed, N failed` |
+| `make test` | the project's own tests, as many files at a time as `make ci` runs characterisation jobs, ending with a line `N passed, N failed` |
 | `make netlists` | netlists every schematic in `cells/`, drawn or not |
 | `make studies` | the studies of icdot_dfxtp_1 (clock inverter crossing, timing on the schematic and the extracted netlist, master write) into `reports/dfxtp_schematic.md`. CI never runs them, and a test fails when the report no longer matches the netlists. |
 | `make views` | copies the built LEF, Liberty and Verilog views over `lef/`, `lib/` and `verilog/`, and writes `reports/setup_hold.md` from the Liberty. CI never runs it. |
