@@ -169,8 +169,8 @@ Area against hd
      - 5.005
      - 4
    * - icdot_dor4_1
-     - 13.763
-     - 11
+     - 10.010
+     - 8
      - sky130_fd_sc_hd__or4_1
      - 7.507
      - 6
@@ -187,7 +187,7 @@ Area against hd
      - 20.019
      - 16
 
-icdot_dor4_1 is 1.8 times the area of or4_1. It holds ten devices against or4_1's ten, but its pull-down row needs a separate foot bar and dynamic node bar, and its keeper has a 0.8 um channel.
+icdot_dor4_1 is 1.3 times the area of or4_1. It holds ten devices against or4_1's ten on one nfet strip and one pfet row, but its keeper has a 0.8 um channel, and its input contacts sit 0.48 um apart in the hd nitride band, because the keeper's poly leaves no room for a second row of contacts. Two met1 lines carry Z to the keeper's contact and the dynamic node to the pull-down drains.
 
 icdot_dfxtp_1 is 1.1 times the area of dfxbp_1, the hd flip-flop that also has an inverted output. Its pfet row holds 16 gates, because the input, forward and clock inverters each need two fingers.
 

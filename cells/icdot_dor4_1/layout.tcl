@@ -1,126 +1,129 @@
 # icdot_dor4_1 layout
 
-# Left to right: output inverter, keeper and precharge pfets over the
-# footer, then the four pull-down nfets. The pull-down diffusion tops out
-# at 0.885 um so that its implant stays inside the hd nsdm edge. In the pull-down row the foot
-# contacts sit at the bottom of the diffusion and the dynamic node
-# contacts at the top, so the foot (FOOT) and dynamic node (X) run as two
-# li1 bars that never cross.
+# One nfet strip runs Z | NZ | VGND | footer | FOOT | A | X | B | FOOT |
+# C | X | D | FOOT. Above it the pfet row holds the output inverter's two
+# fingers, then the precharge pfet on the footer's poly column and the
+# long keeper, both drawn 0.42 um wide at the top of the row.
+#
+# Every input contact sits in the hd nitride band, 0.48 um apart, since
+# a contact higher up would come too close to the keeper's poly. The
+# keeper's poly therefore runs right under its VPWR contact to a contact
+# past the pfet row, and a met1 line at the 2.21 um track brings Z there.
+# The dynamic node leaves the precharge drain in li1 over the top of the
+# inverter, takes the inverter's gate at the left edge and reaches the
+# pull-down drains through a met1 line at the foot of the cell.
 
 namespace eval icdot::template {
-    begin icdot_dor4_1 11
+    begin icdot_dor4_1 8
 
     # diffusions
-    rect ndiff 0.615 0.235 1.335 0.655
-    rect ndiff 2.185 0.235 4.745 0.885
-    rect pdiff 0.185 1.485 1.315 2.485
-    rect pdiff 1.315 2.065 2.905 2.485
+    rect ndiff 0.535 0.235 1.04 0.655
+    rect ndiff 1.04 0.235 3.525 0.885
+    rect pdiff 0.135 1.485 1.215 2.485
+    rect pdiff 1.215 2.065 2.77 2.485
 
-    # output inverter gates, joined below the pfet row
-    rect poly 0.9 0.105 1.05 2.615
-    rect poly 0.47 0.9 0.62 2.615
-    rect poly 0.47 0.9 1.27 1.17
-    gate scnmos 0.975 0.235 0.655
-    gate scpmoshvt 0.975 1.485 2.485
-    gate scpmoshvt 0.545 1.485 2.485
-
-    # keeper, long channel, with its contact pad below
-    rect poly 1.39 1.395 2.19 2.615
-    gate scpmoshvt 1.79 2.065 2.485 0.8
+    # output inverter: NZ and PZ1 on one column, PZ2 joined below the
+    # pfet row, and the gate contact at the left edge
+    rect poly 0.815 0.105 0.965 2.615
+    rect poly 0.395 1.175 0.545 2.615
+    rect poly 0.395 1.175 0.965 1.325
+    rect poly 0.125 0.995 0.395 1.325
+    gate scnmos 0.89 0.235 0.655
+    gate scpmoshvt 0.89 1.485 2.485
+    gate scpmoshvt 0.47 1.485 2.485
 
     # clock: footer and precharge on one column
-    rect poly 2.47 0.105 2.62 2.615
-    gate scnmos 2.545 0.235 0.885
-    gate scpmoshvt 2.545 2.065 2.485
+    rect poly 1.29 0.105 1.44 2.615
+    rect poly 1.175 0.995 1.445 1.325
+    gate scnmos 1.365 0.235 0.885
+    gate scpmoshvt 1.365 2.065 2.485
 
-    # inputs: pads alternate between two rows
-    set low {1.035 1.365}
-    set high {1.535 1.865}
-    foreach {x row} {2.99 high 3.45 low 3.91 high 4.37 low} {
-        lassign [set $row] y1 y2
-        rect poly [expr {$x - 0.075}] 0.105 [expr {$x + 0.075}] $y2
-        rect poly [expr {$x - 0.135}] $y1 [expr {$x + 0.135}] $y2
+    # keeper, its poly run out under the VPWR contact
+    rect poly 1.71 1.935 2.51 2.615
+    rect poly 2.36 1.785 3.495 1.935
+    rect poly 3.225 1.785 3.495 2.375
+    gate scpmoshvt 2.11 2.065 2.485 0.8
+
+    # inputs; the last pad sits right of its gate
+    foreach {x left right} {1.79 1.655 1.925 2.27 2.135 2.405 2.75 2.615 2.885 3.17 3.095 3.365} {
+        rect poly [expr {$x - 0.075}] 0.105 [expr {$x + 0.075}] 0.995
+        rect poly $left 0.995 $right 1.325
         gate scnmos $x 0.235 0.885
     }
-    rect poly 2.41 1.035 2.68 1.365
 
-    # diffusion contacts: pull-down row
-    foreach x {2.33 2.76 3.68 4.60} {
-        cut ndiffc $x 0.36
+    # diffusion contacts: nfet strip
+    foreach {x y} {0.68 0.36 1.1 0.36 1.575 0.36 2.03 0.7 2.51 0.36 2.96 0.7 3.38 0.36} {
+        cut ndiffc $x $y
     }
-    foreach x {3.22 4.14} {
-        cut ndiffc $x 0.76
-    }
-
-    # diffusion contacts: inverter nfet
-    cut ndiffc 0.76 0.36
-    cut ndiffc 1.19 0.36
 
     # diffusion contacts: pfet row
-    foreach x {0.33 0.76} {
-        foreach y {1.63 1.97 2.31} {
-            cut pdiffc $x $y
-        }
-    }
-    cut pdiffc 1.19 1.935
-    foreach x {1.19 2.33 2.76} {
-        cut pdiffc $x 2.275
+    foreach {x y} {0.26 2.34 0.68 1.61 1.1 2.36 1.575 2.19 2.645 2.34} {
+        cut pdiffc $x $y
     }
 
     # poly contacts
-    cut polycont 1.105 1.035
-    cut polycont 1.715 1.53
-    cut polycont 2.545 1.2
-    foreach {x row} {2.99 high 3.45 low 3.91 high 4.37 low} {
-        cut polycont $x [expr {$row eq "low" ? 1.2 : 1.7}]
+    foreach {x y} {0.26 1.16 1.31 1.16 1.79 1.16 2.27 1.16 2.75 1.16 3.23 1.16 3.36 2.21} {
+        cut polycont $x $y
     }
 
     # li1: ground
-    rect locali 1.105 0 1.275 0.525
-    rect locali 2.245 0 2.415 0.525
+    rect locali 1.015 0 1.185 0.525
 
     # li1: power
-    rect locali 0.245 1.465 0.415 2.72
-    rect locali 1.025 1.85 1.355 2.02
-    rect locali 1.105 1.85 1.275 2.72
-    rect locali 2.595 2.19 2.925 2.36
-    rect locali 2.675 2.19 2.845 2.72
+    rect locali 0.095 2.255 0.425 2.72
+    rect locali 0.935 2.275 1.265 2.72
+    rect locali 2.56 2.175 2.73 2.72
 
     # li1: foot
-    rect locali 2.595 0.275 4.765 0.445
+    rect locali 1.41 0.275 3.545 0.445
 
     # li1: dynamic node
-    rect locali 1.02 0.695 4.305 0.865
-    rect locali 3.055 0.675 4.305 0.865
-    rect locali 1.02 0.695 1.19 1.2
-    rect locali 2.075 0.695 2.245 2.44
-    rect locali 2.075 2.11 2.415 2.44
+    rect locali 1.865 0.615 3.125 0.785
+    rect locali 0.175 0.615 0.345 2.085
+    rect locali 0.175 1.915 1.66 2.085
+    rect locali 1.49 1.915 1.66 2.355
 
     # li1: output
-    rect locali 0.595 0.275 0.925 0.445
-    rect locali 0.675 0.275 0.845 2.395
-    rect locali 0.595 2.225 0.925 2.395
-    rect locali 0.605 1.445 1.88 1.615
+    rect locali 0.515 0.275 0.845 0.445
+    rect locali 0.595 0.275 0.775 1.695
+    rect locali 0.515 1.525 0.845 1.695
+    rect locali 3.275 2.045 3.505 2.375
 
     # li1: inputs
-    rect locali 2.445 1.035 2.63 1.615
-    foreach {x row} {2.99 high 3.45 low 3.91 high 4.37 low} {
-        if {$row eq "low"} {
-            rect locali [expr {$x - 0.085}] 1.035 [expr {$x + 0.085}] 1.615
-        } else {
-            rect locali [expr {$x - 0.085}] 1.445 [expr {$x + 0.085}] 1.955
-        }
-    }
+    rect locali 1.145 1.075 1.475 1.245
+    rect locali 1.065 1.075 1.235 1.615
+    rect locali 1.705 0.995 1.875 1.615
+    rect locali 1.525 1.445 2.155 1.615
+    rect locali 2.105 1.075 2.435 1.245
+    rect locali 2.325 1.075 2.495 1.955
+    rect locali 1.985 1.785 2.615 1.955
+    rect locali 2.665 0.995 2.835 1.615
+    rect locali 2.665 1.445 3.075 1.615
+    rect locali 2.905 1.445 3.075 1.955
+    rect locali 3.065 1.075 3.395 1.245
+    rect locali 3.365 1.075 3.535 1.615
 
-    # nitride poly cut band
-    npc 0 0.85 1.40 1.395
-    npc 1.40 0.975 5.06 1.885
+    # met1: Z to the keeper, X to the pull-down drains
+    cut viali 0.69 1.53
+    cut viali 3.42 2.21
+    rect metal1 0.575 1.385 0.805 2.28
+    rect metal1 0.575 2.14 3.565 2.28
+    rect metal1 3.275 2.095 3.565 2.325
+    cut viali 0.26 0.7
+    cut viali 2.03 0.7
+    rect metal1 0.145 0.555 2.145 0.845
 
-    pin CLK 2.445 1.035 2.63 1.615 input
-    pin A 2.905 1.445 3.075 1.955 input
-    pin B 3.365 1.035 3.535 1.615 input
-    pin C 3.825 1.445 3.995 1.955 input
-    pin D 4.285 1.035 4.455 1.615 input
-    pin Z 0.605 1.445 1.88 1.615 output
+    # nitride poly cut: the hd band, reaching lower at the left edge
+    # where no gate is near, and the keeper's contact
+    npc 0 0.965 1.0 1.345
+    npc 1.0 0.975 3.68 1.345
+    npc 3.175 2.025 3.545 2.395
+
+    pin CLK 1.065 1.075 1.235 1.615 input
+    pin A 1.525 1.445 2.155 1.615 input
+    pin B 1.985 1.785 2.615 1.955 input
+    pin C 2.905 1.445 3.075 1.955 input
+    pin D 3.365 1.075 3.535 1.615 input
+    pin Z 0.595 0.445 0.775 1.525 output
     finish {CLK A B C D VGND VNB VPB VPWR Z}
 }
