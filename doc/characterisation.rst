@@ -246,26 +246,26 @@ The static bench enters each domino evaluation state from a precharge, with the 
      - tt
      - ss
    * - dor4_keeper.z_delay_ps at -40 C (max 300)
-     - 159.6
-     - 245.8
+     - 165.2
+     - 255.3
    * - dor4_keeper.z_delay_ps at 125 C (max 300)
-     - 163.1
-     - 236.3
+     - 168.9
+     - 245.2
    * - dor4_keeper.dyn_final_v at -40 C (max 0.15)
      - 1.5e-8
      - 1.2e-8
    * - dor4_keeper.dyn_final_v at 125 C (max 0.15)
-     - 7.0e-8
-     - 4.3e-8
+     - 6.9e-8
+     - 4.2e-8
    * - dor4_leak.droop_v at 125 C (max 0.1)
-     - 0.0443
-     - 0.0442
+     - 0.0474
+     - 0.0472
    * - dor4_leak.z_peak_v at 125 C (max 0.15)
-     - 0.0031
-     - 0.0039
+     - 0.0038
+     - 0.0047
    * - dor4_precharge.idd_ua (max 1)
-     - 0.085
-     - 0.253
+     - 0.088
+     - 0.330
    * - dor4_precharge.dyn_high_pct (min 95)
      - 99.98
      - 99.94
@@ -282,7 +282,7 @@ The static bench enters each domino evaluation state from a precharge, with the 
      - 5.4e-5
      - 5.6e-5
 
-The worst keeper delay is 245.8 ps at ss and -40 C, and at 125 C it is 236.3 ps, also at ss. The worst final dynamic node is at tt at both temperatures.
+The worst keeper delay is 255.3 ps at ss and -40 C, and at 125 C it is 245.2 ps, also at ss. The worst final dynamic node is at tt at both temperatures.
 
 ``tests/benches.test`` runs the keeper, leakage and precharge benches through ``signoff sim`` at tt and checks that every figure is a number. It also checks that a misspelt figure, a missing deck and a run cut short each fail. It compares the droop with ``benches/dor4_leak_check.spice``, which takes the held level of X from a DC operating point instead of the 100 us transient, and gave 44.331 mV against the bench's 44.325 mV at tt and 125 C. It also compares the precharge current with ``benches/dor4_precharge_check.spice``, which evaluates for 3 ns, drops CLK with a 0.02 ns ramp and takes the charge drawn over the same 1 ns. In the test's run it gave 0.082 uA against the bench's 0.085 uA at tt, and the test allows 20%.
 
@@ -306,8 +306,8 @@ Three planted faults show that the benches catch what they are there for. Each i
      - ss
    * - keeper_deleted, the keeper of icdot_dor4_1 removed
      - dor4_leak_droop at 125 C (max 0.1 V)
-     - 1.134 V
-     - 0.767 V
+     - 1.109 V
+     - 0.745 V
    * - footer_deleted, the footer of icdot_dor4_1 removed and the foot tied to VGND
      - dor4_precharge_current (max 1 uA)
      - 55.3 uA
