@@ -284,7 +284,7 @@ The static bench enters each domino evaluation state from a precharge, with the 
 
 The worst keeper delay is 255.3 ps at ss and -40 C, and at 125 C it is 245.2 ps, also at ss. The worst final dynamic node is at tt at both temperatures.
 
-``tests/benches.test`` runs the keeper, leakage and precharge benches through ``signoff sim`` at tt and checks that every figure is a number. It also checks that a misspelt figure, a missing deck and a run cut short each fail. It compares the droop with ``benches/dor4_leak_check.spice``, which takes the held level of X from a DC operating point instead of the 100 us transient, and gave 44.331 mV against the bench's 44.325 mV at tt and 125 C. It also compares the precharge current with ``benches/dor4_precharge_check.spice``, which evaluates for 3 ns, drops CLK with a 0.02 ns ramp and takes the charge drawn over the same 1 ns. In the test's run it gave 0.082 uA against the bench's 0.085 uA at tt, and the test allows 20%.
+``tests/benches.test`` runs the keeper, leakage and precharge benches through ``signoff sim`` at tt and checks that every figure is a number. It also checks that a misspelt figure, a missing deck and a run cut short each fail. It compares the droop with ``benches/dor4_leak_check.spice``, which takes the held level of X from a DC operating point instead of the 100 us transient, and gave 47.35 mV against the bench's 47.35 mV at tt and 125 C. It also compares the precharge current with ``benches/dor4_precharge_check.spice``, which evaluates for 3 ns, drops CLK with a 0.02 ns ramp and takes the charge drawn over the same 1 ns. In the test's run it gave 0.085 uA against the bench's 0.088 uA at tt, and the test allows 20%.
 
 The flip-flop's storage holds within 0.8 mV at tt and 1.4 mV at ss, both at the start of the high phase after capturing 1, the tail of the write at the clock edge. From 10 ns after each edge to the end of each phase, no node moves by more than 1 uV, because each latch is static in the phase in which it stores. The deck integrates with gear and a 1 ns maximum step between edges, and halving that step leaves the figure unchanged. Its judged windows are masks on the time vector, because ngspice substitutes ``$&`` values to six digits only, which is too few for times of hundreds of microseconds.
 
