@@ -95,17 +95,17 @@ module icdot_dor4_1 (
     assign Z = violated ? 1'bx : 1'bz;
 
     specify
-        (CLK => Z) = (0.146, 0.364);
-        (A => Z) = (0.140, 0.140);
-        (B => Z) = (0.140, 0.140);
-        (C => Z) = (0.140, 0.140);
-        (D => Z) = (0.140, 0.140);
-        $setup(negedge A, posedge CLK, -0.107, notifier);
-        $setup(negedge B, posedge CLK, -0.107, notifier);
-        $setup(negedge C, posedge CLK, -0.107, notifier);
-        $setup(negedge D, posedge CLK, -0.108, notifier);
-        $width(posedge CLK, 0.323, 0, notifier);
-        $width(negedge CLK, 0.615, 0, notifier);
+        (CLK => Z) = (0.152, 0.376);
+        (A => Z) = (0.146, 0.146);
+        (B => Z) = (0.146, 0.146);
+        (C => Z) = (0.146, 0.146);
+        (D => Z) = (0.146, 0.146);
+        $setup(negedge A, posedge CLK, -0.110, notifier);
+        $setup(negedge B, posedge CLK, -0.110, notifier);
+        $setup(negedge C, posedge CLK, -0.110, notifier);
+        $setup(negedge D, posedge CLK, -0.111, notifier);
+        $width(posedge CLK, 0.330, 0, notifier);
+        $width(negedge CLK, 0.634, 0, notifier);
     endspecify
 
 endmodule
