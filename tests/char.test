@@ -17,19 +17,28 @@ test evaluate-missing {a pin without a value is an error} -body {
     message {icdot::char::evaluate "(CLK&(A|B))" {CLK 1 A 0}}
 } -match glob -result {icdot: function (CLK&(A|B)) has a pin without a value*}
 
-test fewest-or4 {an OR4 evaluates true with any one input} -body {
-    icdot::char::fewest {A B C D} {apply {{high} {expr {[llength $high] > 0}}}}
+test minimal-or4 {an OR4 evaluates true with any one input} -body {
+    icdot::char::minimal {A B C D} {apply {{high} {expr {[llength $high] > 0}}}}
 } -result {D C B A}
 
-test fewest-ao21 {AND-OR evaluates true with B1 alone} -body {
-    icdot::char::fewest {A1 A2 B1} {apply {{high} {
+test minimal-ao21 {AND-OR evaluates true with B1 alone and with A1 and A2} -body {
+    icdot::char::minimal {A1 A2 B1} {apply {{high} {
         icdot::char::evaluate "(CLK&(A1&A2|B1))" [icdot::char::assignment {A1 A2 B1} $high {CLK 1}]
     }}}
-} -result {B1}
+} -result {B1 {A1 A2}}
 
-test fewest-none {a function never true gives no side state} -body {
-    icdot::char::fewest {A B} {apply {{high} {return 0}}}
+test minimal-none {a function never true gives no side state} -body {
+    icdot::char::minimal {A B} {apply {{high} {return 0}}}
 } -result {}
+
+test states-dor4 {each OR4 input is sensitised with the others low} -body {
+    dict get [icdot::char::domino_states [dict get $icdot::char::recipes icdot_dor4_1]] inputs
+} -result {A {{}} B {{}} C {{}} D {{}}}
+
+test states-dao21 {A1 needs A2, A2 needs A1, and B1 takes every state with the stack off} -body {
+    set states [icdot::char::domino_states [dict get $icdot::char::recipes icdot_dao21_1]]
+    list [dict get $states clock] [dict get $states inputs]
+} -result {{B1 {A1 A2} {A1 A2 B1}} {A1 A2 A2 A1 B1 {{} A2 A1}}}
 
 puts "char: picking the slowest side state"
 

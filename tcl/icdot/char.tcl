@@ -11,6 +11,10 @@ namespace eval icdot::char {
             kind domino clock CLK inputs {A B C D} output Z function "(CLK&(A|B|C|D))"
             loads {0.0005 0.00131775 0.00347293 0.00915291 0.0241225 0.0635748 0.167551}
         }
+        icdot_dao21_1 {
+            kind domino clock CLK inputs {A1 A2 B1} output Z function "(CLK&((A1&A2)|B1))"
+            loads {0.0005 0.00133063 0.00354116 0.00942397 0.0250797 0.0667436 0.177622}
+        }
         icdot_dfxtp_1 {
             kind flop clock CLK data D storage s
             outputs {
@@ -290,10 +294,11 @@ proc icdot::char::evaluate {function assignment} {
     return [expr $text]
 }
 
-# Sets of inputs, as lists of the high ones, with the fewest high
-# inputs among those for which test returns 1, in the order of inputs.
-proc icdot::char::fewest {inputs test} {
-    set best {}
+# Every set of inputs, as a list of the high ones, for which test
+# returns 1, in rising order of the set's binary code with the first
+# input as its highest bit.
+proc icdot::char::every {inputs test} {
+    set found {}
     set count [llength $inputs]
     for {set code 0} {$code < (1 << $count)} {incr code} {
         set high {}
@@ -302,16 +307,66 @@ proc icdot::char::fewest {inputs test} {
                 lappend high [lindex $inputs $bit]
             }
         }
-        if {![{*}$test $high]} {
-            continue
-        }
-        if {$best eq "" || [llength $high] < [llength [lindex $best 0]]} {
-            set best [list $high]
-        } elseif {[llength $high] == [llength [lindex $best 0]]} {
-            lappend best $high
+        if {[{*}$test $high]} {
+            lappend found $high
         }
     }
-    return $best
+    return $found
+}
+
+# Sets of inputs, as lists of the high ones, for which test returns 1
+# and returns 0 once any one of them is low, in the order of every.
+proc icdot::char::minimal {inputs test} {
+    set found {}
+    foreach high [every $inputs $test] {
+        set needed 1
+        foreach input $high {
+            if {[{*}$test [lsearch -all -inline -not -exact $high $input]]} {
+                set needed 0
+                break
+            }
+        }
+        if {$needed} {
+            lappend found $high
+        }
+    }
+    return $found
+}
+
+# Side states of a domino gate from its recipe, as a dict. Under
+# evaluates are the minimal sets of high inputs that make the function
+# true, one of which is slowest for the rise of Z as CLK rises. Under
+# clock are those and all inputs high, which is slowest for the fall
+# through precharge. Under inputs, each input's side states are every
+# set of the other inputs with which that input alone decides the
+# function.
+proc icdot::char::domino_states {recipe} {
+    set clock [dict get $recipe clock]
+    set inputs [dict get $recipe inputs]
+    set function [dict get $recipe function]
+    set evaluates [minimal $inputs [list apply {{function clock inputs high} {
+        icdot::char::evaluate $function [icdot::char::assignment $inputs $high [dict create $clock 1]]
+    }} $function $clock $inputs]]
+    if {[llength $evaluates] == 0} {
+        icdot::fail icdot "$function is never true"
+    }
+    set sensitising {}
+    foreach input $inputs {
+        set others [lsearch -all -inline -not -exact $inputs $input]
+        set sides [every $others [list apply {{function clock inputs input high} {
+            expr {[icdot::char::evaluate $function [icdot::char::assignment $inputs [concat $high [list $input]] [dict create $clock 1]]]
+                && ![icdot::char::evaluate $function [icdot::char::assignment $inputs $high [dict create $clock 1]]]}
+        }} $function $clock $inputs $input]]
+        if {[llength $sides] == 0} {
+            icdot::fail icdot "input $input of $function is never sensitised"
+        }
+        dict set sensitising $input $sides
+    }
+    set states $evaluates
+    if {$inputs ni $states} {
+        lappend states $inputs
+    }
+    return [dict create evaluates $evaluates clock $states inputs $sensitising]
 }
 
 proc icdot::char::assignment {inputs high extra} {
@@ -377,50 +432,39 @@ proc icdot::char::inverter {session vdd recipe} {
 
 # Footed domino gate. Every table point is one transient of cycles, each
 # a precharge half with CLK low and an evaluation half with CLK high:
-# first one cycle per side state in which the gate evaluates true as CLK
-# rises, then one cycle per input in which that input rises during
-# evaluation with its sensitising side state. Side state inputs rise
-# early in precharge and fall once CLK is fully low. The CLK side states
-# are those with the fewest inputs high, slowest for the rise, and all
-# inputs high, slowest for the fall through precharge. A table holds the
-# slowest side state at each point. The timing checks and the energy of
-# CLK alone follow (see icdot::char::domino_timing).
+# first one cycle per CLK side state, in which the gate evaluates true as
+# CLK rises, then one cycle per input and side state, in which that input
+# rises during evaluation. Side state inputs rise early in precharge and
+# fall once CLK is fully low. The side states come from
+# icdot::char::domino_states. A table holds the slowest side state at
+# each point. The timing checks and the energy of CLK alone follow (see
+# icdot::char::domino_timing).
 proc icdot::char::domino {session vdd recipe} {
     variable slews
     set clock [dict get $recipe clock]
     set inputs [dict get $recipe inputs]
     set output [dict get $recipe output]
-    set function [dict get $recipe function]
     set loads [dict get $recipe loads]
 
     # side states
-    set evaluates [fewest $inputs [list apply {{function clock inputs high} {
-        icdot::char::evaluate $function [icdot::char::assignment $inputs $high [dict create $clock 1]]
-    }} $function $clock $inputs]]
-    set sensitising {}
-    foreach input $inputs {
-        set others [lsearch -all -inline -not -exact $inputs $input]
-        set sides [fewest $others [list apply {{function clock inputs input high} {
-            expr {[icdot::char::evaluate $function [icdot::char::assignment $inputs [concat $high [list $input]] [dict create $clock 1]]]
-                && ![icdot::char::evaluate $function [icdot::char::assignment $inputs $high [dict create $clock 1]]]}
-        }} $function $clock $inputs $input]]
-        if {[llength $sides] == 0} {
-            icdot::fail icdot "input $input of $function is never sensitised"
-        }
-        dict set sensitising $input [lindex $sides 0]
-    }
-    # the fall through precharge is slowest with the most pull-downs on
-    if {$inputs ni $evaluates && [evaluate $function [assignment $inputs $inputs [dict create $clock 1]]]} {
-        lappend evaluates $inputs
-    }
+    set states [domino_states $recipe]
+    set evaluates [dict get $states clock]
+    set sensitising [dict get $states inputs]
     puts "  CLK side states: [join [lmap high $evaluates {join $high +}] {, }]"
+    foreach input $inputs {
+        puts "  $input side states: [join [lmap high [dict get $sensitising $input] {expr {$high eq "" ? "none high" : [join $high +]}}] {, }]"
+    }
 
     # Leakage in every state. Precharge states come from the DC operating
     # point, since a transient would still see the foot charging through a
     # subthreshold pull-down hundreds of ns later. An evaluation state with
     # the function false has a second DC solution with X low, so it is
     # reached legally instead: precharge with the inputs set, then CLK
-    # rises, and the current is read once the foot is grounded.
+    # rises, and the power is read in two late windows that must agree.
+    # The node between two stacked nfets charges from X through the upper
+    # one in its subthreshold region for microseconds, so the windows lie
+    # tens of microseconds into the state.
+    variable domino_settling
     set leakage {}
     set names [concat [list $clock] $inputs]
     for {set code 0} {$code < (1 << [llength $names])} {incr code} {
@@ -439,8 +483,16 @@ proc icdot::char::domino {session vdd recipe} {
             foreach input $inputs {
                 drive $session $input [pwl $vdd 1e-11 0 [list 0.5e-9 [dict get $drives $input]]]
             }
-            icdot::spice::send $session "tran 10p 10e-9"
-            set power [power $session $names 9e-9 10e-9]
+            set end [dict get $domino_settling end]
+            icdot::spice::send $session [format "tran 1n %g 0 %g" $end [dict get $domino_settling step]]
+            set expected [evaluate [dict get $recipe function] $drives]
+            settled $session $vdd $output [expr {$end - 1e-12}] $expected
+            set figures {}
+            foreach window {early late} {
+                lassign [dict get $domino_settling $window] from to
+                lappend figures [expr {[power $session $names $from $to] * 1e9}]
+            }
+            set power [expr {[steady [join $when &] {*}$figures $domino_settling] * 1e-9}]
         }
         dict set leakage [join $when &] [expr {$power * 1e9}]
     }
@@ -489,6 +541,14 @@ proc icdot::char::domino {session vdd recipe} {
     return [dict merge [dict create inputs $capacitances leakage $leakage arcs $arcs] $timing]
 }
 
+# Windows of a domino evaluation state's leakage, in s, and how far
+# apart their figures may be
+namespace eval icdot::char {
+    variable domino_settling {
+        end 100e-6 step 1e-6 early {40e-6 50e-6} late {90e-6 100e-6} tolerance 0.01
+    }
+}
+
 proc icdot::char::rows {values count} {
     set rows {}
     for {set start 0} {$start < [llength $values]} {incr start $count} {
@@ -499,8 +559,9 @@ proc icdot::char::rows {values count} {
 
 # One table point of a domino gate. Returns, for CLK, the slowest rise
 # delay, its slew and energy, and the slowest fall delay, its slew and
-# energy over the side states, and for each input its rise delay, slew
-# and energy, delays and slews in ns and energies in pJ.
+# energy over the side states, and for each input its slowest rise delay
+# over its side states with that delay's slew and energy, delays and
+# slews in ns and energies in pJ.
 proc icdot::char::domino_point {session vdd clock inputs output evaluates sensitising ramp load} {
     set settle [expr {2e-9 + $load * 60e-9}]
     set half [expr {2 * $ramp + $settle + 1e-9}]
@@ -512,7 +573,9 @@ proc icdot::char::domino_point {session vdd clock inputs output evaluates sensit
         lappend cycles [list clock $high {}]
     }
     foreach input $inputs {
-        lappend cycles [list input [dict get $sensitising $input] $input]
+        foreach sides [dict get $sensitising $input] {
+            lappend cycles [list input $sides $input]
+        }
     }
     set clock_edges {}
     set input_edges {}
@@ -560,6 +623,7 @@ proc icdot::char::domino_point {session vdd clock inputs output evaluates sensit
     set charged [expr {$load * 1e-12 * $vdd * $vdd}]
     set clock_rise {}
     set clock_fall {}
+    set rises {}
     set result {}
     foreach entry $times {
         lassign $entry kind late start rise late_time fall
@@ -579,8 +643,11 @@ proc icdot::char::domino_point {session vdd clock inputs output evaluates sensit
             set before [current $session [expr {$late_time - 0.15e-9}] [expr {$late_time - 0.02e-9}]]
             lassign [edge $session $vdd $late $output rise rise $late_time] delay slew
             set energy [expr {[energy $session $vdd $late_time $fall $before] - $charged}]
-            dict set result $late [list [expr {$delay * 1e9}] [expr {$slew * 1e9}] [expr {$energy * 1e12}]]
+            dict lappend rises $late [list [expr {$delay * 1e9}] [expr {$slew * 1e9}] [expr {$energy * 1e12}]]
         }
+    }
+    dict for {input entries} $rises {
+        dict set result $input [slowest $entries]
     }
     dict set result clock [concat [slowest $clock_rise] [slowest $clock_fall]]
     return $result
@@ -985,8 +1052,10 @@ proc icdot::char::state_leakage {session vdd clock data output stored level valu
 
 # The later of a state's two window figures in nW, once both are positive
 # finite numbers that agree within the tolerance of the later one.
-proc icdot::char::steady {when early late} {
-    variable settling
+proc icdot::char::steady {when early late {settling ""}} {
+    if {$settling eq ""} {
+        set settling $::icdot::char::settling
+    }
     foreach figure [list $early $late] {
         if {![string is double -strict $figure] || !($figure > 0 && $figure < Inf)} {
             icdot::fail icdot "leakage state $when: a window gave '$figure' nW"

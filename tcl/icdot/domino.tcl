@@ -16,27 +16,39 @@ proc icdot::char::domino_timing {session vdd recipe} {
     set inputs [dict get $recipe inputs]
     set output [dict get $recipe output]
     set slews [dict get $domino_timing slews]
+    set states [domino_states $recipe]
     icdot::spice::send $session "alter cload capacitance = [dict get $domino_timing load]p"
 
-    # setup of each input's fall
+    # Setup of each input's fall
+    # An input with several side states gets the largest setup of each
+    # table point over them, the strictest.
     set constraints {}
     foreach input $inputs {
         set before [icdot::spice::transients $session]
-        set rows [domino_setup_table $session $vdd $clock $inputs $output $input $slews]
+        set rows {}
+        foreach sides [dict get $states inputs $input] {
+            set found [domino_setup_table $session $vdd $clock $inputs $output $input $slews $sides]
+            set rows [expr {$rows eq "" ? $found : [lmap row $rows other $found {lmap a $row b $other {expr {max($a, $b)}}}]}]
+        }
         lappend constraints [dict create pin $input related $clock type non_seq_setup_rising \
             index_1 $slews index_2 $slews tables [dict create fall_constraint $rows]]
         puts "  setup of $input falling to $clock rising: [expr {[icdot::spice::transients $session] - $before}] transients"
     }
 
-    # pulse widths
+    # Pulse widths
+    # The high pulse takes the slowest of the minimal states that make
+    # the function true, in the order of their first input.
     set before [icdot::spice::transients $session]
+    set evaluates [lsort -command [list apply {{inputs a b} {
+        expr {[lsearch -exact $inputs [lindex $a 0]] - [lsearch -exact $inputs [lindex $b 0]]}
+    }} $inputs] [dict get $states evaluates]]
     set high {}
     set low {}
     set previous {}
     foreach slew $slews {
         set ramp [ramp [expr {$slew * 1e-9}]]
-        set input [slowest_input [domino_rise_delays $session $vdd $clock $inputs $output $ramp]]
-        set found [domino_width $session $vdd $clock $inputs $output high $input $ramp [width_seed $previous high $ramp]]
+        set state [split [slowest_input [domino_rise_delays $session $vdd $clock $inputs $output $ramp $evaluates]] +]
+        set found [domino_width $session $vdd $clock $inputs $output high $state $ramp [width_seed $previous high $ramp]]
         lappend high [expr {$found * 1e-3}]
         set found_low [domino_width $session $vdd $clock $inputs $output low $inputs $ramp [width_seed $previous low $ramp]]
         lappend low [expr {$found_low * 1e-3}]
@@ -62,9 +74,10 @@ proc icdot::char::domino_timing {session vdd recipe} {
 }
 
 # Setup table of one input's fall, rows over CLK slew and columns over
-# the input's slew, in ns. The first point searches from the clock edge,
-# and each later one from the prediction of icdot::char::seed.
-proc icdot::char::domino_setup_table {session vdd clock inputs output input slews} {
+# the input's slew, in ns, with the inputs in sides high throughout. The
+# first point searches from the clock edge, and each later one from the
+# prediction of icdot::char::seed.
+proc icdot::char::domino_setup_table {session vdd clock inputs output input slews {sides {}}} {
     set shifts {}
     set rows {}
     for {set i 0} {$i < [llength $slews]} {incr i} {
@@ -77,9 +90,12 @@ proc icdot::char::domino_setup_table {session vdd clock inputs output input slew
             }
             lassign $seed start step
             set label "setup of $input falling at $clock [lindex $slews $i] ns, $input [lindex $slews $j] ns"
-            set verdict [list apply {{session vdd clock inputs output input times label shift} {
-                icdot::char::domino_setup_point $session $vdd $clock $inputs $output $input $times [expr {$shift * 1e-12}] $label
-            }} $session $vdd $clock $inputs $output $input $times $label]
+            if {$sides ne ""} {
+                append label ", [join $sides +] high"
+            }
+            set verdict [list apply {{session vdd clock inputs output input times label sides shift} {
+                icdot::char::domino_setup_point $session $vdd $clock $inputs $output $input $times [expr {$shift * 1e-12}] $label $sides
+            }} $session $vdd $clock $inputs $output $input $times $label $sides]
             set found [icdot::timing::search $verdict early $start $step $label]
             dict set shifts $i,$j [dict get $found boundary]
             lappend row [expr {-[dict get $found boundary] * 1e-3}]
@@ -90,12 +106,13 @@ proc icdot::char::domino_setup_table {session vdd clock inputs output input slew
 }
 
 # Edge times of a setup transient, in s. CLK first evaluates for 1 ns
-# with every input low, which grounds the foot as in use. The input rises
-# as CLK reaches ground and stays high through the precharge, and CLK
-# rises again through half swing at edge. The transient ends at end with
-# CLK still high. The precharge leaves room for a slow input edge well
-# before the clock, and the input must be fully low 1 ns before the end,
-# so that a partial discharge has time to show on Z.
+# with every input low but those of the side state, which grounds the
+# foot as in use. The input rises as CLK reaches ground and stays high
+# through the precharge, and CLK rises again through half swing at edge.
+# The transient ends at end with CLK still high. The precharge leaves
+# room for a slow input edge well before the clock, and the input must be
+# fully low 1 ns before the end, so that a partial discharge has time to
+# show on Z.
 proc icdot::char::domino_setup_schedule {clock_slew data_slew} {
     set clock_ramp [ramp $clock_slew]
     set data_ramp [ramp $data_slew]
@@ -107,11 +124,11 @@ proc icdot::char::domino_setup_schedule {clock_slew data_slew} {
 }
 
 # One setup point: the input falls through half swing shift s after
-# CLK's rising half swing, the other inputs low. Returns 1 when Z stays
-# within the glitch bound of ground from the start of CLK's ramp to the
-# end of the evaluation. An input edge outside the bench stops the run
-# with an error that begins with label.
-proc icdot::char::domino_setup_point {session vdd clock inputs output input times shift {label setup}} {
+# CLK's rising half swing, the inputs in sides high throughout and the
+# others low. Returns 1 when Z stays within the glitch bound of ground
+# from the start of CLK's ramp to the end of the evaluation. An input edge
+# outside the bench stops the run with an error that begins with label.
+proc icdot::char::domino_setup_point {session vdd clock inputs output input times shift {label setup} {sides {}}} {
     set clock_ramp [dict get $times clock_ramp]
     set data_ramp [dict get $times data_ramp]
     set precharge [dict get $times precharge]
@@ -123,7 +140,11 @@ proc icdot::char::domino_setup_point {session vdd clock inputs output input time
     }
     drive $session $clock [pwl $vdd $clock_ramp 0 [list 0.1e-9 1 [expr {0.1e-9 + $clock_ramp + 1e-9}] 0 [expr {$edge - $clock_ramp / 2}] 1]]
     foreach other $inputs {
-        drive $session $other [expr {$other eq $input ? [pwl $vdd $data_ramp 0 [list $precharge 1 $fall 0]] : [list 0 0]}]
+        if {$other eq $input} {
+            drive $session $other [pwl $vdd $data_ramp 0 [list $precharge 1 $fall 0]]
+        } else {
+            drive $session $other [list 0 [expr {$other in $sides ? $vdd : 0}]]
+        }
     }
     icdot::spice::tran $session [expr {min($clock_ramp, $data_ramp)}] $end
     set peak [measure $session zpeak "max v([string tolower $output]) from=[expr {$edge - $clock_ramp / 2}] to=$end"]
@@ -145,23 +166,32 @@ proc icdot::char::number {name value} {
 }
 
 # Time from CLK's rising half swing to Z's rise through the risen share of
-# VDD, for each input high alone, in one transient of a cycle per input.
-# A delay that is not measured stops the run, as this transient is the
-# reference that picks the slowest input.
-proc icdot::char::domino_rise_delays {session vdd clock inputs output ramp} {
+# VDD, for each state of high inputs (by default each input alone), in
+# one transient of a cycle per state. The delays are keyed by the state's
+# inputs joined with +. A delay that is not measured stops the run, as
+# this transient is the reference that picks the slowest state.
+proc icdot::char::domino_rise_delays {session vdd clock inputs output ramp {states {}}} {
     variable domino_timing
+    if {[llength $states] == 0} {
+        set states $inputs
+    }
     set input_ramp [ramp 0.122474e-9]
     set phase [expr {$ramp + 2e-9}]
     set clock_edges {}
     set input_edges {}
+    foreach input $inputs {
+        dict set input_edges $input {}
+    }
     set starts {}
     set start 0.2e-9
-    foreach input $inputs {
-        dict lappend input_edges $input [expr {$start + $ramp + 0.5e-9}] 1
+    foreach state $states {
         set rise [expr {$start + $phase}]
+        foreach input $state {
+            dict lappend input_edges $input [expr {$start + $ramp + 0.5e-9}] 1
+            dict lappend input_edges $input [expr {$rise + $phase + $ramp + 0.1e-9}] 0
+        }
         lappend clock_edges $rise 1 [expr {$rise + $phase}] 0
-        dict lappend input_edges $input [expr {$rise + $phase + $ramp + 0.1e-9}] 0
-        lappend starts $input $rise
+        lappend starts [join $state +] $rise
         set start [expr {$rise + $phase}]
     }
     set end [expr {$start + $ramp + 1e-9}]
@@ -174,8 +204,8 @@ proc icdot::char::domino_rise_delays {session vdd clock inputs output ramp} {
     set risen [expr {[dict get $domino_timing risen] * $vdd}]
     set out [string tolower $output]
     set delays {}
-    foreach {input rise} $starts {
-        dict set delays $input [measure $session zrise \
+    foreach {state rise} $starts {
+        dict set delays $state [measure $session zrise \
             "trig v([string tolower $clock]) val=$half rise=1 td=$rise targ v($out) val=$risen rise=1 td=$rise"]
     }
     return $delays
