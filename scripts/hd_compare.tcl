@@ -21,6 +21,7 @@ set libraries [dict create \
 set cells {
     icdot_clkinv_2 {sky130_fd_sc_hd__clkinv_2 {A A}}
     icdot_dor4_1 {sky130_fd_sc_hd__or4_1 {A A B B C C D D CLK {}}}
+    icdot_dao21_1 {sky130_fd_sc_hd__a21o_1 {A1 A1 A2 A2 B1 B1 CLK {}}}
     icdot_dfxtp_1 {sky130_fd_sc_hd__dfxbp_1 {CLK CLK D D} sky130_fd_sc_hd__dfxtp_1 {CLK CLK D D}}
 }
 
@@ -32,6 +33,10 @@ set arcs {
     {icdot_dor4_1 C Z sky130_fd_sc_hd__or4_1 C X}
     {icdot_dor4_1 D Z sky130_fd_sc_hd__or4_1 D X}
     {icdot_dor4_1 CLK Z {} {} {}}
+    {icdot_dao21_1 A1 Z sky130_fd_sc_hd__a21o_1 A1 X}
+    {icdot_dao21_1 A2 Z sky130_fd_sc_hd__a21o_1 A2 X}
+    {icdot_dao21_1 B1 Z sky130_fd_sc_hd__a21o_1 B1 X}
+    {icdot_dao21_1 CLK Z {} {} {}}
     {icdot_dfxtp_1 CLK Q sky130_fd_sc_hd__dfxbp_1 CLK Q}
     {icdot_dfxtp_1 CLK QN sky130_fd_sc_hd__dfxbp_1 CLK Q_N}
     {icdot_dfxtp_1 CLK Q sky130_fd_sc_hd__dfxtp_1 CLK Q}

@@ -39,7 +39,7 @@ proc lines {text} {
 proc one_cell {name cell} {
     set dir [scratch $name $cell]
     edit [file join $dir signoff icdot.toml] \
-        {cells = ["icdot_clkinv_2", "icdot_dor4_1", "icdot_dfxtp_1"]} "cells = \[\"$cell\"\]"
+        {cells = ["icdot_clkinv_2", "icdot_dor4_1", "icdot_dao21_1", "icdot_dfxtp_1"]} "cells = \[\"$cell\"\]"
     return $dir
 }
 

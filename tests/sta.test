@@ -6,27 +6,30 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set liberty [file join $::root lib]
 set corners {tt tt_025C_1v80 ss ss_100C_1v60}
 
-# Runs sta on tests/cases/sta/chain.v with one SDC case and one corner,
-# and returns its output split into the sections that the script marks.
-# A failed run, a warning, an error or a missing section is an error.
-proc sta_run {case corner} {
+# Runs sta on a chain of tests/cases/sta (chain.v by default) with one
+# SDC case and one corner, the non-sequential setup report taken at the
+# given input of the domino gate, and returns its output split into the
+# sections that the script marks. A failed run, a warning, an error or a
+# missing section is an error.
+proc sta_run {case corner {design chain} {pin A}} {
     set dir [file join $::root build test sta]
     file mkdir $dir
     set lib [file join $::liberty icdot__[dict get $::corners $corner].lib]
-    set script [file join $dir $case.$corner.tcl]
+    set name [expr {$design eq "chain" ? $case : "$design.$case"}]
+    set script [file join $dir $name.$corner.tcl]
     set sections {non_seq_setup violators}
     set lines [list \
         "read_liberty $lib" \
-        "read_verilog [file join $::cases sta chain.v]" \
+        "read_verilog [file join $::cases sta $design.v]" \
         "link_design chain" \
         "read_sdc [file join $::cases sta $case.sdc]" \
         "puts \"REPORT non_seq_setup\"" \
-        "report_checks -path_delay max -fall_to \[get_pins gate/A\] -format full_clock_expanded -digits 3" \
+        "report_checks -path_delay max -fall_to \[get_pins gate/$pin\] -format full_clock_expanded -digits 3" \
         "puts \"REPORT violators\"" \
         "report_check_types -violators -format end -digits 3" \
         "puts \"END\""]
     icdot::write_file $script [join $lines \n]\n
-    set log [file join $dir $case.$corner.log]
+    set log [file join $dir $name.$corner.log]
     set status [catch {exec sta -no_splash -exit $script 2>@1} output]
     icdot::write_file $log $output
     if {$status} {
@@ -57,13 +60,13 @@ proc sta_run {case corner} {
     return $found
 }
 
-# The non-sequential setup check of input A, as a dict of arrival,
-# setup, slack and verdict.
-proc non_seq_setup {lines} {
+# The non-sequential setup check of an input of the domino gate (A by
+# default), as a dict of arrival, setup, slack and verdict.
+proc non_seq_setup {lines {pin A}} {
     set number {(-?[0-9]+\.[0-9]+)}
     set check {}
     foreach line $lines {
-        if {[regexp "^\\s*$number\\s+$number v gate/A \\(icdot_dor4_1\\)$" $line -> delay time]} {
+        if {[regexp "^\\s*$number\\s+$number v gate/$pin \\(icdot_\\w+\\)$" $line -> delay time]} {
             dict set check arrival $time
         } elseif {[regexp "^\\s*$number\\s+$number\\s+library non-sequential setup time$" $line -> setup time]} {
             dict set check setup $setup
@@ -74,7 +77,7 @@ proc non_seq_setup {lines} {
     }
     foreach name {arrival setup slack} {
         if {![dict exists $check $name]} {
-            error "no non-sequential setup check of a falling gate/A in the report"
+            error "no non-sequential setup check of a falling gate/$pin in the report"
         }
     }
     if {([dict get $check slack] < 0) != ([dict get $check verdict] eq "VIOLATED")} {
@@ -134,6 +137,14 @@ foreach corner {tt ss} {
         } -result [list [list capture/CLK $level] [list gate/CLK $level] [list launch/CLK $level]]
     }
 }
+
+puts "sta: late input A1 of icdot_dao21_1 at tt"
+test sta-dao21-late-tt "a falling A1 0.4 ns after CLK rises violates its non-sequential setup on icdot_dao21_1" -body {
+    set report [sta_run late tt chain_dao21 A1]
+    set check [non_seq_setup [dict get $report non_seq_setup] A1]
+    puts "dao21 late at tt: $check"
+    list [dict get $check verdict] [expr {[list gate/A1 {}] in [violations [dict get $report violators]]}]
+} -result {VIOLATED 1}
 
 puts "sta: runs that must not pass"
 

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set cells {icdot_clkinv_2 icdot_dor4_1 icdot_dfxtp_1}
+set cells {icdot_clkinv_2 icdot_dor4_1 icdot_dao21_1 icdot_dfxtp_1}
 set slew 0.122474
 
 # A scratch project whose tt Liberty files are the hand-made ones of
@@ -124,7 +124,7 @@ test cases-generated {the hand-made Liberty files are what their generator write
     file delete -force $dir
     exec [info nameofexecutable] [file join $::cases verilog liberty.tcl] $dir
     lmap cell $cells {expr {[icdot::read_file [file join $dir $cell.lib]] eq [icdot::read_file [file join $::cases verilog $cell.lib]]}}
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 puts "timing checks: views from the hand-made Liberty files"
 
@@ -146,6 +146,10 @@ test checks-dfxtp {the flip-flop has a setuphold per D edge and a width per CLK 
 test checks-dor4 {the domino gate has a setup per falling input and a width per CLK level} -body {
     lmap check [view_checks [view icdot_dor4_1]] {lrange $check 0 2}
 } -result {{setup negedge A} {setup negedge B} {setup negedge C} {setup negedge D} {width posedge CLK} {width negedge CLK}}
+
+test checks-dao21 {the AND-OR has a setup per falling input and a width per CLK level, each its tt Liberty value} -body {
+    list [lmap check [view_checks [view icdot_dao21_1]] {lrange $check 0 2}] [mismatches [view icdot_dao21_1] [lib icdot_dao21_1]]
+} -result {{{setup negedge A1} {setup negedge A2} {setup negedge B1} {width posedge CLK} {width negedge CLK}} {}}
 
 test checks-clkinv {the clock inverter, whose Liberty file has no constraint group, gets no check} -body {
     list [view_checks [view icdot_clkinv_2]] [regexp {notifier} [icdot::read_file [view icdot_clkinv_2]]]

@@ -1,7 +1,7 @@
-# Input A falls 0.4 ns after the domino clock rises
+# The domino input falls 0.4 ns after the domino clock rises
 
 # The launch clock rises 0.213 ns after the domino clock, so that with the
-# tt CLK to Q fall of 0.187 ns of lib/ the launch flop brings A down at
+# tt CLK to Q fall of 0.187 ns of lib/ the launch flop brings the input down at
 # 0.4 ns. At ss it falls later.
 create_clock -name clk -period 10 -waveform {0.213 5.213} [get_ports clk]
 create_clock -name dclk -period 10 -waveform {0 5} [get_ports dclk]
