@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-This page describes how the library's cells are measured and what the measurements gave. It covers the Liberty characterisation of icdot_clkinv_2, icdot_dor4_1 and icdot_dfxtp_1, and the design study of icdot_dfxtp_1, the transmission-gate flip-flop that launches and captures the domino gates, on its schematic and after extraction.
+This page describes how the library's cells are measured and what the measurements gave. It covers the Liberty characterisation of icdot_clkinv_2, icdot_dor4_1, icdot_dao21_1 and icdot_dfxtp_1, the sizing of icdot_dao21_1, and the design study of icdot_dfxtp_1, the transmission-gate flip-flop that launches and captures the domino gates, on its schematic and after extraction.
 
 Liberty characterisation
 ------------------------
@@ -14,7 +14,7 @@ Liberty characterisation
    * - Quantity
      - How it is measured
    * - Delay and output slew
-     - 7 input slews by 7 loads, the slew index of the hd library and the load index of the nearest hd cell (clkinv_2, or4_1, and for the flip-flop's Q and QN the Q and Q_N of dfxbp_1). Inputs are straight ramps whose 20% to 80% time is the slew. Delays run from 50% to 50%, output slews are 20% to 80% times.
+     - 7 input slews by 7 loads, the slew index of the hd library and the load index of the nearest hd cell (clkinv_2, or4_1, a21o_1, and for the flip-flop's Q and QN the Q and Q_N of dfxbp_1). Inputs are straight ramps whose 20% to 80% time is the slew. Delays run from 50% to 50%, output slews are 20% to 80% times.
    * - Internal energy
      - the charge drawn from VPWR and from the n-well supply VPB over each transition times VDD, less the leakage over that time, and less the CV\ :sup:`2` of each output load that the transition charges. VPB counts because it sits on VPWR in every row, and the drain junctions to the well charge from it. Where one clock event switches several outputs, as Q and QN, the rest is split evenly between them, so that a power tool that adds the outputs' energies counts the event once.
    * - Pin capacitance
@@ -31,11 +31,26 @@ Only the domino cells carry ``dont_use``, because a data signal on their CLK pin
 Domino cells
 ~~~~~~~~~~~~
 
-icdot_dor4_1 has three kinds of arc. CLK to Z rising is evaluation with the inputs already high. CLK to Z falling is precharge. Each input to Z rising is an input that rises during evaluation. A transient holds one cycle per side state: each single input high when CLK rises, all inputs high, and then each input rising during evaluation. A table holds the slowest side state at each point. Single inputs are slowest for CLK rising, and all inputs high is slowest for the precharge, because four pull-downs then fight the precharge pfet while the footer turns off. The side states come from the Liberty function, so the same recipe serves the other domino cells.
+icdot_dor4_1 and icdot_dao21_1 have three kinds of arc. CLK to Z rising is evaluation with the inputs already high. CLK to Z falling is precharge. Each input to Z rising is an input that rises during evaluation. The side states come from the Liberty function, so the same recipe serves every domino cell. The CLK side states are the minimal sets of high inputs that make the function true, from which no input can fall without making it false, and all inputs high. An input's side states are every set of the other inputs with which that input alone decides the function. A transient holds one cycle per CLK side state, high when CLK rises, and then one cycle per input and side state, with the input rising during evaluation. A table holds the slowest side state at each point. The minimal states are slowest for CLK rising, and all inputs high is slowest for the precharge, because every pull-down then fights the precharge pfet while the footer turns off.
 
-A precharge state's leakage comes from the DC operating point, because a transient still sees the foot charging through a subthreshold pull-down hundreds of nanoseconds later. An evaluation state with no input high has a second DC solution with X low, so that state is reached through a precharge and a rising CLK, and its leakage read from the transient.
+.. list-table:: Side states that the characterisation log prints
+   :header-rows: 1
 
-icdot_dor4_1 also has the setup of each input's falling edge to CLK rising, minimum pulse widths on CLK and the energy of CLK alone, measured in a session of their own with Z at 5 fF. You find them in Liberty as a non_seq_setup_rising group with a fall_constraint table on each input, over CLK slew and input slew, a min_pulse_width group on CLK, and an internal_power group on CLK.
+   * - Cell
+     - CLK side states
+     - Input side states
+   * - icdot_dor4_1
+     - D, C, B and A alone, and all inputs high
+     - every input with the others low
+   * - icdot_dao21_1
+     - B1 alone, A1 with A2, and all inputs high
+     - A1 with A2 high, A2 with A1 high, and B1 with no other input high, with A2 high and with A1 high
+
+For icdot_dao21_1, A1 with A2 is the slower CLK side state, because the stack and the footer put three nfets in series. B1 rises slowest with A1 high, since the stack's inner node then hangs on X and discharges with it.
+
+A precharge state's leakage comes from the DC operating point, because a transient still sees the foot charging through a subthreshold pull-down hundreds of nanoseconds later. An evaluation state in which the function is false has a second DC solution with X low, so that state is reached through a precharge and a rising CLK, and its leakage is read from the transient. The transient lasts 100 us with a maximum step of 1 us, and the mean power over 90 to 100 us must agree with that over 40 to 50 us within 1%, or the run stops with a line that names the state. Z must also sit at the function's value at the end. The windows lie that late because of icdot_dao21_1's stack. With A1 high and A2 low, the precharge charges the inner node only to a threshold below VDD, and X then charges it further through A1 in its subthreshold region for microseconds. Read 9 to 10 ns after CLK rose, as before, that state gave 3.73 nW at tt, and settled it gives 0.024 nW, as the same state does in precharge. The figures of icdot_dor4_1 moved by less than 0.01%.
+
+Both domino cells also have the setup of each input's falling edge to CLK rising, minimum pulse widths on CLK and the energy of CLK alone, measured in a session of their own with Z at 5 fF. You find them in Liberty as a non_seq_setup_rising group with a fall_constraint table on each input, over CLK slew and input slew, a min_pulse_width group on CLK, and an internal_power group on CLK.
 
 .. list-table:: Domino timing checks and clock energy
    :header-rows: 1
@@ -44,10 +59,10 @@ icdot_dor4_1 also has the setup of each input's falling edge to CLK rising, mini
      - Stimulus
      - A point passes when
    * - Setup of an input's fall
-     - An evaluation with every input low grounds the foot. The input rises as CLK falls and stays high through the precharge, with the other inputs low, and falls at the CLK edge plus the shift.
+     - An evaluation with every input low but the input's side state grounds the foot. The input rises as CLK falls and stays high through the precharge, with its side state high throughout and the other inputs low, and falls at the CLK edge plus the shift. An input with several side states gets, at each table point, the largest setup over them, the strictest.
      - Z stays at or below 10% of VDD from the start of CLK's ramp to the end of the evaluation.
    * - CLK high pulse
-     - The slowest single input, found per CLK slew from one reference transient, is high when CLK rises.
+     - The slowest minimal CLK side state, found per CLK slew from one reference transient, is high when CLK rises.
      - Z crosses 90% of VDD rising before CLK starts to fall.
    * - CLK low pulse
      - Every input is high through the evaluation before and through the precharge.
@@ -56,7 +71,7 @@ icdot_dor4_1 also has the setup of each input's falling edge to CLK rising, mini
      - Every input is low, so Z does not switch. One transient per slew.
      - Z stays at ground. The figure is each edge's supply energy, VPWR and VPB, less leakage.
 
-The setup values are negative. At tt and a 0.01 ns CLK slew an input may fall up to 57 ps after CLK's 50% point and Z still stays low, because the pull-down needs that long to take X down. Widths run from 50% to 50% of the two CLK edges, and a width is never shorter than its ramp, so at 0.5 and 1.5 ns the widths are mostly the ramps themselves, as in hd. The CLK energy is negative on the rising edge and positive on the falling edge, about 2 fJ each at tt. CLK couples X above VDD through the precharge pfet as it rises and below as it falls, and the precharge pfet returns that charge to VPWR and then draws it again. A power tool that adds the CLK pin's energy to the CLK to Z arc's counts the edge twice where Z switches, about 2 fJ on 40 fJ.
+The setup values are negative. At tt and a 0.01 ns CLK slew an input may fall up to 57 ps after CLK's 50% point and Z still stays low, because the pull-down needs that long to take X down. In the ``make char`` run of the branch that added icdot_dao21_1, its figures at that point are 64 ps for A1, 59 ps for A2 and 43 ps for B1, whose single nfet takes X down soonest. Widths run from 50% to 50% of the two CLK edges, and a width is never shorter than its ramp, so at 0.5 and 1.5 ns the widths are mostly the ramps themselves, as in hd. The CLK energy is negative on the rising edge and positive on the falling edge, about 2 fJ each at tt. CLK couples X above VDD through the precharge pfet as it rises and below as it falls, and the precharge pfet returns that charge to VPWR and then draws it again. A power tool that adds the CLK pin's energy to the CLK to Z arc's counts the edge twice where Z switches, about 2 fJ on 40 fJ.
 
 Signoff's arcs check notes the non-sequential setups and the domino pulse widths as not simulated, because no allowed input sequence shows them, and the pending list says so. ``tests/domino_timing.test`` stands in with second decks that step the input's fall, the CLK high width and the CLK low width in 2 ps around one table point each, ``benches/dor4_setup_sweep.spice`` and ``benches/dor4_width_sweep.spice``, and with ``benches/dor4_clock_energy.spice``, which toggles CLK at 100 MHz. At tt the setup sweep passes up to 266 ps after CLK where the table gives 268 ps, the high pulse sweep gives 169 ps against the table's 171 ps, the low pulse sweep 469 ps against 469 ps, and the energy deck -2.004 and 2.004 fJ against the table's -1.960 and 1.979 fJ, in the test's run.
 
@@ -96,7 +111,7 @@ A width is never shorter than the ramp of its edges, and the search tries that f
 Verilog timing checks and OpenSTA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The Verilog views carry timing checks from the tt Liberty file, each limit the constraint table interpolated linearly at a 0.1225 ns slew on every slew index. icdot_dfxtp_1 gets ``$setuphold`` for each D edge and ``$width`` for each CLK level, and icdot_dor4_1 gets ``$width`` for each CLK level and a ``$setup`` of each input's falling edge to CLK rising. When a check fails, the flip-flop's Q and QN are unknown until the next clean rising CLK edge, and the domino gate's Z is unknown until CLK falls. The installed Icarus Verilog runs no timing checks, so you need a simulator that does to see them. ``tests/timing_checks.test`` finds every limit equal to its tt Liberty value, and its Icarus testbenches toggle the notifier and see the outputs go unknown.
+The Verilog views carry timing checks from the tt Liberty file, each limit the constraint table interpolated linearly at a 0.1225 ns slew on every slew index. icdot_dfxtp_1 gets ``$setuphold`` for each D edge and ``$width`` for each CLK level, and the domino cells get ``$width`` for each CLK level and a ``$setup`` of each input's falling edge to CLK rising. When a check fails, the flip-flop's Q and QN are unknown until the next clean rising CLK edge, and the domino gate's Z is unknown until CLK falls. The installed Icarus Verilog runs no timing checks, so you need a simulator that does to see them. ``tests/timing_checks.test`` finds every limit equal to its tt Liberty value, and its Icarus testbenches toggle the notifier and see the outputs go unknown.
 
 ``tests/sta.test`` times a launch icdot_dfxtp_1, an icdot_dor4_1 and a capture icdot_dfxtp_1 with OpenSTA on the committed Liberty files. An input that falls 0.4 ns after CLK rises is reported as a violated non-sequential setup at tt and ss, a legal phase is met, and a CLK high or low phase that is too short is reported as a pulse width violation on all three cells. Two limits of OpenSTA 3.1 shape how you write the constraints.
 
@@ -165,7 +180,7 @@ Cost
      - 425
      - 196.0
 
-The timing checks and pin energies of the sections above added transients. In the ``make char`` run that made the committed files, on 8 cores, icdot_dor4_1 took 425 transients and 69.0 s of ngspice CPU at tt and 428 and 63.5 s at ss, and icdot_dfxtp_1 took 464 and 192.0 s at tt and 479 and 199.3 s at ss. Most of the domino's count is its four 3 by 3 setup tables, whose transients are short.
+The timing checks and pin energies of the sections above added transients. In the ``make char`` run that made the committed files, on 8 cores, icdot_dor4_1 took 425 transients and 69.0 s of ngspice CPU at tt and 428 and 63.5 s at ss, and icdot_dfxtp_1 took 464 and 192.0 s at tt and 479 and 199.3 s at ss. Most of the domino's count is its four 3 by 3 setup tables, whose transients are short. In the ``make char`` run of the branch that added icdot_dao21_1, on 8 cores that other runs shared, that cell took 462 transients and 77.1 s of ngspice CPU at tt and 495 and 74.3 s at ss, of which 208 and 226 are the three setup tables of B1, one for each of its side states.
 
 The flip-flop's count fell because the setup and hold searches of a point share its clock-to-Q, and each search after the first of a table starts from a prediction. With a point to the left and a row above, the prediction is the left point plus the step between the same columns one row up, and the search starts there with 10 ps steps. With one neighbour it starts at that neighbour with steps of a tenth of the two ramps. Each transient also became cheaper, because the stored value is set on the slave node by ``.ic`` instead of a first clock cycle, and because quiet phases take long steps.
 
@@ -292,10 +307,52 @@ The flip-flop's storage holds within 0.8 mV at tt and 1.4 mV at ss, both at the 
 
 With the master feedback gate forced open in a copy of the netlist, M droops 265 mV after capturing 0 and 261 mV after capturing 1 over a 100 us phase at tt and 125 C. A hand integration of dV/dt = I(V)/C, with the leakage of M against its level from a DC sweep (26 pA and 30 pA at the rail) and its capacitance (3.8 fF and 4.4 fF), gives 262 mV and 259 mV. The copy and the sweep are not kept in the repository.
 
+Sizing icdot_dao21_1
+~~~~~~~~~~~~~~~~~~~~
+
+The keeper delay row set the sizes of icdot_dao21_1, a limit of 300 ps from the inputs' 50% to Z's 50% at ss and at -40 C and 125 C. The sizing runs drove a parametric copy of the schematic netlist with the stimulus of the dao21_keeper row. After 2 ns of precharge CLK rises, and B1 alone in one cycle and A1 with A2 in the next rise as CLK reaches VDD, all with 0.1 ns (20% to 80%) ramps, with 10 fF on Z. The deck and the netlist copies are not kept in the repository. The table gives the slower path, A1 with A2.
+
+.. list-table:: Keeper delay of A1 with A2 at ss in the sizing runs (ps)
+   :header-rows: 1
+
+   * - Sizes
+     - -40 C
+     - 125 C
+   * - those of icdot_dor4_1, pull-downs and footer 0.65 um, keeper 0.42 um by 0.8 um
+     - 279.7
+     - 276.8
+   * - A1 and A2 1.0 um
+     - 257.3
+     - 248.4
+   * - A1, A2 and the footer 0.75 um
+     - 261.3
+     - 254.9
+   * - keeper channel 0.7 um
+     - 277.8
+     - 275.9
+   * - keeper channel 1.0 um
+     - 284.0
+     - 279.6
+   * - output pfets 1.2 um each
+     - 268.4
+     - 271.1
+   * - footer 1.3 um, the chosen sizes
+     - 255.5
+     - 247.7
+   * - the chosen sizes, extracted from the drawn cell
+     - 274.0
+     - 271.2
+
+The keeper hardly decides the delay. A longer channel is slower, because its gate loads Z, and a shorter one is barely faster. The series path is what counts. An nfet finger in the hd nfet band is at most 0.65 um wide, between the poly end that keeps its spacing to the flipped row below and the input contacts in the nitride band, and a pfet finger in the pfet row at most 1.0 um. A1 and A2 of 1.0 um would therefore take two fingers each, four gates where the 8-site strip has room for one more. The footer takes that gate as a second finger at the far end of the strip, which gives the largest gain of the runs, because the footer is in series with every path.
+
+Extraction adds 19 to 24 ps, most of it the wiring of X and Z. With the wiring capacitors dropped, the extracted netlist gives 231.7 ps at ss and -40 C. The chosen sizes leave 26 ps, 8.7% of the limit, after extraction. B1 alone reaches Z in 223.8 ps at -40 C and 206.0 ps at 125 C on the extracted cell.
+
+A charge-sharing run on the extracted cell kept A2 high through one evaluation, which grounds the stack's inner node. A2 then fell in the precharge and pulled the node to -0.47 V, and A1 rose alone in the next evaluation. X fell only to 1.553 V at ss and -40 C and to 1.556 V at 125 C, with Z below 1 mV, so the stack keeps its 0.65 um nfets, which add the least charge to share.
+
 Faults
 ~~~~~~
 
-Three planted faults show that the benches catch what they are there for. Each is a patch under ``tests/faults/`` that changes the schematic, the layout script, the painted layout and the LEF together, so that the faulty copy passes DRC and LVS. The faults check of ``signoff run`` applies each to a copy, rebuilds only the cell it touches, and runs the one row the entry names.
+Four planted faults show that the benches and the logic check catch what they are there for. Each is a patch under ``tests/faults/`` that changes the schematic, the layout script, the painted layout and the LEF together, so that the faulty copy passes DRC and LVS. The faults check of ``signoff run`` applies each to a copy, rebuilds only the cell it touches, and runs the one row or check the entry names.
 
 .. list-table:: Faults and their failing figures in the faults check of ``signoff run``
    :header-rows: 1
@@ -320,8 +377,14 @@ Three planted faults show that the benches catch what they are there for. Each i
      - logic
      - 5 of 23 steps differ
      - 5 of 23 steps differ
+   * - dao21_a1_b1_swapped, A1 and B1 of icdot_dao21_1 exchanged
+     - logic
+     - 4 of 54 steps differ
+     - 4 of 54 steps differ
 
 The feedback fault leaves M floating while CLK is high, and at ss M drifts only 106 mV in the 100 us phase, so the hold row catches it at tt alone. While CLK is low the closed feedback gate also fights the input gate, and the feedback inverter wins, so a 0 is never captured after a 1. The logic check catches that at both corners, and the fault has an entry for each check.
+
+The swap of A1 and B1 leaves the dynamic-node benches with nothing to see, since the faulty gate still has one single nfet and one stack. The logic check sees the function change. Its first differing step at both corners has B1 high alone at the rising CLK, where the faulty gate, which needs B1 with A2, keeps Z at 0.
 
 The figures below come from ``make studies``, which runs ``scripts/clock_crossing.tcl`` and ``scripts/dfxtp_study.tcl`` at tt and ss, and ``scripts/dfxtp_write.tcl`` at ss and at ss with -40 C, on the schematic netlist that ``icdot::netlist icdot_dfxtp_1`` writes, and collects them in ``reports/dfxtp_schematic.md``. That report records the MD5 of the netlist it measured, and ``tests/study.test`` fails when the schematic has changed since.
 

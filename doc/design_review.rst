@@ -297,14 +297,20 @@ therefore names the project's model test, ``tests/verilog/run_model.sh``
 with ``dor4_model_tb``, which fails on the patched model with Z at 0 where
 the gate holds 1.
 
+The fault dao21_a1_b1_swapped exchanges A1 and B1 of icdot_dao21_1 in the
+schematic and the layout together, as the plan's fault table asks. The
+logic check of ``signoff run`` catches it, with 4 of 54 steps differing at
+tt and at ss. The first has B1 alone high as CLK rises, where the faulty
+gate keeps Z at 0.
+
 Review of the first landing
 ---------------------------
 
 A review ran the first landing as its users would and numbered its
 findings L1 to L16. The rows below are those that the characterisation
-repairs, the benches and the timing checks close. L12, L14 and L15 belong
-to the dao21 benches and the denser layouts, and get their rows with that
-work.
+repairs, the benches, the timing checks and the denser layouts close. L12
+belongs to the dao21 benches and L14 to the comparison with hd, and each
+gets its row with that work.
 
 .. list-table::
    :header-rows: 1
@@ -454,6 +460,16 @@ work.
      - ``tests/errors.test``, one case each, with a non-zero exit and
        nothing half-written.
      - closed
+   * - L15
+     - icdot_dor4_1 took 11 sites against or4_1's 6 for the same ten
+       devices, and icdot_dfxtp_1 21 against dfxbp_1's 19.
+     - medium
+     - Locked area goals: icdot_dor4_1 and icdot_dao21_1 at most 8 sites,
+       icdot_dfxtp_1 19, and icdot_dfsrq_1 no more than dfbbp_1.
+     - The goals check of ``signoff run``. icdot_dor4_1 and icdot_dao21_1
+       meet theirs at 8 sites, 10.010 um2. icdot_dfxtp_1 takes 21 sites,
+       and icdot_dfsrq_1 is not drawn.
+     - partly closed
    * - L16
      - Hold was optimistic at slow CLK edges on another transmission-gate
        flip-flop, because the criterion let a glitch up to half swing pass.

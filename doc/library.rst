@@ -118,6 +118,87 @@ You must drive each input from another domino gate or from a flop that changes o
 
 The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once an input is 1 while CLK is 1, and keeps that 1 until CLK falls. When an input falls while CLK is 1, the model prints a warning that names the instance and the input, because that input breaks the rule above.
 
+icdot_dao21_1
+-------------
+
+A footed domino AND-OR, Z = CLK & ((A1 & A2) | B1). It works as icdot_dor4_1 does. While CLK is low, the precharge pfet pulls the dynamic node X to VPWR, the footer is off and Z is 0. While CLK is high, the footer conducts, and X discharges through B1 or through the stack of A1 and A2 when the function is true, so Z rises. Z then stays 1 until CLK falls. The keeper, a long-channel pfet with its gate on Z, holds X high against leakage while the function is false.
+
+A1 is the nfet of the stack next to X, with its drain on X and its source on the stack's inner node, and A2 lies below it towards the footer. When A1 rises during evaluation while A2 is low, the inner node shares its charge with X, and the dao21_share rows of the specification bound how far X falls. The input rules of icdot_dor4_1 apply. Each input may only rise during evaluation, and you instantiate the cell explicitly.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - precharge while low, evaluate while high
+   * - A1, A2, B1
+     - input
+     - rise only while CLK is high
+   * - Z
+     - output
+     - Z = CLK & ((A1 & A2) | B1), held at 1 until CLK falls
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - nwell and substrate
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Count
+   * - precharge
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - 1
+   * - keeper
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.8
+     - 1
+   * - stack, A1 next to X and A2 below it
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+   * - pull-down B1
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 1
+   * - footer, drawn as two fingers of 0.65 um
+     - nfet_01v8
+     - 1.3
+     - 0.15
+     - 1
+   * - output pull-up
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+   * - output pull-down
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+
+The footer is twice as wide as icdot_dor4_1's, because it is in series with the stack, and the A1 with A2 path then meets the keeper delay limit with margin. ``doc/characterisation.rst`` gives the sizing runs.
+
+The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once (A1 & A2) | B1 is 1 while CLK is 1, and keeps that 1 until CLK falls. When an input falls while CLK is 1, the model prints a warning that names the instance and the input, whether or not Z has risen.
+
+The cell takes 8 sites, 10.010 um2, the area goal of the specification. One nfet strip runs Z, the output nfet, VGND, the first footer finger, the foot, A2, the stack's inner node without a contact, A1, X, B1, the foot, the second footer finger and VGND. Above it, the pfet row holds the output inverter's two fingers, the precharge pfet on the first footer finger's poly column and the keeper, as in icdot_dor4_1. The input contacts sit in the hd nitride band, and a met1 line at the 1.19 um track joins CLK to the second footer finger's contact. It narrows to 0.14 um between its two contacts, so that A2 and B1 keep their met1 access at the 1.53 um track. Two more met1 lines carry Z to the keeper's gate and X to the pull-down drain. Every signal pin has two or more met1 access points on the site grid: CLK has 4, A1, A2 and B1 have 2 each, and Z has 4, of which 2 lie clear of the X line.
+
+Against sky130_fd_sc_hd__a21o_1, icdot_dao21_1 takes 8 sites where a21o_1 takes 6. In the ``make char`` run of the branch that added the cell, interpolated at a 0.1 ns input slew and a 5 fF load by ``scripts/hd_compare.tcl``, A1 to Z rises in 149 ps, A2 to Z in 151 ps and B1 to Z in 131 ps at tt, against 130, 133 and 104 ps for a21o_1's rising X and 183, 204 and 180 ps for its falling X. At ss the icdot arcs take 225, 232 and 188 ps, against a21o_1's 236, 246 and 173 ps rising and 318, 348 and 308 ps falling. So the domino gate evaluates about as fast as a21o_1 rises and never falls through an input. Its inputs load 0.86 to 0.97 fF against a21o_1's 2.33 to 2.42 fF, but its CLK pin loads 3.16 fF at tt, and CLK to Z falls in 352 ps at tt and 565 ps at ss through precharge.
+
 icdot_dfxtp_1
 -------------
 
