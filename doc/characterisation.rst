@@ -310,7 +310,7 @@ With the master feedback gate forced open in a copy of the netlist, M droops 265
 Sizing icdot_dao21_1
 ~~~~~~~~~~~~~~~~~~~~
 
-The keeper delay row set the sizes of icdot_dao21_1, a limit of 300 ps from the inputs' 50% to Z's 50% at ss and at -40 C and 125 C. The sizing runs drove a parametric copy of the schematic netlist with the stimulus of the dao21_keeper row. After 2 ns of precharge CLK rises, and B1 alone in one cycle and A1 with A2 in the next rise as CLK reaches VDD, all with 0.1 ns (20% to 80%) ramps, with 10 fF on Z. The deck and the netlist copies are not kept in the repository. The table gives the slower path, A1 with A2.
+The keeper delay row set the sizes of icdot_dao21_1. It allows 300 ps from the inputs' 50% to Z's 50% at -40 C and 125 C, and ss is its worst corner. The sizing runs drove a parametric copy of the schematic netlist with the stimulus of the dao21_keeper row. After 2 ns of precharge CLK rises, and B1 alone in one cycle and A1 with A2 in the next rise as CLK reaches VDD, all with 0.1 ns (20% to 80%) ramps, with 10 fF on Z. The deck and the netlist copies are not kept in the repository. The table gives the slower path, A1 with A2.
 
 .. list-table:: Keeper delay of A1 with A2 at ss in the sizing runs (ps)
    :header-rows: 1

@@ -197,7 +197,7 @@ The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once (A1 & 
 
 The cell takes 8 sites, 10.010 um2, the area goal of the specification. One nfet strip runs Z, the output nfet, VGND, the first footer finger, the foot, A2, the stack's inner node without a contact, A1, X, B1, the foot, the second footer finger and VGND. Above it, the pfet row holds the output inverter's two fingers, the precharge pfet on the first footer finger's poly column and the keeper, as in icdot_dor4_1. The input contacts sit in the hd nitride band, and a met1 line at the 1.19 um track joins CLK to the second footer finger's contact. It narrows to 0.14 um between its two contacts, so that A2 and B1 keep their met1 access at the 1.53 um track. Two more met1 lines carry Z to the keeper's gate and X to the pull-down drain. Every signal pin has two or more met1 access points on the site grid: CLK has 4, A1, A2 and B1 have 2 each, and Z has 4, of which 2 lie clear of the X line.
 
-Against sky130_fd_sc_hd__a21o_1, icdot_dao21_1 takes 8 sites where a21o_1 takes 6. In the ``make char`` run of the branch that added the cell, interpolated at a 0.1 ns input slew and a 5 fF load by ``scripts/hd_compare.tcl``, A1 to Z rises in 149 ps, A2 to Z in 151 ps and B1 to Z in 131 ps at tt, against 130, 133 and 104 ps for a21o_1's rising X and 183, 204 and 180 ps for its falling X. At ss the icdot arcs take 225, 232 and 188 ps, against a21o_1's 236, 246 and 173 ps rising and 318, 348 and 308 ps falling. So the domino gate evaluates about as fast as a21o_1 rises and never falls through an input. Its inputs load 0.86 to 0.97 fF against a21o_1's 2.33 to 2.42 fF, but its CLK pin loads 3.16 fF at tt, and CLK to Z falls in 352 ps at tt and 565 ps at ss through precharge.
+Against sky130_fd_sc_hd__a21o_1, icdot_dao21_1 takes 8 sites where a21o_1 takes 6. In the ``make char`` run of the branch that added the cell, interpolated at a 0.1 ns input slew and a 5 fF load by ``scripts/hd_compare.tcl``, A1 to Z rises in 149 ps, A2 to Z in 151 ps and B1 to Z in 131 ps at tt, against 130, 133 and 104 ps for a21o_1's rising X and 183, 204 and 180 ps for its falling X. At ss the icdot arcs take 225, 232 and 188 ps, against a21o_1's 236, 246 and 173 ps rising and 318, 348 and 308 ps falling. At tt the domino gate rises 18 to 27 ps after a21o_1 does, and at ss it rises 11 to 14 ps sooner through the stack and 15 ps later through B1. It never falls through an input, because precharge brings Z low instead. Its inputs load 0.86 to 0.97 fF against a21o_1's 2.33 to 2.42 fF, but its CLK pin loads 3.16 fF at tt, and CLK to Z falls in 352 ps at tt and 565 ps at ss.
 
 icdot_dfxtp_1
 -------------
