@@ -31,6 +31,17 @@ vdor4_b dor4_b 0 pulse(0 {vdd} {2 * period} {ramp} {ramp} {2 * period - ramp} {4
 vdor4_c dor4_c 0 pulse(0 {vdd} {4 * period} {ramp} {ramp} {4 * period - ramp} {8 * period})
 vdor4_d dor4_d 0 pulse(0 {vdd} {8 * period} {ramp} {ramp} {8 * period - ramp} {16 * period})
 
+* icdot_dao21_1, the 8 input patterns counted up with A1 as the lowest
+* bit, then A2 and B1, each held in precharge and in evaluation as for
+* icdot_dor4_1.
+xdao21 dao21_clk dao21_a1 dao21_a2 dao21_b1 vgnd vgnd dao21_vpb dao21_vpwr dao21_z icdot_dao21_1
+vdao21_vpwr dao21_vpwr 0 {vdd}
+vdao21_vpb dao21_vpb 0 {vdd}
+vdao21_clk dao21_clk 0 pulse(0 {vdd} {ramp + hold + gap} {ramp} {ramp} {hold + gap} {period})
+vdao21_a1 dao21_a1 0 pulse(0 {vdd} {period} {ramp} {ramp} {period - ramp} {2 * period})
+vdao21_a2 dao21_a2 0 pulse(0 {vdd} {2 * period} {ramp} {ramp} {2 * period - ramp} {4 * period})
+vdao21_b1 dao21_b1 0 pulse(0 {vdd} {4 * period} {ramp} {ramp} {4 * period - ramp} {8 * period})
+
 * icdot_dfxtp_1. CLK captures 0, D rises, CLK falls and D falls, each
 * edge entering a state. D then rises again, CLK captures 1, D falls, CLK
 * falls and D rises. The state before the second capture repeats one of
@@ -62,6 +73,7 @@ tran 10p 32.5u 0 20n
 let half = v(clkinv_vpwr)[0] / 2
 let clkinv_idd = -(i(vclkinv_vpwr) + i(vclkinv_vpb))
 let dor4_idd = -(i(vdor4_vpwr) + i(vdor4_vpb))
+let dao21_idd = -(i(vdao21_vpwr) + i(vdao21_vpb))
 let dfxtp_idd = -(i(vdfxtp_vpwr) + i(vdfxtp_vpb))
 
 * icdot_clkinv_2, Y high while A is low
@@ -118,6 +130,40 @@ while pattern lt 16
   let pattern = pattern + 1
 end
 
+* icdot_dao21_1, Z high only in evaluation with A1 and A2 or B1 high,
+* which are the patterns from 3 up
+let dao21_worst = 0
+let dao21_lost = 0
+let dao21_read = 0
+let pattern = 0
+while pattern lt 8
+  let at = pattern * period + ramp + hold
+  unlet current output
+  meas tran current find dao21_idd at=$&at > /dev/null
+  meas tran output find v(dao21_z) at=$&at > /dev/null
+  echo "icdot_dao21_1 precharge, pattern $&pattern: $&current A, Z $&output V"
+  if output gt half
+    let dao21_lost = dao21_lost + 1
+  end
+  let dao21_read = dao21_read + length(current) * length(output)
+  if current gt dao21_worst
+    let dao21_worst = current
+  end
+  let at = pattern * period + 2 * ramp + 2 * hold + gap
+  unlet current output
+  meas tran current find dao21_idd at=$&at > /dev/null
+  meas tran output find v(dao21_z) at=$&at > /dev/null
+  echo "icdot_dao21_1 evaluation, pattern $&pattern: $&current A, Z $&output V"
+  if (output gt half) ne (pattern ge 3)
+    let dao21_lost = dao21_lost + 1
+  end
+  let dao21_read = dao21_read + length(current) * length(output)
+  if current gt dao21_worst
+    let dao21_worst = current
+  end
+  let pattern = pattern + 1
+end
+
 * icdot_dfxtp_1, Q holding 0 for five states and 1 for four
 let dfxtp_worst = 0
 let dfxtp_lost = 0
@@ -144,6 +190,7 @@ end
 * figures in uA, none for a cell with a lost or unread state
 let clkinv_idd_ua = clkinv_worst * 1e6
 let dor4_idd_ua = dor4_worst * 1e6
+let dao21_idd_ua = dao21_worst * 1e6
 let dfxtp_idd_ua = dfxtp_worst * 1e6
 if clkinv_lost eq 0 and clkinv_read eq 2
   print clkinv_idd_ua
@@ -154,6 +201,11 @@ if dor4_lost eq 0 and dor4_read eq 32
   print dor4_idd_ua
 else
   echo "icdot_dor4_1: $&dor4_lost states lost, $&dor4_read of 32 states read"
+end
+if dao21_lost eq 0 and dao21_read eq 16
+  print dao21_idd_ua
+else
+  echo "icdot_dao21_1: $&dao21_lost states lost, $&dao21_read of 16 states read"
 end
 if dfxtp_lost eq 0 and dfxtp_read eq 9
   print dfxtp_idd_ua

@@ -222,7 +222,7 @@ Checks against second decks
 Dynamic-node and storage benches
 --------------------------------
 
-``signoff run`` judges the specification rows of the dynamic node of icdot_dor4_1, of the storage of icdot_dfxtp_1 and of the static supply current of every drawn cell on decks in ``benches/``, each a ``[[bench]]`` entry of ``signoff/icdot.toml``. Signoff supplies the models, the temperature and the extracted cells, runs each bench at every corner and at the temperatures that its rows add, and judges the figures against the limits of the specification. Each deck prints only the figures that its rows name. ``icdot::margin CELL -corner C`` runs a cell's own benches through ``signoff sim`` and prints what signoff prints, and ``make margin`` does so for every cell that has benches at tt and ss.
+``signoff run`` judges the specification rows of the dynamic nodes of icdot_dor4_1 and icdot_dao21_1, of the storage of icdot_dfxtp_1 and of the static supply current of every drawn cell on decks in ``benches/``, each a ``[[bench]]`` entry of ``signoff/icdot.toml``. Signoff supplies the models, the temperature and the extracted cells, runs each bench at every corner and at the temperatures that its rows add, and judges the figures against the limits of the specification. Each deck prints only the figures that its rows name. ``icdot::margin CELL -corner C`` runs a cell's own benches through ``signoff sim`` and prints what signoff prints, and ``make margin`` does so for every cell that has benches at tt and ss.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -239,14 +239,23 @@ Dynamic-node and storage benches
    * - dor4_precharge
      - 1 ns of evaluation with every input high, then 2 ns of precharge with the inputs still high
      - idd_ua, the mean current into VPWR and VPB over the last 1 ns. dyn_high_pct, X at the end as a share of VDD.
+   * - dao21_keeper
+     - As dor4_keeper, with B1 alone in the first cycle and A1 with A2 in the second.
+     - z_delay_ps for the slower path. dyn_final_v, the highest X as CLK starts to fall.
+   * - dao21_share
+     - Four cycles with B1 low. A2 is high through the first evaluation, which grounds the stack node, and falls in the second precharge, which takes the floating node below VGND. A1 then rises alone as CLK reaches VDD. A2 rises again in the third precharge and falls in the fourth, so the second, third and fourth evaluations see A1 alone, A2 alone and no input, each from the state that the cycle before leaves. A second instance with its X held by a source gives the output inverter's threshold in a DC sweep with CLK high and the inputs low.
+     - margin_v, the lowest X of the three judged evaluations less the threshold. z_peak_v, the highest Z in them.
+   * - dao21_leak, dao21_precharge
+     - As dor4_leak and dor4_precharge, with A1, A2 and B1 in place of A to D
+     - as dor4_leak and dor4_precharge
    * - dfxtp_hold
      - icdot_dfxtp_1 captures D = 0, and D inverts 0.5 ns later. CLK stays high for 100 us and low for 100 us, at 125 C. The same follows for D = 1.
      - droop_v, the largest deviation from its rail of each node that stores in the phase, from 1 ns after each clock edge to the end of the phase. M, S, Q and QN are judged while CLK is high, and S, Q and QN while CLK is low, when the master follows D.
    * - static
      - each cell with its own supplies, in every input and storage state, each held 1 us
-     - clkinv_idd_ua, dor4_idd_ua and dfxtp_idd_ua, the largest current into VPWR and VPB at the end of a hold
+     - clkinv_idd_ua, dor4_idd_ua, dao21_idd_ua and dfxtp_idd_ua, the largest current into VPWR and VPB at the end of a hold
 
-The keeper row is defined at a 0.1 ns input ramp, because the verdict turns on the ramp. At ss and -40 C the slowest input reaches Z in 245.8 ps at 0.1 ns, and in 398.3 ps at 0.5 ns, above the 300 ps limit, in a run of a copy of the deck with the longer ramp.
+The keeper row is defined at a 0.1 ns input ramp, because the verdict turns on the ramp. On the 11-site icdot_dor4_1, at ss and -40 C, the slowest input reached Z in 245.8 ps at 0.1 ns, and in 398.3 ps at 0.5 ns, above the 300 ps limit, in a run of a copy of the deck with the longer ramp.
 
 The droop of icdot_dor4_1 is almost all clock feedthrough. The keeper holds X within a few microvolts of its DC level, and the figure is the height of X above VDD 100 ps after the CLK edge. The first 20 ns of the evaluation come from a run at 1 ps steps and the rest from a run at 1 ns steps, because at 1 ns steps throughout X reads 0.7 mV high 100 ps after the edge, with a false dip of up to 2.5 mV a nanosecond later.
 
@@ -254,7 +263,7 @@ The precharge starts from an evaluation with the inputs high, as it does in use,
 
 The static bench enters each domino evaluation state from a precharge, with the inputs set while CLK is low, and sets each flip-flop state with a clock edge. It runs with gear integration and a maximum step of 20 ns. A state whose output is not at the level it should hold, or whose measure found nothing, leaves the cell without a figure, and so do the keeper and leakage benches when a measure finds nothing. Signoff then reports the row as not measured. The static currents are tens of picoamperes, so the bench lists its figures under ``as_printed``, and they agree with the Liberty leakage divided by VDD.
 
-.. list-table:: Bench figures of ``signoff sim`` on the extracted cells
+.. list-table:: Bench figures of the ``signoff run`` that added icdot_dao21_1, on the extracted cells
    :header-rows: 1
 
    * - Figure (limit)
@@ -284,6 +293,42 @@ The static bench enters each domino evaluation state from a precharge, with the 
    * - dor4_precharge.dyn_high_pct (min 95)
      - 99.98
      - 99.94
+   * - dao21_keeper.z_delay_ps at -40 C (max 300)
+     - 179.7
+     - 274.4
+   * - dao21_keeper.z_delay_ps at 125 C (max 300)
+     - 188.7
+     - 271.6
+   * - dao21_keeper.dyn_final_v at -40 C (max 0.15)
+     - 1.8e-8
+     - 1.5e-8
+   * - dao21_keeper.dyn_final_v at 125 C (max 0.15)
+     - 8.6e-8
+     - 5.3e-8
+   * - dao21_share.margin_v at -40 C (min 0.1)
+     - 0.951
+     - 0.841
+   * - dao21_share.margin_v at 125 C (min 0.1)
+     - 0.838
+     - 0.744
+   * - dao21_share.z_peak_v at -40 C (max 0.15)
+     - 0.0061
+     - 0.0073
+   * - dao21_share.z_peak_v at 125 C (max 0.15)
+     - 0.0087
+     - 0.0104
+   * - dao21_leak.droop_v at 125 C (max 0.1)
+     - 0.0718
+     - 0.0747
+   * - dao21_leak.z_peak_v at 125 C (max 0.15)
+     - 0.0086
+     - 0.0102
+   * - dao21_precharge.idd_ua (max 1)
+     - 0.102
+     - 0.247
+   * - dao21_precharge.dyn_high_pct (min 95)
+     - 99.97
+     - 99.93
    * - dfxtp_hold.droop_v at 125 C (max 0.15)
      - 0.00075
      - 0.00140
@@ -293,11 +338,18 @@ The static bench enters each domino evaluation state from a precharge, with the 
    * - static.dor4_idd_ua (max 0.1)
      - 7.9e-5
      - 1.0e-4
+   * - static.dao21_idd_ua (max 0.1)
+     - 7.8e-5
+     - 1.0e-4
    * - static.dfxtp_idd_ua (max 0.1)
      - 5.4e-5
      - 5.6e-5
 
-The worst keeper delay is 255.3 ps at ss and -40 C, and at 125 C it is 245.2 ps, also at ss. The worst final dynamic node is at tt at both temperatures.
+The worst keeper delay of icdot_dor4_1 is 255.3 ps at ss and -40 C, and at 125 C it is 245.2 ps, also at ss. That of icdot_dao21_1 is 274.4 ps at ss and -40 C and 271.6 ps at 125 C, both through A1 with A2. The worst final dynamic node is at tt at both temperatures.
+
+The share margin is smallest at ss and 125 C, where A1 alone takes X from 1.6 V to 1.556 V against a threshold of 0.812 V. The leakage droop of icdot_dao21_1, 75 mV at ss, is higher than icdot_dor4_1's 47 mV, because its footer is twice as wide and its stack node leaks into X through A1.
+
+``tests/dao21_benches.test`` runs the share and keeper benches at tt. It checks from the run's log that the margin is the lowest X less the threshold and that A1 alone gives the lowest X, and compares the threshold with a slow transient ramp of X on the extracted cell, which gave 0.9214 V against the DC sweep's 0.9209 V at tt and 125 C. The test allows 10 mV. On the schematic, where the stack node has its name, it checks that A2 falling in the precharge takes that node below -0.1 V. In the test's run the node fell to -0.417 V at tt and 125 C. A threshold sweep that stops short of the threshold leaves the deck without figures and fails.
 
 ``tests/benches.test`` runs the keeper, leakage and precharge benches through ``signoff sim`` at tt and checks that every figure is a number. It also checks that a misspelt figure, a missing deck and a run cut short each fail. It compares the droop with ``benches/dor4_leak_check.spice``, which takes the held level of X from a DC operating point instead of the 100 us transient, and gave 47.35 mV against the bench's 47.35 mV at tt and 125 C. It also compares the precharge current with ``benches/dor4_precharge_check.spice``, which evaluates for 3 ns, drops CLK with a 0.02 ns ramp and takes the charge drawn over the same 1 ns. In the test's run it gave 0.085 uA against the bench's 0.088 uA at tt, and the test allows 20%.
 

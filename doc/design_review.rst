@@ -118,10 +118,13 @@ Findings
      - Keeper and charge-sharing rows also run at -40 C and 125 C. ss_low
        gets its own limits. Skew corners are named by measured device
        currents.
-     - ``signoff sim`` of dor4_keeper at both temperatures: the worst
-       delay is 245.8 ps at ss and -40 C, and at 125 C 236.3 ps at ss. The
-       ss_low limits and the corner current bench come with
-       ``make corners``.
+     - ``signoff run`` of dor4_keeper, dao21_keeper and dao21_share at
+       both temperatures. The worst keeper delay of the 8-site
+       icdot_dor4_1 is 255.3 ps at ss and -40 C and 245.2 ps at ss and
+       125 C. That of icdot_dao21_1, through A1 with A2, is 274.4 ps at
+       ss and -40 C and 271.6 ps at ss and 125 C. The smallest share
+       margin is 0.744 V at ss and 125 C. The ss_low limits and the corner
+       current bench come with ``make corners``.
      - partly closed
    * - R10
      - Magic in batch mode exits 0 after a Tcl error and loads a missing
@@ -308,9 +311,8 @@ Review of the first landing
 
 A review ran the first landing as its users would and numbered its
 findings L1 to L16. The rows below are those that the characterisation
-repairs, the benches, the timing checks and the denser layouts close. L12
-belongs to the dao21 benches and L14 to the comparison with hd, and each
-gets its row with that work.
+repairs, the benches, the timing checks, the denser layouts and the
+comparison with hd close.
 
 .. list-table::
    :header-rows: 1
@@ -459,6 +461,28 @@ gets its row with that work.
        command in each case.
      - ``tests/errors.test``, one case each, with a non-zero exit and
        nothing half-written.
+     - closed
+   * - L12
+     - A charge-sharing bench that starts the dao21 stack node at 0 V
+       understates sharing, because A2 falling in precharge pulls the
+       floating node below VGND.
+     - low
+     - The share bench starts the node where the cycle before leaves it:
+       A2 grounds it in one evaluation and falls in the next precharge
+       before A1 rises alone.
+     - ``tests/dao21_benches.test`` on the schematic, where the node has
+       its name: it falls to -0.417 V at tt and 125 C before A1 rises.
+       The share margin is 0.744 V at ss and 125 C.
+     - closed
+   * - L14
+     - icdot_dfxtp_1's CLK pin is 7.57 fF against 1.79 fF for hd's
+       dfxtp_1, because CLK drives four transmission gates and the clock
+       inverter.
+     - medium
+     - None in this cell, whose topology is the reference's. A
+       buffered-clock variant is a later cell.
+     - The CLK capacitance of every cell stands beside hd's in the
+       datasheet's generated tables.
      - closed
    * - L15
      - icdot_dor4_1 took 11 sites against or4_1's 6 for the same ten

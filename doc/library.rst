@@ -118,6 +118,8 @@ You must drive each input from another domino gate or from a flop that changes o
 
 The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once an input is 1 while CLK is 1, and keeps that 1 until CLK falls. When an input falls while CLK is 1, the model prints a warning that names the instance and the input, because that input breaks the rule above.
 
+The cell takes 8 sites, 10.010 um2, the area goal of the specification. One nfet strip runs Z, the output nfet, VGND, the footer, the foot, A, X, B, the foot, C, X, D and the foot. Above it, the pfet row holds the output inverter's two fingers, the precharge pfet on the footer's poly column and the keeper, whose 0.8 um channel takes the width of two pull-downs. The input contacts sit 0.48 um apart in the hd nitride band, because the keeper's poly leaves no room for a second row of contacts. Two met1 lines carry Z to the keeper's gate and X to the pull-down drains. Every signal pin has two met1 access points on the site grid.
+
 icdot_dao21_1
 -------------
 
@@ -231,122 +233,15 @@ A rising-edge D flip-flop built from two transmission-gate latches. One clock in
 
 The layout places, from left to right, the input inverter, the master gate pair, the master loop inverters, the slave gate pair, the slave loop and Q inverters, the QN inverter and the clock inverter. Two met1 lines carry CLK and CLKB over the four transmission gates, and two short met1 jumpers carry M and S. The pfets of 1.26 um and 1.47 um are split into two fingers.
 
-Area against hd
----------------
+Comparison with hd
+------------------
 
-.. list-table::
-   :header-rows: 1
+The tables below come from ``scripts/hd_compare.tcl``, which ``make views`` runs on the committed Liberty files of icdot and the kit's hd Liberty files for the same corners. The committed Liberty files are those of the ``make char`` run that renewed the views last, and the rebuilt check of every ``signoff run`` compares them with a fresh characterisation. Every figure is interpolated linearly at a 0.1 ns input slew (20% to 80%) and a 5 fF load. Energy is the internal energy of one rising plus one falling output, without the load's CV\ :sup:`2`. A domino input arc has only a rising output, so its energy is that of the rise alone. The icdot energy counts the charge drawn from VPWR and from the n-well supply VPB. The area is the Liberty area, which equals the ``CELL.area_um2`` figure of ``signoff run``.
 
-   * - icdot cell
-     - Area (um2)
-     - Sites
-     - Nearest hd cell
-     - hd area (um2)
-     - hd sites
-   * - icdot_clkinv_2
-     - 5.005
-     - 4
-     - sky130_fd_sc_hd__clkinv_2
-     - 5.005
-     - 4
-   * - icdot_dor4_1
-     - 10.010
-     - 8
-     - sky130_fd_sc_hd__or4_1
-     - 7.507
-     - 6
-   * - icdot_dfxtp_1
-     - 26.275
-     - 21
-     - sky130_fd_sc_hd__dfxbp_1 (Q and Q_N)
-     - 23.773
-     - 19
-   * - icdot_dfxtp_1
-     - 26.275
-     - 21
-     - sky130_fd_sc_hd__dfxtp_1 (Q only)
-     - 20.019
-     - 16
+.. include:: hd_comparison.rst
 
-icdot_dor4_1 is 1.3 times the area of or4_1. It holds ten devices against or4_1's ten on one nfet strip and one pfet row, but its keeper has a 0.8 um channel, and its input contacts sit 0.48 um apart in the hd nitride band, because the keeper's poly leaves no room for a second row of contacts. Two met1 lines carry Z to the keeper's contact and the dynamic node to the pull-down drains.
+icdot_clkinv_2 matches clkinv_2 in area, rises within 1 ps of its delay, falls 4 ps sooner at tt and takes the same energy within 1% at tt.
 
-icdot_dfxtp_1 is 1.1 times the area of dfxbp_1, the hd flip-flop that also has an inverted output. Its pfet row holds 16 gates, because the input, forward and clock inverters each need two fingers.
+icdot_dor4_1 evaluates about as fast as or4_1 rises, and its Z never falls through an input, because precharge brings Z low instead. The CLK to Z fall through precharge replaces or4_1's much slower input fall, which is what makes a domino chain fast. The price is the clock load on CLK, about twice that of an input, and the clock energy of every cycle. The 8-site floorplan of the current cell took the total wiring capacitance of signoff's ``icdot_dor4_1.wiring_fF`` figure from 5.64 to 5.58 fF, but the share on Z rose from 0.90 to 1.48 fF and on X from 1.17 to 1.43 fF, because two met1 lines now carry Z to the keeper and X to the pull-down drains. The pex runs of the 11-site and the 8-site layout gave these figures. Against the 11-site cell, the input to Z rise is 6 ps slower at tt (144 against 139 ps) and the energy of an evaluation 10% higher.
 
-Delay and energy against hd
----------------------------
-
-The icdot figures come from ``lib/icdot__tt_025C_1v80.lib`` and ``lib/icdot__ss_100C_1v60.lib``, which ``make char`` writes from the extracted netlists and ``make views`` copies into ``lib/``. The hd figures come from the kit's Liberty files for the same corners. Both are interpolated linearly at a 0.1 ns input slew and a 5 fF load. Energy is the internal energy of one rising plus one falling output, without the load's CV\ :sup:`2`. The icdot energy counts the charge drawn from VPWR and from the n-well supply VPB.
-
-.. list-table:: tt, 1.80 V, 25 C
-   :header-rows: 1
-
-   * - Arc
-     - icdot rise (ps)
-     - icdot fall (ps)
-     - icdot energy (fJ)
-     - hd arc
-     - hd rise (ps)
-     - hd fall (ps)
-     - hd energy (fJ)
-   * - icdot_clkinv_2 A to Y
-     - 65
-     - 57
-     - 9.74
-     - clkinv_2 A to Y
-     - 64
-     - 61
-     - 9.73
-   * - icdot_dor4_1 A to Z
-     - 139
-     - none
-     - 17.76 (rise only)
-     - or4_1 A to X
-     - 132
-     - 551
-     - 21.67
-   * - icdot_dor4_1 CLK to Z
-     - 146
-     - 364
-     - 47.00
-     - none
-     -
-     -
-     -
-
-.. list-table:: ss, 1.60 V, 100 C
-   :header-rows: 1
-
-   * - Arc
-     - icdot rise (ps)
-     - icdot fall (ps)
-     - icdot energy (fJ)
-     - hd arc
-     - hd rise (ps)
-     - hd fall (ps)
-     - hd energy (fJ)
-   * - icdot_clkinv_2 A to Y
-     - 81
-     - 84
-     - 8.36
-     - clkinv_2 A to Y
-     - 83
-     - 97
-     - 8.59
-   * - icdot_dor4_1 A to Z
-     - 205
-     - none
-     - 14.06 (rise only)
-     - or4_1 A to X
-     - 212
-     - 1263
-     - 18.07
-   * - icdot_dor4_1 CLK to Z
-     - 221
-     - 588
-     - 37.54
-     - none
-     -
-     -
-     -
-
-At tt, icdot_clkinv_2 rises within 3% of clkinv_2's delay, falls 7% sooner and takes the same energy within 1%. icdot_dor4_1 evaluates about as fast as or4_1 rises, and its Z never falls through an input, because precharge brings Z low instead. The CLK to Z fall of 364 ps at tt replaces or4_1's 551 ps input fall, which is what makes a domino chain fast. The price is the clock load, 1.67 fF on CLK against 0.82 fF on A, and the clock energy of every cycle.
+icdot_dao21_1 rises about 20 ps after a21o_1 at tt and sooner through the stack at ss, and loads each input less than half as much. Its CLK pin carries the doubled footer, which is why its clock load is nearly twice that of icdot_dor4_1.

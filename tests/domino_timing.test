@@ -1,6 +1,7 @@
 # Domino setup, pulse widths and clock energy
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] domino_common.tcl]
 
 puts "domino timing: the setup criterion"
 
@@ -126,91 +127,14 @@ if {![file exists $lib]} {
 }
 set text [icdot::read_file $lib]
 
-# The text of a pin's group from a marker to the close of the group that
-# holds it, as a timing or internal_power group of the pin.
-proc pin_group {text pin marker} {
-    set at [string first "pin (\"$pin\") \{" $text]
-    if {$at < 0} {
-        error "no pin $pin"
-    }
-    set end [string first "\n        \}" $text $at]
-    set from [string first $marker $text $at]
-    if {$from < 0 || $from > $end} {
-        error "no '$marker' on pin $pin"
-    }
-    return [string range $text $from [string first "\n            \}" $text $from]]
-}
-
-# the rows of a table of a group, as lists of figures in the Liberty unit
-proc table_rows {group kind} {
-    if {![regexp "$kind \\(\"\[^\"\]*\"\\) \\{(.*?)\\}" $group -> table]} {
-        error "no $kind table"
-    }
-    if {![regexp {values \(([^)]*)\)} $table -> values]} {
-        error "no values in the $kind table"
-    }
-    return [lmap row [regexp -all -inline {"[^"]*"} $values] {split [string map {" " "" \" ""} $row] ,}]
-}
-
-# One ngspice batch run of a bench deck on the extracted cell at tt with
-# the given parameters. Returns the output lines.
-proc run_deck {bench params} {
-    set dir [file join $::root build test [file rootname [file tail $bench]]]
-    file delete -force $dir
-    file mkdir $dir
-    set deck [file join $dir deck.spice]
-    icdot::write_file $deck [join [list "* [file tail $bench] at tt" \
-        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
-        ".temp 25" ".param vdd=1.8 $params" \
-        ".include [file join $::root build extracted icdot_dor4_1.spice]" ".include $bench" .end] \n]\n
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck 2>@1} output]
-    icdot::write_file [file join $dir ngspice.log] $output
-    if {$status || [regexp -nocase -line {^\s*error} $output]} {
-        error "ngspice failed (log [file join $dir ngspice.log])"
-    }
-    return [split $output \n]
-}
-
-# The figure name after each step line of a sweep, keyed by the step in
-# ps. A step without its figure is an error.
-proc sweep_figures {lines step_name name} {
-    set result {}
-    set step {}
-    foreach line $lines {
-        if {[regexp "^$step_name = (\\S+)" $line -> value]} {
-            set step [expr {round($value * 1e12)}]
-            continue
-        }
-        if {$step ne "" && [regexp "^$name\\s*=\\s*(\\S+)" $line -> value]} {
-            dict set result $step [icdot::spice::value [list $line] $name]
-            set step {}
-        }
-    }
-    if {[dict size $result] == 0} {
-        error "the sweep printed no $name"
-    }
-    return $result
-}
-
 puts "domino timing: setup of A falling at CLK 0.5 ns, A 0.5 ns against benches/dor4_setup_sweep.spice"
 set setup [expr {round([lindex [table_rows [pin_group $text A {timing_type : "non_seq_setup_rising";}] fall_constraint] 1 1] * 1000)}]
 set offset [expr {-$setup}]
-set lines [run_deck [file join $::root benches dor4_setup_sweep.spice] \
+set lines [run_deck icdot_dor4_1 [file join $::root benches dor4_setup_sweep.spice] \
     "clock_ramp={0.5n/0.6} data_ramp={0.5n/0.6} lo=[expr {$offset - 4}]p hi=[expr {$offset + 8}]p step=2p"]
 set peaks [sweep_figures $lines offset zpeak]
 puts "domino timing: setup $setup ps in Liberty; Z peaks by offset from CLK: $peaks"
 
-# the latest passing offset of a sweep, scanning from the earliest
-proc latest {peaks limit} {
-    set found {}
-    foreach offset [lsort -integer [dict keys $peaks]] {
-        if {[dict get $peaks $offset] > $limit} {
-            break
-        }
-        set found $offset
-    }
-    return $found
-}
 set swept [latest $peaks 0.18]
 puts "domino timing: the deck passes up to $swept ps after CLK"
 
@@ -227,27 +151,15 @@ set widths [pin_group $text CLK {timing_type : "min_pulse_width";}]
 set high [expr {round([lindex [table_rows $widths rise_constraint] 0 0] * 1000)}]
 set low [expr {round([lindex [table_rows $widths fall_constraint] 0 0] * 1000)}]
 
-# the shortest passing width of a sweep, or empty
-proc shortest {levels limit} {
-    set found {}
-    foreach width [lsort -integer -decreasing [dict keys $levels]] {
-        if {[dict get $levels $width] < $limit} {
-            break
-        }
-        set found $width
-    }
-    return $found
-}
-
 set swept_high {}
 foreach input {A B C D} {
     set flags [lmap name {a b c d} {expr {$name eq [string tolower $input]}}]
     set params "ramp={0.01n/0.6} kind=1 a=[lindex $flags 0] b=[lindex $flags 1] c=[lindex $flags 2] d=[lindex $flags 3]"
-    set levels [sweep_figures [run_deck [file join $::root benches dor4_width_sweep.spice] \
+    set levels [sweep_figures [run_deck icdot_dor4_1 [file join $::root benches dor4_width_sweep.spice] \
         "$params lo=[expr {$high - 10}]p hi=[expr {$high + 10}]p step=2p"] width level]
     dict set swept_high $input [shortest $levels [expr {0.9 * 1.8}]]
 }
-set levels [sweep_figures [run_deck [file join $::root benches dor4_width_sweep.spice] \
+set levels [sweep_figures [run_deck icdot_dor4_1 [file join $::root benches dor4_width_sweep.spice] \
     "ramp={0.01n/0.6} kind=0 a=1 b=1 c=1 d=1 lo=[expr {$low - 10}]p hi=[expr {$low + 10}]p step=2p"] width level]
 set swept_low [shortest $levels [expr {0.95 * 1.8}]]
 puts "domino timing: high pulse $high ps in Liberty, swept by input $swept_high; low pulse $low ps in Liberty, $swept_low ps swept"
@@ -265,7 +177,7 @@ puts "domino timing: CLK energy at 0.1225 ns against benches/dor4_clock_energy.s
 set power [pin_group $text CLK {internal_power ()}]
 set rise [expr {[lindex [table_rows $power rise_power] 0 3] * 1000}]
 set fall [expr {[lindex [table_rows $power fall_power] 0 3] * 1000}]
-set lines [run_deck [file join $::root benches dor4_clock_energy.spice] ""]
+set lines [run_deck icdot_dor4_1 [file join $::root benches dor4_clock_energy.spice] ""]
 set deck_rise [icdot::spice::value $lines rise_fj]
 set deck_fall [icdot::spice::value $lines fall_fj]
 puts "domino timing: CLK rising [format %.4f $rise] fJ in Liberty, [format %.4f $deck_rise] fJ from the deck; falling [format %.4f $fall] fJ against [format %.4f $deck_fall] fJ"

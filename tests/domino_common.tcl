@@ -1,0 +1,90 @@
+# Shared procedures of the domino timing tests
+
+# The text of a pin's group from a marker to the close of the group that
+# holds it, as a timing or internal_power group of the pin.
+proc pin_group {text pin marker} {
+    set at [string first "pin (\"$pin\") \{" $text]
+    if {$at < 0} {
+        error "no pin $pin"
+    }
+    set end [string first "\n        \}" $text $at]
+    set from [string first $marker $text $at]
+    if {$from < 0 || $from > $end} {
+        error "no '$marker' on pin $pin"
+    }
+    return [string range $text $from [string first "\n            \}" $text $from]]
+}
+
+# the rows of a table of a group, as lists of figures in the Liberty unit
+proc table_rows {group kind} {
+    if {![regexp "$kind \\(\"\[^\"\]*\"\\) \\{(.*?)\\}" $group -> table]} {
+        error "no $kind table"
+    }
+    if {![regexp {values \(([^)]*)\)} $table -> values]} {
+        error "no values in the $kind table"
+    }
+    return [lmap row [regexp -all -inline {"[^"]*"} $values] {split [string map {" " "" \" ""} $row] ,}]
+}
+
+# One ngspice batch run of a bench deck on the extracted cell at tt with
+# the given parameters. Returns the output lines.
+proc run_deck {cell bench params} {
+    set dir [file join $::root build test [file rootname [file tail $bench]]]
+    file delete -force $dir
+    file mkdir $dir
+    set deck [file join $dir deck.spice]
+    icdot::write_file $deck [join [list "* [file tail $bench] at tt" \
+        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
+        ".temp 25" ".param vdd=1.8 $params" \
+        ".include [file join $::root build extracted $cell.spice]" ".include $bench" .end] \n]\n
+    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck 2>@1} output]
+    icdot::write_file [file join $dir ngspice.log] $output
+    if {$status || [regexp -nocase -line {^\s*error} $output]} {
+        error "ngspice failed (log [file join $dir ngspice.log])"
+    }
+    return [split $output \n]
+}
+
+# The figure name after each step line of a sweep, keyed by the step in
+# ps. A step without its figure is an error.
+proc sweep_figures {lines step_name name} {
+    set result {}
+    set step {}
+    foreach line $lines {
+        if {[regexp "^$step_name = (\\S+)" $line -> value]} {
+            set step [expr {round($value * 1e12)}]
+            continue
+        }
+        if {$step ne "" && [regexp "^$name\\s*=\\s*(\\S+)" $line -> value]} {
+            dict set result $step [icdot::spice::value [list $line] $name]
+            set step {}
+        }
+    }
+    if {[dict size $result] == 0} {
+        error "the sweep printed no $name"
+    }
+    return $result
+}
+
+# the latest passing offset of a sweep, scanning from the earliest
+proc latest {peaks limit} {
+    set found {}
+    foreach offset [lsort -integer [dict keys $peaks]] {
+        if {[dict get $peaks $offset] > $limit} {
+            break
+        }
+        set found $offset
+    }
+    return $found
+}
+# the shortest passing width of a sweep, or empty
+proc shortest {levels limit} {
+    set found {}
+    foreach width [lsort -integer -decreasing [dict keys $levels]] {
+        if {[dict get $levels $width] < $limit} {
+            break
+        }
+        set found $width
+    }
+    return $found
+}
