@@ -349,7 +349,7 @@ The worst keeper delay of icdot_dor4_1 is 255.3 ps at ss and -40 C, and at 125 C
 
 The share margin is smallest at ss and 125 C, where A1 alone takes X from 1.6 V to 1.556 V against a threshold of 0.812 V. The leakage droop of icdot_dao21_1, 75 mV at ss, is higher than icdot_dor4_1's 47 mV, because its footer is twice as wide and its stack node leaks into X through A1.
 
-``tests/dao21_benches.test`` runs the share and keeper benches at tt. It checks from the run's log that the margin is the lowest X less the threshold and that A1 alone gives the lowest X, and compares the threshold with a slow transient ramp of X on the extracted cell, which gave 0.9214 V against the DC sweep's 0.9209 V at tt and 125 C. The test allows 10 mV. On the schematic, where the stack node has its name, it checks that A2 falling in the precharge takes that node below -0.1 V. In the test's run the node fell to -0.417 V at tt and 125 C. A threshold sweep that stops short of the threshold leaves the deck without figures and fails.
+``tests/dao21_benches.test`` runs the share and keeper benches at tt. It checks from the run's log that the margin is the lowest X less the threshold and that A1 alone gives the lowest X, and compares the threshold with a slow transient ramp of X on the extracted cell, which gave 0.9214 V against the DC sweep's 0.9209 V at tt and 125 C. The test allows 10 mV. On the extracted cell, whose nets signoff names after the schematic's, it checks that A2 falling in the precharge takes the stack node below -0.1 V. In the test's run the node fell to -0.465 V at tt and 125 C. A threshold sweep that stops short of the threshold leaves the deck without figures and fails.
 
 ``tests/benches.test`` runs the keeper, leakage and precharge benches through ``signoff sim`` at tt and checks that every figure is a number. It also checks that a misspelt figure, a missing deck and a run cut short each fail. It compares the droop with ``benches/dor4_leak_check.spice``, which takes the held level of X from a DC operating point instead of the 100 us transient, and gave 47.35 mV against the bench's 47.35 mV at tt and 125 C. It also compares the precharge current with ``benches/dor4_precharge_check.spice``, which evaluates for 3 ns, drops CLK with a 0.02 ns ramp and takes the charge drawn over the same 1 ns. In the test's run it gave 0.085 uA against the bench's 0.088 uA at tt, and the test allows 20%.
 

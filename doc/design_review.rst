@@ -470,8 +470,8 @@ comparison with hd close.
      - The share bench starts the node where the cycle before leaves it:
        A2 grounds it in one evaluation and falls in the next precharge
        before A1 rises alone.
-     - ``tests/dao21_benches.test`` on the schematic, where the node has
-       its name: it falls to -0.417 V at tt and 125 C before A1 rises.
+     - ``tests/dao21_benches.test`` on the extracted cell: the node falls
+       to -0.465 V at tt and 125 C before A1 rises.
        The share margin is 0.744 V at ss and 125 C.
      - closed
    * - L14

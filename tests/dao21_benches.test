@@ -91,11 +91,11 @@ test dao21-threshold-check {the share bench's threshold lies within 10 mV of a s
     expr {abs($threshold - $check_threshold) <= 0.01}
 } -result 1
 
-puts "dao21 benches: the stack node on the schematic"
+puts "dao21 benches: the stack node on the extracted cell"
 
-# On the schematic the stack node has its name, so the deck also prints
-# its lowest level in the precharge in which A2 falls (design review,
-# L12). The extracted cell has no contact on that node to name it.
+# A copy of the deck also prints the stack node's lowest level in the
+# precharge in which A2 falls (design review, L12). Signoff names the
+# extracted nets after the schematic's, so the node is xdut.stack.
 proc scratch_share {name text} {
     set dir [scratch $name icdot_dao21_1]
     file mkdir [file join $dir build netlist] [file join $dir benches]
@@ -106,7 +106,7 @@ proc scratch_share {name text} {
 set deck [icdot::read_file [file join $::root benches dao21_share.spice]]
 set probe "meas tran stack_low min v(xdut.stack) from=\$&cycle to=\$&cycle+rise\necho \"stack node lowest \$&stack_low V\"\n.endc"
 set dir [scratch_share dao21_stack [string map [list ".endc" $probe] $deck]]
-lassign [sim $dir stack dao21_share --schematic] status output
+lassign [sim $dir stack dao21_share] status output
 
 test dao21-stack-below-ground {A2 falling in precharge takes the floating stack node below VGND} -body {
     regexp -line {^stack node lowest (\S+) V} [run_log stack dao21_share tt_temp_125] -> low
