@@ -4,383 +4,378 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 1842 3192 1852
-rect -1298 -999 3230 1842
-rect -1260 -1308 3192 -999
+rect -1260 1842 3008 1852
+rect -1298 -999 3046 1842
+rect -1260 -1308 3008 -999
 << nwell >>
-rect -38 261 1970 582
+rect -38 261 1786 582
 << pwell >>
-rect 0 0 1932 261
+rect 0 0 1748 261
 rect 29 -17 63 0
 << scnmos >>
-rect 170 47 200 175
+rect 84 47 114 175
+rect 265 47 295 131
 rect 351 47 381 131
 rect 437 47 467 131
-rect 523 47 553 131
-rect 676 47 706 175
-rect 797 47 827 131
-rect 883 47 913 131
-rect 1055 47 1085 131
-rect 1154 47 1184 177
-rect 1438 47 1468 175
-rect 1533 47 1563 177
-rect 1731 47 1761 131
+rect 571 47 601 175
+rect 689 47 719 131
+rect 785 47 815 131
+rect 957 47 987 131
+rect 1056 47 1086 177
+rect 1254 47 1284 175
+rect 1349 47 1379 177
+rect 1547 47 1577 131
 << scpmoshvt >>
-rect 84 297 114 423
-rect 170 297 200 423
+rect 84 297 114 497
+rect 179 306 209 390
 rect 265 306 295 390
-rect 351 306 381 390
-rect 480 306 510 390
-rect 590 371 620 497
-rect 676 371 706 497
-rect 883 297 913 381
-rect 969 297 999 381
-rect 1055 297 1085 381
-rect 1154 297 1184 497
-rect 1352 371 1382 497
-rect 1438 371 1468 497
-rect 1533 297 1563 497
-rect 1731 350 1761 497
-rect 1817 350 1847 497
+rect 394 306 424 390
+rect 571 297 601 497
+rect 785 297 815 381
+rect 871 297 901 381
+rect 957 297 987 381
+rect 1056 297 1086 497
+rect 1254 297 1284 497
+rect 1349 297 1379 497
+rect 1547 350 1577 497
+rect 1633 350 1663 497
 << ndiff >>
-rect 113 97 170 175
-rect 113 63 125 97
-rect 159 63 170 97
-rect 113 47 170 63
-rect 200 131 250 175
-rect 626 131 676 175
-rect 200 106 351 131
-rect 200 72 211 106
-rect 245 72 351 106
-rect 200 47 351 72
+rect 27 97 84 175
+rect 27 63 39 97
+rect 73 63 84 97
+rect 27 47 84 63
+rect 114 131 164 175
+rect 521 131 571 175
+rect 114 106 265 131
+rect 114 72 125 106
+rect 159 72 265 106
+rect 114 47 265 72
+rect 295 103 351 131
+rect 295 69 306 103
+rect 340 69 351 103
+rect 295 47 351 69
 rect 381 103 437 131
 rect 381 69 392 103
 rect 426 69 437 103
 rect 381 47 437 69
-rect 467 103 523 131
-rect 467 69 478 103
-rect 512 69 523 103
-rect 467 47 523 69
-rect 553 89 676 131
-rect 553 55 571 89
-rect 605 55 676 89
-rect 553 47 676 55
-rect 706 131 756 175
-rect 1104 131 1154 177
-rect 706 106 797 131
-rect 706 72 717 106
-rect 751 72 797 106
-rect 706 47 797 72
-rect 827 106 883 131
-rect 827 72 838 106
-rect 872 72 883 106
-rect 827 47 883 72
-rect 913 106 1055 131
-rect 913 72 1010 106
-rect 1044 72 1055 106
-rect 913 47 1055 72
-rect 1085 97 1154 131
-rect 1085 63 1103 97
-rect 1137 63 1154 97
-rect 1085 47 1154 63
-rect 1184 169 1241 177
-rect 1483 175 1533 177
-rect 1184 135 1195 169
-rect 1229 135 1241 169
-rect 1184 97 1241 135
-rect 1184 63 1195 97
-rect 1229 63 1241 97
-rect 1184 47 1241 63
-rect 1381 106 1438 175
-rect 1381 72 1393 106
-rect 1427 72 1438 106
-rect 1381 47 1438 72
-rect 1468 97 1533 175
-rect 1468 63 1479 97
-rect 1513 63 1533 97
-rect 1468 47 1533 63
-rect 1563 169 1620 177
-rect 1563 135 1574 169
-rect 1608 135 1620 169
-rect 1563 97 1620 135
-rect 1563 63 1574 97
-rect 1608 63 1620 97
-rect 1563 47 1620 63
-rect 1674 97 1731 131
-rect 1674 63 1686 97
-rect 1720 63 1731 97
-rect 1674 47 1731 63
-rect 1761 106 1818 131
-rect 1761 72 1772 106
-rect 1806 72 1818 106
-rect 1761 47 1818 72
+rect 467 89 571 131
+rect 467 55 485 89
+rect 519 55 571 89
+rect 467 47 571 55
+rect 601 131 658 175
+rect 1006 131 1056 177
+rect 601 106 689 131
+rect 601 72 612 106
+rect 646 72 689 106
+rect 601 47 689 72
+rect 719 106 785 131
+rect 719 72 740 106
+rect 774 72 785 106
+rect 719 47 785 72
+rect 815 106 957 131
+rect 815 72 912 106
+rect 946 72 957 106
+rect 815 47 957 72
+rect 987 97 1056 131
+rect 987 63 1005 97
+rect 1039 63 1056 97
+rect 987 47 1056 63
+rect 1086 169 1143 177
+rect 1299 175 1349 177
+rect 1086 135 1097 169
+rect 1131 135 1143 169
+rect 1086 97 1143 135
+rect 1086 63 1097 97
+rect 1131 63 1143 97
+rect 1086 47 1143 63
+rect 1197 106 1254 175
+rect 1197 72 1209 106
+rect 1243 72 1254 106
+rect 1197 47 1254 72
+rect 1284 97 1349 175
+rect 1284 63 1295 97
+rect 1329 63 1349 97
+rect 1284 47 1349 63
+rect 1379 169 1436 177
+rect 1379 135 1390 169
+rect 1424 135 1436 169
+rect 1379 97 1436 135
+rect 1379 63 1390 97
+rect 1424 63 1436 97
+rect 1379 47 1436 63
+rect 1490 97 1547 131
+rect 1490 63 1502 97
+rect 1536 63 1547 97
+rect 1490 47 1547 63
+rect 1577 106 1634 131
+rect 1577 72 1588 106
+rect 1622 72 1634 106
+rect 1577 47 1634 72
 << pdiff >>
-rect 27 377 84 423
-rect 27 343 39 377
-rect 73 343 84 377
-rect 27 297 84 343
-rect 114 411 170 423
-rect 114 377 125 411
-rect 159 377 170 411
-rect 114 297 170 377
-rect 200 390 250 423
-rect 525 467 590 497
-rect 525 433 533 467
-rect 567 433 590 467
-rect 525 390 590 433
-rect 200 349 265 390
-rect 200 315 211 349
-rect 245 315 265 349
-rect 200 306 265 315
-rect 295 365 351 390
-rect 295 331 306 365
-rect 340 331 351 365
-rect 295 306 351 331
-rect 381 365 480 390
-rect 381 331 435 365
-rect 469 331 480 365
-rect 381 306 480 331
-rect 510 371 590 390
-rect 620 451 676 497
-rect 620 417 631 451
-rect 665 417 676 451
-rect 620 371 676 417
-rect 706 451 763 497
-rect 706 417 717 451
-rect 751 417 763 451
-rect 706 371 763 417
-rect 1100 467 1154 497
-rect 1100 433 1110 467
-rect 1144 433 1154 467
-rect 1100 381 1154 433
-rect 510 306 560 371
-rect 200 297 250 306
-rect 817 356 883 381
-rect 817 322 829 356
-rect 863 322 883 356
-rect 817 297 883 322
-rect 913 356 969 381
-rect 913 322 924 356
-rect 958 322 969 356
-rect 913 297 969 322
-rect 999 356 1055 381
-rect 999 322 1010 356
-rect 1044 322 1055 356
-rect 999 297 1055 322
-rect 1085 297 1154 381
-rect 1184 477 1241 497
-rect 1184 443 1195 477
-rect 1229 443 1241 477
-rect 1184 409 1241 443
-rect 1184 375 1195 409
-rect 1229 375 1241 409
-rect 1184 341 1241 375
-rect 1295 451 1352 497
-rect 1295 417 1307 451
-rect 1341 417 1352 451
-rect 1295 371 1352 417
-rect 1382 451 1438 497
-rect 1382 417 1393 451
-rect 1427 417 1438 451
-rect 1382 371 1438 417
-rect 1468 451 1533 497
-rect 1468 417 1479 451
-rect 1513 417 1533 451
-rect 1468 371 1533 417
-rect 1184 307 1195 341
-rect 1229 307 1241 341
-rect 1184 297 1241 307
-rect 1483 297 1533 371
-rect 1563 477 1620 497
-rect 1563 443 1574 477
-rect 1608 443 1620 477
-rect 1563 409 1620 443
-rect 1563 375 1574 409
-rect 1608 375 1620 409
-rect 1563 341 1620 375
-rect 1674 451 1731 497
-rect 1674 417 1686 451
-rect 1720 417 1731 451
-rect 1674 350 1731 417
-rect 1761 462 1817 497
-rect 1761 428 1772 462
-rect 1806 428 1817 462
-rect 1761 350 1817 428
-rect 1847 451 1904 497
-rect 1847 417 1858 451
-rect 1892 417 1904 451
-rect 1847 350 1904 417
-rect 1563 307 1574 341
-rect 1608 307 1620 341
-rect 1563 297 1620 307
+rect 27 451 84 497
+rect 27 417 39 451
+rect 73 417 84 451
+rect 27 383 84 417
+rect 27 349 39 383
+rect 73 349 84 383
+rect 27 297 84 349
+rect 114 390 164 497
+rect 482 485 571 497
+rect 482 451 507 485
+rect 541 451 571 485
+rect 482 417 571 451
+rect 482 390 507 417
+rect 114 349 179 390
+rect 114 315 125 349
+rect 159 315 179 349
+rect 114 306 179 315
+rect 209 365 265 390
+rect 209 331 220 365
+rect 254 331 265 365
+rect 209 306 265 331
+rect 295 365 394 390
+rect 295 331 349 365
+rect 383 331 394 365
+rect 295 306 394 331
+rect 424 383 507 390
+rect 541 383 571 417
+rect 424 306 571 383
+rect 114 297 164 306
+rect 482 297 571 306
+rect 601 425 660 497
+rect 601 391 612 425
+rect 646 391 660 425
+rect 1002 467 1056 497
+rect 1002 433 1012 467
+rect 1046 433 1056 467
+rect 601 381 660 391
+rect 1002 381 1056 433
+rect 601 357 785 381
+rect 601 323 612 357
+rect 646 356 785 357
+rect 646 323 731 356
+rect 601 322 731 323
+rect 765 322 785 356
+rect 601 297 785 322
+rect 815 356 871 381
+rect 815 322 826 356
+rect 860 322 871 356
+rect 815 297 871 322
+rect 901 356 957 381
+rect 901 322 912 356
+rect 946 322 957 356
+rect 901 297 957 322
+rect 987 297 1056 381
+rect 1086 477 1143 497
+rect 1086 443 1097 477
+rect 1131 443 1143 477
+rect 1086 409 1143 443
+rect 1086 375 1097 409
+rect 1131 375 1143 409
+rect 1086 341 1143 375
+rect 1086 307 1097 341
+rect 1131 307 1143 341
+rect 1086 297 1143 307
+rect 1197 477 1254 497
+rect 1197 443 1209 477
+rect 1243 443 1254 477
+rect 1197 409 1254 443
+rect 1197 375 1209 409
+rect 1243 375 1254 409
+rect 1197 341 1254 375
+rect 1197 307 1209 341
+rect 1243 307 1254 341
+rect 1197 297 1254 307
+rect 1284 451 1349 497
+rect 1284 417 1295 451
+rect 1329 417 1349 451
+rect 1284 383 1349 417
+rect 1284 349 1295 383
+rect 1329 349 1349 383
+rect 1284 297 1349 349
+rect 1379 477 1436 497
+rect 1379 443 1390 477
+rect 1424 443 1436 477
+rect 1379 409 1436 443
+rect 1379 375 1390 409
+rect 1424 375 1436 409
+rect 1379 341 1436 375
+rect 1490 451 1547 497
+rect 1490 417 1502 451
+rect 1536 417 1547 451
+rect 1490 350 1547 417
+rect 1577 462 1633 497
+rect 1577 428 1588 462
+rect 1622 428 1633 462
+rect 1577 350 1633 428
+rect 1663 451 1720 497
+rect 1663 417 1674 451
+rect 1708 417 1720 451
+rect 1663 350 1720 417
+rect 1379 307 1390 341
+rect 1424 307 1436 341
+rect 1379 297 1436 307
 << ndiffc >>
-rect 125 63 159 97
-rect 211 72 245 106
+rect 39 63 73 97
+rect 125 72 159 106
+rect 306 69 340 103
 rect 392 69 426 103
-rect 478 69 512 103
-rect 571 55 605 89
-rect 717 72 751 106
-rect 838 72 872 106
-rect 1010 72 1044 106
-rect 1103 63 1137 97
-rect 1195 135 1229 169
-rect 1195 63 1229 97
-rect 1393 72 1427 106
-rect 1479 63 1513 97
-rect 1574 135 1608 169
-rect 1574 63 1608 97
-rect 1686 63 1720 97
-rect 1772 72 1806 106
+rect 485 55 519 89
+rect 612 72 646 106
+rect 740 72 774 106
+rect 912 72 946 106
+rect 1005 63 1039 97
+rect 1097 135 1131 169
+rect 1097 63 1131 97
+rect 1209 72 1243 106
+rect 1295 63 1329 97
+rect 1390 135 1424 169
+rect 1390 63 1424 97
+rect 1502 63 1536 97
+rect 1588 72 1622 106
 << pdiffc >>
-rect 39 343 73 377
-rect 125 377 159 411
-rect 533 433 567 467
-rect 211 315 245 349
-rect 306 331 340 365
-rect 435 331 469 365
-rect 631 417 665 451
-rect 717 417 751 451
-rect 1110 433 1144 467
-rect 829 322 863 356
-rect 924 322 958 356
-rect 1010 322 1044 356
-rect 1195 443 1229 477
-rect 1195 375 1229 409
-rect 1307 417 1341 451
-rect 1393 417 1427 451
-rect 1479 417 1513 451
-rect 1195 307 1229 341
-rect 1574 443 1608 477
-rect 1574 375 1608 409
-rect 1686 417 1720 451
-rect 1772 428 1806 462
-rect 1858 417 1892 451
-rect 1574 307 1608 341
+rect 39 417 73 451
+rect 39 349 73 383
+rect 507 451 541 485
+rect 125 315 159 349
+rect 220 331 254 365
+rect 349 331 383 365
+rect 507 383 541 417
+rect 612 391 646 425
+rect 1012 433 1046 467
+rect 612 323 646 357
+rect 731 322 765 356
+rect 826 322 860 356
+rect 912 322 946 356
+rect 1097 443 1131 477
+rect 1097 375 1131 409
+rect 1097 307 1131 341
+rect 1209 443 1243 477
+rect 1209 375 1243 409
+rect 1209 307 1243 341
+rect 1295 417 1329 451
+rect 1295 349 1329 383
+rect 1390 443 1424 477
+rect 1390 375 1424 409
+rect 1502 417 1536 451
+rect 1588 428 1622 462
+rect 1674 417 1708 451
+rect 1390 307 1424 341
 << poly >>
-rect 590 497 620 523
-rect 676 497 706 523
-rect 1154 497 1184 523
-rect 1352 497 1382 523
-rect 1438 497 1468 523
-rect 1533 497 1563 523
-rect 1731 497 1761 523
-rect 1817 497 1847 523
-rect 339 471 393 487
-rect 84 423 114 449
-rect 170 423 200 449
-rect 339 437 349 471
-rect 383 437 393 471
-rect 339 421 393 437
-rect 265 390 295 416
-rect 351 390 381 421
-rect 480 390 510 416
-rect 871 462 925 478
-rect 871 428 881 462
-rect 915 428 925 462
-rect 871 412 925 428
-rect 883 381 913 412
-rect 969 381 999 407
-rect 1055 381 1085 407
-rect 590 356 620 371
-rect 676 356 706 371
-rect 590 326 706 356
+rect 84 497 114 523
+rect 571 497 601 523
+rect 1056 497 1086 523
+rect 1254 497 1284 523
+rect 1349 497 1379 523
+rect 1547 497 1577 523
+rect 1633 497 1663 523
+rect 253 471 307 487
+rect 253 437 263 471
+rect 297 437 307 471
+rect 253 421 307 437
+rect 179 390 209 416
+rect 265 390 295 421
+rect 394 390 424 416
 rect 84 263 114 297
-rect 170 263 200 297
-rect 265 263 295 306
-rect 84 247 200 263
-rect 84 213 121 247
-rect 155 213 200 247
-rect 84 197 200 213
-rect 253 247 307 263
-rect 253 213 263 247
-rect 297 213 307 247
-rect 253 197 307 213
-rect 170 175 200 197
-rect 351 131 381 306
-rect 480 291 510 306
-rect 480 263 553 291
-rect 676 263 706 326
-rect 1352 344 1382 371
-rect 1438 344 1468 371
-rect 1352 314 1468 344
-rect 480 261 615 263
-rect 523 247 615 261
-rect 425 203 479 219
-rect 425 169 435 203
-rect 469 169 479 203
-rect 425 153 479 169
-rect 523 213 571 247
-rect 605 213 615 247
-rect 523 197 615 213
-rect 676 247 743 263
-rect 676 213 699 247
+rect 179 263 209 306
+rect 29 247 114 263
+rect 29 213 39 247
+rect 73 213 114 247
+rect 29 197 114 213
+rect 167 247 221 263
+rect 167 213 177 247
+rect 211 213 221 247
+rect 167 197 221 213
+rect 84 175 114 197
+rect 265 131 295 306
+rect 394 291 424 306
+rect 773 462 827 478
+rect 773 428 783 462
+rect 817 428 827 462
+rect 773 412 827 428
+rect 785 381 815 412
+rect 871 381 901 407
+rect 957 381 987 407
+rect 1547 324 1577 350
+rect 1633 324 1663 350
+rect 394 263 467 291
+rect 571 263 601 297
+rect 394 261 529 263
+rect 437 247 529 261
+rect 339 203 393 219
+rect 339 169 349 203
+rect 383 169 393 203
+rect 339 153 393 169
+rect 437 213 485 247
+rect 519 213 529 247
+rect 437 197 529 213
+rect 571 247 647 263
+rect 571 213 603 247
+rect 637 213 647 247
+rect 571 197 647 213
+rect 689 247 743 263
+rect 689 213 699 247
 rect 733 213 743 247
-rect 676 197 743 213
-rect 785 247 839 263
-rect 785 213 795 247
-rect 829 213 839 247
-rect 785 197 839 213
-rect 437 131 467 153
-rect 523 131 553 197
-rect 676 175 706 197
-rect 797 131 827 197
-rect 883 131 913 297
-rect 969 263 999 297
-rect 957 247 1011 263
-rect 957 213 967 247
-rect 1001 213 1011 247
-rect 957 197 1011 213
-rect 1055 227 1085 297
-rect 1154 227 1184 297
-rect 1438 265 1468 314
-rect 1731 324 1761 350
-rect 1817 324 1847 350
-rect 1533 265 1563 297
-rect 1253 247 1307 263
-rect 1253 227 1263 247
-rect 1055 213 1263 227
-rect 1297 213 1307 247
-rect 1055 197 1307 213
-rect 1438 249 1563 265
-rect 1438 215 1483 249
-rect 1517 215 1563 249
-rect 1438 199 1563 215
-rect 1055 131 1085 197
-rect 1154 177 1184 197
-rect 1438 175 1468 199
-rect 1533 177 1563 199
-rect 1731 294 1847 324
-rect 1731 131 1761 294
-rect 1817 263 1847 294
-rect 1817 247 1884 263
-rect 1817 213 1840 247
-rect 1874 213 1884 247
-rect 1817 197 1884 213
-rect 170 21 200 47
+rect 689 197 743 213
+rect 351 131 381 153
+rect 437 131 467 197
+rect 571 175 601 197
+rect 689 131 719 197
+rect 785 131 815 297
+rect 871 263 901 297
+rect 859 247 913 263
+rect 859 213 869 247
+rect 903 213 913 247
+rect 859 197 913 213
+rect 957 227 987 297
+rect 1056 227 1086 297
+rect 1254 265 1284 297
+rect 1349 265 1379 297
+rect 1155 247 1209 263
+rect 1155 227 1165 247
+rect 957 213 1165 227
+rect 1199 213 1209 247
+rect 957 197 1209 213
+rect 1254 249 1379 265
+rect 1254 215 1299 249
+rect 1333 215 1379 249
+rect 1254 199 1379 215
+rect 957 131 987 197
+rect 1056 177 1086 197
+rect 1254 175 1284 199
+rect 1349 177 1379 199
+rect 1547 294 1663 324
+rect 1547 131 1577 294
+rect 1633 263 1663 294
+rect 1633 247 1700 263
+rect 1633 213 1656 247
+rect 1690 213 1700 247
+rect 1633 197 1700 213
+rect 84 21 114 47
+rect 265 21 295 47
 rect 351 21 381 47
 rect 437 21 467 47
-rect 523 21 553 47
-rect 676 21 706 47
-rect 797 21 827 47
-rect 883 21 913 47
-rect 1055 21 1085 47
-rect 1154 21 1184 47
-rect 1438 21 1468 47
-rect 1533 21 1563 47
-rect 1731 21 1761 47
+rect 571 21 601 47
+rect 689 21 719 47
+rect 785 21 815 47
+rect 957 21 987 47
+rect 1056 21 1086 47
+rect 1254 21 1284 47
+rect 1349 21 1379 47
+rect 1547 21 1577 47
 << polycont >>
-rect 349 437 383 471
-rect 881 428 915 462
-rect 121 213 155 247
-rect 263 213 297 247
-rect 435 169 469 203
-rect 571 213 605 247
+rect 263 437 297 471
+rect 39 213 73 247
+rect 177 213 211 247
+rect 783 428 817 462
+rect 349 169 383 203
+rect 485 213 519 247
+rect 603 213 637 247
 rect 699 213 733 247
-rect 795 213 829 247
-rect 967 213 1001 247
-rect 1263 213 1297 247
-rect 1483 215 1517 249
-rect 1840 213 1874 247
+rect 869 213 903 247
+rect 1165 213 1199 247
+rect 1299 215 1333 249
+rect 1656 213 1690 247
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -401,138 +396,135 @@ rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
 rect 1627 527 1685 561
-rect 1719 527 1777 561
-rect 1811 527 1869 561
-rect 1903 527 1932 561
-rect 125 411 159 527
-rect 333 428 349 471
-rect 383 428 399 471
-rect 533 467 567 527
-rect 533 417 567 433
-rect 631 451 665 467
-rect 39 377 73 393
-rect 109 377 125 411
-rect 159 377 175 411
-rect 306 365 340 381
-rect 435 365 469 381
-rect 39 331 73 343
-rect 195 331 211 349
-rect 39 315 211 331
-rect 245 315 261 349
-rect 340 331 401 365
-rect 306 324 401 331
-rect 306 315 367 324
-rect 39 297 229 315
-rect 121 247 155 263
-rect 121 153 155 213
-rect 195 122 229 297
-rect 469 331 537 365
-rect 435 315 469 331
-rect 263 247 297 263
-rect 263 197 297 213
-rect 125 97 159 113
-rect 125 17 159 63
-rect 195 106 245 122
-rect 195 72 211 106
-rect 195 56 245 72
-rect 367 119 401 290
-rect 435 203 469 219
-rect 435 153 469 169
-rect 503 119 537 331
-rect 631 356 665 417
-rect 717 451 751 527
-rect 1110 467 1144 527
-rect 865 428 881 462
-rect 915 428 931 462
-rect 1110 417 1144 433
-rect 1195 477 1229 493
-rect 717 401 751 417
-rect 1195 409 1229 443
-rect 1307 451 1341 527
-rect 1307 401 1341 417
-rect 1393 451 1427 467
-rect 829 356 863 372
-rect 1010 356 1044 372
-rect 631 322 829 356
-rect 631 263 665 322
-rect 829 306 863 322
-rect 899 324 924 356
-rect 958 322 974 356
-rect 1044 322 1069 356
-rect 1010 306 1069 322
-rect 571 247 665 263
-rect 605 213 665 247
-rect 571 197 665 213
+rect 1719 527 1748 561
+rect 39 451 73 527
+rect 507 485 541 527
+rect 247 428 263 471
+rect 297 428 313 471
+rect 1012 467 1046 527
+rect 39 383 73 417
+rect 507 417 541 451
+rect 220 365 254 381
+rect 349 365 383 381
+rect 507 367 541 383
+rect 612 425 646 441
+rect 767 428 783 462
+rect 817 428 833 462
+rect 1012 417 1046 433
+rect 1097 477 1131 493
+rect 39 333 73 349
+rect 109 315 125 349
+rect 159 315 175 349
+rect 254 331 315 365
+rect 220 324 315 331
+rect 220 315 281 324
+rect 29 247 73 263
+rect 29 213 39 247
+rect 29 153 73 213
+rect 109 122 143 315
+rect 383 331 451 365
+rect 612 357 646 391
+rect 1097 409 1131 443
+rect 349 315 383 331
+rect 177 247 211 263
+rect 177 197 211 213
+rect 39 97 73 113
+rect 39 17 73 63
+rect 109 106 159 122
+rect 109 72 125 106
+rect 109 56 159 72
+rect 281 119 315 290
+rect 349 203 383 219
+rect 349 153 383 169
+rect 417 119 451 331
+rect 519 323 612 331
+rect 731 356 765 372
+rect 912 356 946 372
+rect 646 323 731 331
+rect 519 322 731 323
+rect 519 297 765 322
+rect 801 324 826 356
+rect 860 322 876 356
+rect 946 322 971 356
+rect 519 263 553 297
+rect 912 306 971 322
+rect 485 247 553 263
 rect 699 247 733 263
+rect 519 213 553 247
+rect 587 213 603 247
+rect 637 213 653 247
+rect 485 197 553 213
 rect 699 197 733 213
-rect 795 247 829 263
-rect 795 197 829 213
-rect 631 161 665 197
-rect 631 127 751 161
-rect 367 103 426 119
-rect 367 69 392 103
-rect 367 56 426 69
-rect 392 53 426 56
-rect 478 103 537 119
-rect 717 106 751 127
-rect 899 106 933 290
-rect 967 247 1001 263
-rect 967 197 1001 213
-rect 1035 122 1069 306
-rect 1195 341 1229 375
-rect 1195 255 1229 307
-rect 1133 169 1229 255
-rect 1263 247 1297 263
-rect 1393 247 1427 417
-rect 1479 451 1513 527
-rect 1479 401 1513 417
-rect 1574 477 1608 493
-rect 1574 409 1608 443
-rect 1686 451 1720 527
-rect 1686 401 1720 417
-rect 1772 462 1806 478
-rect 1574 341 1608 375
-rect 1608 307 1627 323
-rect 1297 213 1427 247
-rect 1263 197 1297 213
-rect 1133 153 1195 169
-rect 512 69 537 103
-rect 571 89 605 105
-rect 478 53 512 69
-rect 822 72 838 106
-rect 872 72 933 106
-rect 1010 106 1069 122
-rect 1044 72 1069 106
-rect 1103 97 1137 113
-rect 1195 97 1229 135
-rect 1393 106 1427 213
-rect 1483 249 1517 266
-rect 1483 198 1517 215
-rect 1574 221 1627 307
-rect 1574 169 1608 221
-rect 717 56 751 72
-rect 1010 56 1044 72
-rect 1179 63 1195 97
-rect 1229 63 1245 97
-rect 571 17 605 55
-rect 1103 17 1137 63
-rect 1393 56 1427 72
-rect 1479 97 1513 113
-rect 1574 97 1608 135
-rect 1686 97 1720 113
-rect 1558 63 1574 97
-rect 1608 63 1624 97
-rect 1479 17 1513 63
-rect 1686 17 1720 63
-rect 1772 106 1806 428
-rect 1858 451 1892 527
-rect 1858 401 1892 417
-rect 1869 263 1903 323
-rect 1840 247 1903 263
-rect 1874 213 1903 247
-rect 1840 197 1903 213
-rect 1869 119 1903 197
-rect 1772 56 1806 72
+rect 519 173 553 197
+rect 519 139 646 173
+rect 281 103 340 119
+rect 281 69 306 103
+rect 281 56 340 69
+rect 306 53 340 56
+rect 392 103 451 119
+rect 612 106 646 139
+rect 801 106 835 290
+rect 869 247 903 263
+rect 869 197 903 213
+rect 937 122 971 306
+rect 1097 341 1131 375
+rect 1097 255 1131 307
+rect 1209 477 1243 493
+rect 1209 409 1243 443
+rect 1209 341 1243 375
+rect 1295 451 1329 527
+rect 1295 383 1329 417
+rect 1295 333 1329 349
+rect 1390 477 1424 493
+rect 1390 409 1424 443
+rect 1502 451 1536 527
+rect 1502 401 1536 417
+rect 1588 462 1622 478
+rect 1390 341 1424 375
+rect 1209 263 1243 307
+rect 1424 307 1443 323
+rect 1035 169 1131 255
+rect 1165 247 1243 263
+rect 1199 213 1243 247
+rect 1165 197 1243 213
+rect 1299 249 1333 266
+rect 1299 198 1333 215
+rect 1390 221 1443 307
+rect 1035 153 1097 169
+rect 426 69 451 103
+rect 485 89 519 105
+rect 392 53 426 69
+rect 724 72 740 106
+rect 774 72 835 106
+rect 912 106 971 122
+rect 946 72 971 106
+rect 1005 97 1039 113
+rect 1097 97 1131 135
+rect 1209 106 1243 197
+rect 1390 169 1424 221
+rect 612 56 646 72
+rect 912 56 946 72
+rect 1081 63 1097 97
+rect 1131 63 1147 97
+rect 485 17 519 55
+rect 1005 17 1039 63
+rect 1209 56 1243 72
+rect 1295 97 1329 113
+rect 1390 97 1424 135
+rect 1502 97 1536 113
+rect 1374 63 1390 97
+rect 1424 63 1440 97
+rect 1295 17 1329 63
+rect 1502 17 1536 63
+rect 1588 106 1622 428
+rect 1674 451 1708 527
+rect 1674 401 1708 417
+rect 1685 263 1719 323
+rect 1656 247 1719 263
+rect 1690 213 1719 247
+rect 1656 197 1719 213
+rect 1685 119 1719 197
+rect 1588 56 1622 72
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -552,9 +544,7 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1869 17
-rect 1903 -17 1932 17
+rect 1719 -17 1748 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -575,23 +565,21 @@ rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 1593 527 1627 561
 rect 1685 527 1719 561
-rect 1777 527 1811 561
-rect 1869 527 1903 561
-rect 349 437 383 462
-rect 349 428 383 437
-rect 367 290 401 324
-rect 263 213 297 247
-rect 435 169 469 203
-rect 881 428 915 462
-rect 899 322 924 324
-rect 924 322 933 324
-rect 899 290 933 322
+rect 263 437 297 462
+rect 263 428 297 437
+rect 783 428 817 462
+rect 281 290 315 324
+rect 177 213 211 247
+rect 349 169 383 203
+rect 801 322 826 324
+rect 826 322 835 324
+rect 801 290 835 322
+rect 603 213 637 247
 rect 699 213 733 247
-rect 795 213 829 247
-rect 967 213 1001 247
-rect 1772 428 1806 462
-rect 1483 215 1517 249
-rect 1869 85 1903 119
+rect 869 213 903 247
+rect 1588 428 1622 462
+rect 1299 215 1333 249
+rect 1685 85 1719 119
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -611,10 +599,8 @@ rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
 rect 1685 -17 1719 17
-rect 1777 -17 1811 17
-rect 1869 -17 1903 17
 << metal1 >>
-rect 0 561 1932 592
+rect 0 561 1748 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -634,70 +620,68 @@ rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
 rect 1627 527 1685 561
-rect 1719 527 1777 561
-rect 1811 527 1869 561
-rect 1903 527 1932 561
-rect 0 496 1932 527
-rect 337 462 1818 468
-rect 337 428 349 462
-rect 383 428 881 462
-rect 915 428 1772 462
-rect 1806 428 1818 462
-rect 337 422 1818 428
-rect 355 324 413 330
-rect 355 290 367 324
-rect 401 321 413 324
-rect 887 324 945 330
-rect 401 293 730 321
-rect 401 290 413 293
-rect 355 284 413 290
-rect 702 253 730 293
-rect 887 290 899 324
-rect 933 321 945 324
-rect 933 293 1514 321
-rect 933 290 945 293
-rect 887 284 945 290
-rect 1486 255 1514 293
-rect 251 247 309 253
-rect 251 213 263 247
-rect 297 213 309 247
-rect 251 200 309 213
-rect 687 247 745 253
-rect 687 213 699 247
-rect 733 213 745 247
-rect 423 203 481 209
-rect 687 207 745 213
-rect 783 247 841 253
-rect 783 213 795 247
-rect 829 244 841 247
-rect 955 247 1013 253
-rect 955 244 967 247
-rect 829 216 967 244
-rect 829 213 841 216
-rect 783 207 841 213
-rect 955 213 967 216
-rect 1001 213 1013 247
-rect 955 207 1013 213
-rect 1471 249 1529 255
-rect 1471 215 1483 249
-rect 1517 215 1529 249
-rect 1471 209 1529 215
-rect 423 200 435 203
-rect 251 172 435 200
-rect 423 169 435 172
-rect 469 169 481 203
-rect 423 163 481 169
-rect 438 116 466 163
-rect 798 116 826 207
-rect 438 88 826 116
-rect 970 116 998 207
-rect 1857 119 1915 125
-rect 1857 116 1869 119
-rect 970 88 1869 116
-rect 1857 85 1869 88
-rect 1903 85 1915 119
-rect 1857 79 1915 85
-rect 0 17 1932 48
+rect 1719 527 1748 561
+rect 0 496 1748 527
+rect 251 462 1634 468
+rect 251 428 263 462
+rect 297 428 783 462
+rect 817 428 1588 462
+rect 1622 428 1634 462
+rect 251 422 1634 428
+rect 269 324 327 330
+rect 269 290 281 324
+rect 315 321 327 324
+rect 789 324 847 330
+rect 315 293 634 321
+rect 315 290 327 293
+rect 269 284 327 290
+rect 606 259 634 293
+rect 789 290 801 324
+rect 835 321 847 324
+rect 835 293 1330 321
+rect 835 290 847 293
+rect 789 284 847 290
+rect 165 247 223 253
+rect 165 213 177 247
+rect 211 213 223 247
+rect 165 200 223 213
+rect 597 247 643 259
+rect 597 213 603 247
+rect 637 213 643 247
+rect 337 203 395 209
+rect 337 200 349 203
+rect 165 172 349 200
+rect 337 169 349 172
+rect 383 169 395 203
+rect 597 201 643 213
+rect 693 247 739 259
+rect 1302 255 1330 293
+rect 693 213 699 247
+rect 733 244 739 247
+rect 857 247 915 253
+rect 857 244 869 247
+rect 733 216 869 244
+rect 733 213 739 216
+rect 693 201 739 213
+rect 857 213 869 216
+rect 903 213 915 247
+rect 857 207 915 213
+rect 1287 249 1345 255
+rect 1287 215 1299 249
+rect 1333 215 1345 249
+rect 1287 209 1345 215
+rect 337 163 395 169
+rect 352 116 380 163
+rect 702 116 730 201
+rect 352 88 730 116
+rect 872 116 900 207
+rect 1673 119 1731 125
+rect 1673 116 1685 119
+rect 872 88 1685 116
+rect 1673 85 1685 88
+rect 1719 85 1731 119
+rect 1673 79 1731 85
+rect 0 17 1748 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -717,18 +701,16 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1869 17
-rect 1903 -17 1932 17
-rect 0 -48 1932 -17
+rect 1719 -17 1748 17
+rect 0 -48 1748 -17
 << labels >>
-rlabel locali 1869 85 1903 323 0 CLK
+rlabel locali 1685 85 1719 323 0 CLK
 port 1 nsew signal input
-rlabel locali 121 153 155 263 0 D
+rlabel locali 29 153 73 263 0 D
 port 2 nsew signal input
-rlabel locali 1133 153 1229 255 0 Q
+rlabel locali 1035 153 1131 255 0 Q
 port 7 nsew signal output
-rlabel locali 1574 221 1627 323 0 QN
+rlabel locali 1390 221 1443 323 0 QN
 port 8 nsew signal output
 rlabel metal1 29 -17 63 17 0 VGND
 port 3 nsew ground bidirectional abutment
@@ -742,9 +724,9 @@ port 6 nsew power bidirectional abutment
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y R90
-string MASKHINTS_NPC 0 195 1932 269 101 193 175 269 243 193 317 269 551 193 849 269 947 193 1021 269 1243 193 1317 269 1820 193 1932 269 329 417 403 491 415 149 489 223 861 408 935 482
-string FIXED_BBOX 0 0 1932 544
-string MASKHINTS_NSDM 0 -38 1932 203
-string MASKHINTS_PSDM 0 271 1932 582
-string MASKHINTS_HVTP 0 250 1932 544
+string MASKHINTS_NPC 0 195 1748 269 0 193 93 269 157 193 231 269 465 193 753 269 849 193 923 269 1145 193 1219 269 1636 193 1748 269 243 417 317 491 329 149 403 223 763 408 837 482
+string FIXED_BBOX 0 0 1748 544
+string MASKHINTS_NSDM 0 -38 1748 203
+string MASKHINTS_PSDM 0 271 1748 582
+string MASKHINTS_HVTP 0 250 1748 544
 << end >>

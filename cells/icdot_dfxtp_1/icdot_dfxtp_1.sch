@@ -206,7 +206,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -700 0 0 {name=DP
-W=1.26
+W=1
 L=0.15
 nf=1
 mult=1
@@ -238,7 +238,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 760 -700 0 0 {name=MP
-W=1.26
+W=1
 L=0.15
 nf=1
 mult=1
@@ -302,7 +302,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1320 -700 0 0 {name=SP
-W=1.26
+W=1
 L=0.15
 nf=1
 mult=1
