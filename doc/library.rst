@@ -148,7 +148,7 @@ A rising-edge D flip-flop built from two transmission-gate latches. One clock in
      - body
      - nwell and substrate
 
-The layout places, from left to right, the input inverter, the master gate pair, the master loop inverters, the slave gate pair, the slave loop and Q inverters, the QN inverter and the clock inverter. Two met1 lines carry CLK and CLKB over the four transmission gates, and two short met1 jumpers carry M and S. The pfets of 1.26 um and 1.47 um are split into two fingers.
+The layout places, from left to right, the input inverter, the master gate pair, the master loop inverters, the slave gate pair, the slave loop and Q inverters, the QN inverter and the clock inverter. Two met1 lines carry CLK and CLKB over the four transmission gates, and two short met1 jumpers carry M and S. The input and forward inverter pfets are single fingers of 1.0 um, the height of the pfet row, and the clock inverter's pfet of 1.47 um is split into two fingers.
 
 Area against hd
 ---------------
@@ -175,21 +175,21 @@ Area against hd
      - 7.507
      - 6
    * - icdot_dfxtp_1
-     - 26.275
-     - 21
+     - 23.773
+     - 19
      - sky130_fd_sc_hd__dfxbp_1 (Q and Q_N)
      - 23.773
      - 19
    * - icdot_dfxtp_1
-     - 26.275
-     - 21
+     - 23.773
+     - 19
      - sky130_fd_sc_hd__dfxtp_1 (Q only)
      - 20.019
      - 16
 
 icdot_dor4_1 is 1.3 times the area of or4_1. It holds ten devices against or4_1's ten on one nfet strip and one pfet row, but its keeper has a 0.8 um channel, and its input contacts sit 0.48 um apart in the hd nitride band, because the keeper's poly leaves no room for a second row of contacts. Two met1 lines carry Z to the keeper's contact and the dynamic node to the pull-down drains.
 
-icdot_dfxtp_1 is 1.1 times the area of dfxbp_1, the hd flip-flop that also has an inverted output. Its pfet row holds 16 gates, because the input, forward and clock inverters each need two fingers.
+icdot_dfxtp_1 has the area of dfxbp_1, the hd flip-flop that also has an inverted output, and 1.2 times that of dfxtp_1. Its pfet row holds 13 gates, with two fingers only on the clock inverter.
 
 Delay and energy against hd
 ---------------------------
