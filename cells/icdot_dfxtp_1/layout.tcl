@@ -16,14 +16,15 @@
 # its left through an li1 loop that passes over the M inverter's nfet and
 # pfet. The M gate contact sits inside the loop and takes M from its met1
 # jumper. The pfet diffusion runs on from the M inverter's drain to the
-# slave pair, so MB needs no break there.
+# slave pair without a break.
 #
 # The master pfet row sits 45 nm above the usual edge so that the MB poly
 # from MFP to MFN passes between it and the CLK contact of T2N.
 #
-# The nitride poly cut around the clock inverter's contact runs out to the
-# right edge, where it merges with a neighbour's cut that reaches below the
-# hd band, as icdot_clkinv_2's and icdot_dor4_1's do at their left edges.
+# The nitride poly cuts around the clock inverter's contact and the D
+# contact run out to the right and the left edge, where each merges with
+# a neighbour's cut that reaches below the hd band, as icdot_clkinv_2's
+# does at both edges and icdot_dor4_1's at its left edge.
 
 namespace eval icdot::template {
     begin icdot_dfxtp_1 19
