@@ -67,11 +67,11 @@ icdot_dfxtp_1 has CLK to Q and CLK to QN tables, each with the other output at i
 
 A flip-flop's recipe in ``tcl/icdot/char.tcl`` names its clock and data pins, its outputs with their functions (IQ or IQN) and load indexes, its slave storage node, which has the sense of Q, and any pins to tie, such as the set and reset of a flip-flop that has them. ``icdot::timing::bench`` writes the constraint bench from the recipe around the stimulus of ``benches/flop_timing.spice``, so a second flip-flop needs no bench of its own.
 
-At one point, 0.1225 ns and the smallest loads, the Q and QN energies of one clock event add up, with Q's load, to the supply energy of that event in ``benches/dfxtp_energy.spice``, a separate deck that ``tests/check_deck.test`` runs. On the files that the committed views were copied from, the test printed 34.97 fJ from the tables against 35.06 fJ from the deck for Q rising, and 27.92 fJ against 27.98 fJ for Q falling. The test allows 10%, and with the event counted in both outputs, as before this split, the sum reads about twice the deck's figure.
+At one point, 0.1225 ns and the smallest loads, the Q and QN energies of one clock event add up, with Q's load, to the supply energy of that event in ``benches/dfxtp_energy.spice``, a separate deck that ``tests/check_deck.test`` runs. On the 19-site cell the test printed 34.67 fJ from the tables against 34.75 fJ from the deck for Q rising, and 26.37 fJ against 26.40 fJ for Q falling. The test allows 10%, and with the event counted in both outputs, as before this split, the sum reads about twice the deck's figure.
 
 A flip-flop's leakage comes from each state held until it has settled. A rising CLK edge at 1 ns captures the stored Q, CLK falls again at 3 ns where the state has CLK low, and D moves to its value at 4 ns. The transient then runs to 2 us with a maximum step of 20 ns, and the Liberty figure is the mean power over 1.8 to 2 us. The mean over 0.8 to 1 us must agree with it within 1%, and Q must hold the stored value from 0.8 us to the end, or the run stops with a line that names the state. A figure of zero, which is what ngspice gives for a window without a time point, also stops the run. The state is reached through the clock edge rather than from a DC operating point, because a DC solution of a latch may hold the other value or sit at its metastable point. At tt without node sets, the operating point for CLK and D low lies at the metastable point and draws 46 uW.
 
-``tclsh scripts/dfxtp_leakage.tcl tt`` and ``tclsh scripts/dfxtp_leakage.tcl ss`` run this method on ``build/extracted/icdot_dfxtp_1.spice`` and print each state beside the figure in ``lib/``. Against the former figures, read 5 ns after the last edge, they agreed within 0.001% in every state, so icdot_dfxtp_1 settles within those 5 ns. The method guards cells that settle more slowly. ``tests/leakage.test`` compares the state !CLK&D&!Q at tt with ``benches/dfxtp_leakage.spice``, a separate deck that sets the state with its own edges, holds it to 2 us and averages the power over 1.5 to 2 us. Both gave 0.08391 nW, and the test allows 20%.
+``tclsh scripts/dfxtp_leakage.tcl tt`` and ``tclsh scripts/dfxtp_leakage.tcl ss`` run this method on ``build/extracted/icdot_dfxtp_1.spice`` and print each state beside the figure in ``lib/``. Against the former figures, read 5 ns after the last edge, they agreed within 0.001% in every state, so icdot_dfxtp_1 settles within those 5 ns. The method guards cells that settle more slowly. ``tests/leakage.test`` compares the state !CLK&D&!Q at tt with ``benches/dfxtp_leakage.spice``, a separate deck that sets the state with its own edges, holds it to 2 us and averages the power over 1.5 to 2 us. Both gave 0.07822 nW on the 19-site cell, and the test allows 20%.
 
 icdot_dfxtp_1 also has minimum pulse widths on CLK, in a min_pulse_width group over the three CLK slews, and the energy of CLK and D edges that leave Q alone, in internal_power groups on both pins.
 
@@ -91,7 +91,7 @@ icdot_dfxtp_1 also has minimum pulse widths on CLK, in a min_pulse_width group o
 
 A width is never shorter than the ramp of its edges, and the search tries that floor first. The widths at 0.5 and 1.5 ns are the ramps. Almost all of the clock energy is on the falling edge, when CLKB charges from VPWR. On the rising edge the CLK driver charges the gates, which is no supply energy. The D energy of the two phases differs by about 5 times, so a tool that knows the phase cannot use the mean.
 
-``tests/flop_timing.test`` compares the clock energy of one cycle at tt and 0.1225 ns with ``benches/dfxtp_clock_energy.spice``, in which two flip-flops share a 100 MHz CLK with D held at 0 on one and 1 on the other. The deck gave 17.48 and 17.50 fJ per cycle, and the tables 17.38 fJ, in the test's run. ``benches/dfxtp_pulse_sweep.spice`` steps the CLK high width in 2 ps at a 0.01 ns slew and passes from 173 ps, where the table gives 172 ps, and fails on push-out at 167 ps.
+``tests/flop_timing.test`` compares the clock energy of one cycle at tt and 0.1225 ns with ``benches/dfxtp_clock_energy.spice``, in which two flip-flops share a 100 MHz CLK with D held at 0 on one and 1 on the other. The deck gave 17.07 and 17.09 fJ per cycle, and the tables 16.99 fJ, in the test's run on the 19-site cell. ``benches/dfxtp_pulse_sweep.spice`` steps the CLK high width in 2 ps at a 0.01 ns slew and passes from 174 ps, where the table gives 173 ps, and fails on push-out at 168 ps.
 
 Verilog timing checks and OpenSTA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -288,7 +288,7 @@ The worst keeper delay is 255.3 ps at ss and -40 C, and at 125 C it is 245.2 ps,
 
 The flip-flop's storage holds within 0.6 mV at tt, on M in the high phase after capturing 0, and within 1.0 mV at ss, on S in the high phase after capturing 1. These are the figures of the 19-site cell in ``icdot::margin`` and in the spec check of ``signoff run``. The 21-site cell gave 0.8 mV and 1.4 mV. From 10 ns after each edge to the end of each phase, no node moves by more than 1 uV, because each latch is static in the phase in which it stores. The deck integrates with gear and a 1 ns maximum step between edges, and halving that step leaves the figure unchanged. Its judged windows are masks on the time vector, because ngspice substitutes ``$&`` values to six digits only, which is too few for times of hundreds of microseconds.
 
-``tests/hold_bench.test`` runs the deck at tt and 125 C and checks the figure, and that a copy whose figure line is garbled and a deck that stops ngspice both fail. A copy that writes M four times in each CLK low phase checks that M is not judged while the master follows D. Its figure stays at 9.4 mV, where judging M would give nearly VDD. It does move by 8.6 mV from the bench's, because each write swings MB from rail to rail and kicks the storing node S through the closed master-to-slave gate. That case allows 5 mV, so it stays in ``tests/misses.txt`` as a listed miss.
+``tests/hold_bench.test`` runs the deck at tt and 125 C and checks the figure, and that a copy whose figure line is garbled and a deck that stops ngspice both fail. A copy that writes M four times in each CLK low phase checks that M is not judged while the master follows D. Its figure stays at 10.9 mV on the 19-site cell, where judging M would give nearly VDD. It does move by 10.4 mV from the bench's, because each write swings MB from rail to rail and kicks the storing node S through the closed master-to-slave gate. That case allows 5 mV, so it stays in ``tests/misses.txt`` as a listed miss.
 
 With the master feedback gate forced open in a copy of the netlist, M droops 265 mV after capturing 0 and 261 mV after capturing 1 over a 100 us phase at tt and 125 C. A hand integration of dV/dt = I(V)/C, with the leakage of M against its level from a DC sweep (26 pA and 30 pA at the rail) and its capacitance (3.8 fF and 4.4 fF), gives 262 mV and 259 mV. The copy and the sweep are not kept in the repository.
 

@@ -37,7 +37,7 @@ test template-hd-or4 {hd or4_1 has the template edges} -body {
 
 puts "template: the library's GDS from make build"
 
-foreach {cell width} {icdot_clkinv_2 1840 icdot_dor4_1 3680 icdot_dfxtp_1 9660} {
+foreach {cell width} {icdot_clkinv_2 1840 icdot_dor4_1 3680 icdot_dfxtp_1 8740} {
     test template-$cell "$cell has the hd edges" -body {
         layers [file join $::root build gds $cell.gds] $cell
     } -result [expected $width]
