@@ -82,11 +82,11 @@ icdot_dfxtp_1 has CLK to Q and CLK to QN tables, each with the other output at i
 
 A flip-flop's recipe in ``tcl/icdot/char.tcl`` names its clock and data pins, its outputs with their functions (IQ or IQN) and load indexes, its slave storage node, which has the sense of Q, and any pins to tie, such as the set and reset of a flip-flop that has them. ``icdot::timing::bench`` writes the constraint bench from the recipe around the stimulus of ``benches/flop_timing.spice``, so a second flip-flop needs no bench of its own.
 
-At one point, 0.1225 ns and the smallest loads, the Q and QN energies of one clock event add up, with Q's load, to the supply energy of that event in ``benches/dfxtp_energy.spice``, a separate deck that ``tests/check_deck.test`` runs. On the files that the committed views were copied from, the test printed 34.97 fJ from the tables against 35.06 fJ from the deck for Q rising, and 27.92 fJ against 27.98 fJ for Q falling. The test allows 10%, and with the event counted in both outputs, as before this split, the sum reads about twice the deck's figure.
+At one point, 0.1225 ns and the smallest loads, the Q and QN energies of one clock event add up, with Q's load, to the supply energy of that event in ``benches/dfxtp_energy.spice``, a separate deck that ``tests/check_deck.test`` runs. On the 19-site cell the test printed 34.67 fJ from the tables against 34.75 fJ from the deck for Q rising, and 26.37 fJ against 26.40 fJ for Q falling. The test allows 10%, and with the event counted in both outputs, as before this split, the sum reads about twice the deck's figure.
 
 A flip-flop's leakage comes from each state held until it has settled. A rising CLK edge at 1 ns captures the stored Q, CLK falls again at 3 ns where the state has CLK low, and D moves to its value at 4 ns. The transient then runs to 2 us with a maximum step of 20 ns, and the Liberty figure is the mean power over 1.8 to 2 us. The mean over 0.8 to 1 us must agree with it within 1%, and Q must hold the stored value from 0.8 us to the end, or the run stops with a line that names the state. A figure of zero, which is what ngspice gives for a window without a time point, also stops the run. The state is reached through the clock edge rather than from a DC operating point, because a DC solution of a latch may hold the other value or sit at its metastable point. At tt without node sets, the operating point for CLK and D low lies at the metastable point and draws 46 uW.
 
-``tclsh scripts/dfxtp_leakage.tcl tt`` and ``tclsh scripts/dfxtp_leakage.tcl ss`` run this method on ``build/extracted/icdot_dfxtp_1.spice`` and print each state beside the figure in ``lib/``. Against the former figures, read 5 ns after the last edge, they agreed within 0.001% in every state, so icdot_dfxtp_1 settles within those 5 ns. The method guards cells that settle more slowly. ``tests/leakage.test`` compares the state !CLK&D&!Q at tt with ``benches/dfxtp_leakage.spice``, a separate deck that sets the state with its own edges, holds it to 2 us and averages the power over 1.5 to 2 us. Both gave 0.08391 nW, and the test allows 20%.
+``tclsh scripts/dfxtp_leakage.tcl tt`` and ``tclsh scripts/dfxtp_leakage.tcl ss`` run this method on ``build/extracted/icdot_dfxtp_1.spice`` and print each state beside the figure in ``lib/``. Against the former figures, read 5 ns after the last edge, they agreed within 0.001% in every state, so icdot_dfxtp_1 settles within those 5 ns. The method guards cells that settle more slowly. ``tests/leakage.test`` compares the state !CLK&D&!Q at tt with ``benches/dfxtp_leakage.spice``, a separate deck that sets the state with its own edges, holds it to 2 us and averages the power over 1.5 to 2 us. Both gave 0.07822 nW on the 19-site cell, and the test allows 20%.
 
 icdot_dfxtp_1 also has minimum pulse widths on CLK, in a min_pulse_width group over the three CLK slews, and the energy of CLK and D edges that leave Q alone, in internal_power groups on both pins.
 
@@ -106,7 +106,7 @@ icdot_dfxtp_1 also has minimum pulse widths on CLK, in a min_pulse_width group o
 
 A width is never shorter than the ramp of its edges, and the search tries that floor first. The widths at 0.5 and 1.5 ns are the ramps. Almost all of the clock energy is on the falling edge, when CLKB charges from VPWR. On the rising edge the CLK driver charges the gates, which is no supply energy. The D energy of the two phases differs by about 5 times, so a tool that knows the phase cannot use the mean.
 
-``tests/flop_timing.test`` compares the clock energy of one cycle at tt and 0.1225 ns with ``benches/dfxtp_clock_energy.spice``, in which two flip-flops share a 100 MHz CLK with D held at 0 on one and 1 on the other. The deck gave 17.48 and 17.50 fJ per cycle, and the tables 17.38 fJ, in the test's run. ``benches/dfxtp_pulse_sweep.spice`` steps the CLK high width in 2 ps at a 0.01 ns slew and passes from 173 ps, where the table gives 172 ps, and fails on push-out at 167 ps.
+``tests/flop_timing.test`` compares the clock energy of one cycle at tt and 0.1225 ns with ``benches/dfxtp_clock_energy.spice``, in which two flip-flops share a 100 MHz CLK with D held at 0 on one and 1 on the other. The deck gave 17.07 and 17.09 fJ per cycle, and the tables 16.99 fJ, in the test's run on the 19-site cell. ``benches/dfxtp_pulse_sweep.spice`` steps the CLK high width in 2 ps at a 0.01 ns slew and passes from 174 ps, where the table gives 173 ps, and fails on push-out at 168 ps.
 
 Verilog timing checks and OpenSTA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -180,7 +180,7 @@ Cost
      - 425
      - 196.0
 
-The timing checks and pin energies of the sections above added transients. In the ``make char`` run that made the committed files, on 8 cores, icdot_dor4_1 took 425 transients and 69.0 s of ngspice CPU at tt and 428 and 63.5 s at ss, and icdot_dfxtp_1 took 464 and 192.0 s at tt and 479 and 199.3 s at ss. Most of the domino's count is its four 3 by 3 setup tables, whose transients are short. In the ``make char`` run of the branch that added icdot_dao21_1, on 8 cores that other runs shared, that cell took 462 transients and 77.1 s of ngspice CPU at tt and 495 and 74.3 s at ss, of which 208 and 226 are the three setup tables of B1, one for each of its side states.
+The timing checks and pin energies of the sections above added transients. In the ``make char`` run that made the committed files, on 8 cores, icdot_dor4_1 took 425 transients and 69.0 s of ngspice CPU at tt and 428 and 63.5 s at ss, and the 21-site icdot_dfxtp_1 took 464 and 192.0 s at tt and 479 and 199.3 s at ss. In the ``make char`` run on the 19-site icdot_dfxtp_1, with four jobs on the shared 8-core machine, it took 466 transients and 218.8 s at tt and 483 and 227.2 s at ss. Most of the domino's count is its four 3 by 3 setup tables, whose transients are short. In the ``make char`` run of the branch that added icdot_dao21_1, on 8 cores that other runs shared, that cell took 462 transients and 77.1 s of ngspice CPU at tt and 495 and 74.3 s at ss, of which 208 and 226 are the three setup tables of B1, one for each of its side states.
 
 The flip-flop's count fell because the setup and hold searches of a point share its clock-to-Q, and each search after the first of a table starts from a prediction. With a point to the left and a row above, the prediction is the left point plus the step between the same columns one row up, and the search starts there with 10 ps steps. With one neighbour it starts at that neighbour with steps of a tenth of the two ramps. Each transient also became cheaper, because the stored value is set on the slave node by ``.ic`` instead of a first clock cycle, and because quiet phases take long steps.
 
@@ -330,8 +330,8 @@ The static bench enters each domino evaluation state from a precharge, with the 
      - 99.97
      - 99.93
    * - dfxtp_hold.droop_v at 125 C (max 0.15)
-     - 0.00075
-     - 0.00140
+     - 0.00055
+     - 0.00102
    * - static.clkinv_idd_ua (max 0.1)
      - 9.9e-6
      - 9.2e-6
@@ -342,8 +342,8 @@ The static bench enters each domino evaluation state from a precharge, with the 
      - 7.8e-5
      - 1.0e-4
    * - static.dfxtp_idd_ua (max 0.1)
+     - 4.7e-5
      - 5.4e-5
-     - 5.6e-5
 
 The worst keeper delay of icdot_dor4_1 is 255.3 ps at ss and -40 C, and at 125 C it is 245.2 ps, also at ss. That of icdot_dao21_1 is 274.4 ps at ss and -40 C and 271.6 ps at 125 C, both through A1 with A2. The worst final dynamic node is at tt at both temperatures.
 
@@ -353,9 +353,9 @@ The share margin is smallest at ss and 125 C, where A1 alone takes X from 1.6 V 
 
 ``tests/benches.test`` runs the keeper, leakage and precharge benches through ``signoff sim`` at tt and checks that every figure is a number. It also checks that a misspelt figure, a missing deck and a run cut short each fail. It compares the droop with ``benches/dor4_leak_check.spice``, which takes the held level of X from a DC operating point instead of the 100 us transient, and gave 47.35 mV against the bench's 47.35 mV at tt and 125 C. It also compares the precharge current with ``benches/dor4_precharge_check.spice``, which evaluates for 3 ns, drops CLK with a 0.02 ns ramp and takes the charge drawn over the same 1 ns. In the test's run it gave 0.085 uA against the bench's 0.088 uA at tt, and the test allows 20%.
 
-The flip-flop's storage holds within 0.8 mV at tt and 1.4 mV at ss, both at the start of the high phase after capturing 1, the tail of the write at the clock edge. From 10 ns after each edge to the end of each phase, no node moves by more than 1 uV, because each latch is static in the phase in which it stores. The deck integrates with gear and a 1 ns maximum step between edges, and halving that step leaves the figure unchanged. Its judged windows are masks on the time vector, because ngspice substitutes ``$&`` values to six digits only, which is too few for times of hundreds of microseconds.
+The flip-flop's storage holds within 0.6 mV at tt, on M in the high phase after capturing 0, and within 1.0 mV at ss, on S in the high phase after capturing 1. These are the figures of the 19-site cell in ``icdot::margin`` and in the spec check of ``signoff run``. The 21-site cell gave 0.8 mV and 1.4 mV. From 10 ns after each edge to the end of each phase, no node moves by more than 1 uV, because each latch is static in the phase in which it stores. The deck integrates with gear and a 1 ns maximum step between edges, and halving that step leaves the figure unchanged. Its judged windows are masks on the time vector, because ngspice substitutes ``$&`` values to six digits only, which is too few for times of hundreds of microseconds.
 
-``tests/hold_bench.test`` runs the deck at tt and 125 C and checks the figure, and that a copy whose figure line is garbled and a deck that stops ngspice both fail. A copy that writes M four times in each CLK low phase checks that M is not judged while the master follows D. Its figure stays at 9.4 mV, where judging M would give nearly VDD. It does move by 8.6 mV from the bench's, because each write swings MB from rail to rail and kicks the storing node S through the closed master-to-slave gate. That case allows 5 mV, so it stays in ``tests/misses.txt`` as a listed miss.
+``tests/hold_bench.test`` runs the deck at tt and 125 C and checks the figure, and that a copy whose figure line is garbled and a deck that stops ngspice both fail. A copy that writes M four times in each CLK low phase checks that M is not judged while the master follows D. Its figure stays at 10.9 mV on the 19-site cell, where judging M would give nearly VDD. It does move by 10.4 mV from the bench's, because each write swings MB from rail to rail and kicks the storing node S through the closed master-to-slave gate. That case allows 5 mV, so it stays in ``tests/misses.txt`` as a listed miss.
 
 With the master feedback gate forced open in a copy of the netlist, M droops 265 mV after capturing 0 and 261 mV after capturing 1 over a 100 us phase at tt and 125 C. A hand integration of dV/dt = I(V)/C, with the leakage of M against its level from a DC sweep (26 pA and 30 pA at the rail) and its capacitance (3.8 fF and 4.4 fF), gives 262 mV and 259 mV. The copy and the sweep are not kept in the repository.
 
@@ -423,8 +423,8 @@ Four planted faults show that the benches and the logic check catch what they ar
      - 30.5 uA
    * - feedback_tg_swapped, CLK and CLKB exchanged on the master feedback gate of icdot_dfxtp_1
      - dfxtp_hold_droop at 125 C (max 0.15 V)
-     - 0.257 V
-     - 0.106 V, within the limit
+     - 0.276 V
+     - 0.114 V, within the limit
    * - feedback_tg_swapped_logic, the same patch
      - logic
      - 5 of 23 steps differ
@@ -434,7 +434,7 @@ Four planted faults show that the benches and the logic check catch what they ar
      - 4 of 54 steps differ
      - 4 of 54 steps differ
 
-The feedback fault leaves M floating while CLK is high, and at ss M drifts only 106 mV in the 100 us phase, so the hold row catches it at tt alone. While CLK is low the closed feedback gate also fights the input gate, and the feedback inverter wins, so a 0 is never captured after a 1. The logic check catches that at both corners, and the fault has an entry for each check.
+The feedback fault's figures come from its patch against the 19-site cell. The fault leaves M floating while CLK is high, and at ss M drifts only 114 mV in the 100 us phase, so the hold row catches it at tt alone. While CLK is low the closed feedback gate also fights the input gate, and the feedback inverter wins, so a 0 is never captured after a 1. The logic check catches that at both corners, and the fault has an entry for each check.
 
 The swap of A1 and B1 leaves the dynamic-node benches with nothing to see, since the faulty gate still has one single nfet and one stack. The logic check sees the function change. Its first differing step at both corners has B1 high alone at the rising CLK, where the faulty gate, which needs B1 with A2, keeps Z at 0.
 
@@ -536,32 +536,32 @@ CLK drives the clock inverter and half of the transmission gate terminals direct
      - ss, CLK rising
      - ss, CLK falling
    * - 2
-     - 1.265
+     - 1.288
      - 0.366
      - 1.270
      - 0.238
    * - 3
-     - 1.288
+     - 1.309
      - 0.410
      - 1.292
      - 0.280
    * - 3.5
-     - 1.299
+     - 1.319
      - 0.425
      - 1.303
      - 0.295
    * - 4
-     - 1.310
+     - 1.329
      - 0.437
      - 1.313
      - 0.307
    * - 5
-     - 1.329
+     - 1.348
      - 0.456
      - 1.332
      - 0.326
 
-The ratio of 3.5 puts the worse crossing nearest VDD/2 over both corners, 0.505 V from it at ss, so the clock pfet is 1.47 um wide. A wider pfet moves the falling-edge crossing towards VDD/2 and the rising-edge crossing away from it. Both crossings lie about 0.5 V from VDD/2 at every ratio, because CLKB lags CLK by the inverter's delay, which is a large part of a 0.1 ns ramp. Both gates of a pair are therefore partly on together at each edge, which is why the feedback strength and the hold at slow clock edges below matter.
+The ratio of 3.5 puts the worse crossing nearest VDD/2 over both corners, 0.505 V from it at ss, so the clock pfet is 1.47 um wide. With the single-finger pfets described under "Sizes", the crossings on the rising edge at tt lie 16 to 23 mV higher than before for every ratio from 1.5 up, although the clock inverter did not change. From the second run of the sweep on, the operating point now starts the slave at S = 0 instead of 1, so the master-to-slave gate writes S during the rising edge. The other three columns moved by at most 1 mV, and the chosen ratio is the same. A wider pfet moves the falling-edge crossing towards VDD/2 and the rising-edge crossing away from it. Both crossings lie about 0.5 V from VDD/2 at every ratio, because CLKB lags CLK by the inverter's delay, which is a large part of a 0.1 ns ramp. Both gates of a pair are therefore partly on together at each edge, which is why the feedback strength and the hold at slow clock edges below matter.
 
 Sizes
 -----
@@ -581,12 +581,12 @@ Sizes
      - ratio 3.5 from the crossing study
    * - input inverter
      - 0.64
-     - 1.26
+     - 1.0
      - 0.15
-     - setup of a rising D 57 ps against 71 ps with 0.42 and 0.84 um at tt in the sizing runs
+     - nfet: setup of a rising D 57 ps against 71 ps with 0.42 and 0.84 um at tt in the sizing runs. pfet: one finger of the pfet row's height, see "Single-finger pfets"
    * - master and slave forward inverters
      - 0.64
-     - 1.26
+     - 1.0
      - 0.15
      - as the input inverter, and they drive the master-to-slave gate and Q's inverter
    * - transmission gates, all four
@@ -635,6 +635,64 @@ The plan asks for feedback inverters of minimum width with a long channel, weak 
 
 Where the conducting devices pass the written level well, an nfet passing 0 or a pfet passing 1, M is written fully. Where they do not, M stops at the pass device's threshold whatever the feedback does. The sizing runs repeated this test with feedback channels of 0.15, 0.35, 0.8 and 1.0 um. The full writes stayed full at every length, and the incomplete ones moved by at most 0.14 V between the shortest and the longest channel. The feedback length therefore does not decide the write, while every timing figure improved as it shortened. At ss, setup of a rising D was 231 ps with a 1.0 um feedback channel and 116 ps with 0.15 um in the sizing runs. The feedback inverters are therefore minimum devices with a 0.15 um channel, a change from the plan that the design review records.
 
+Single-finger pfets
+~~~~~~~~~~~~~~~~~~~
+
+The sizing runs gave the input inverter and the master and slave forward inverters pfets of 1.26 um. A pfet in the hd row is at most 1.0 um tall, so each of them took two fingers, and the cell took 21 sites. Each is now a single finger of 1.0 um, which frees three poly columns, and the cell takes 19 sites. The clock inverter's pfet keeps its two fingers and the ratio of 3.5 from the crossing study.
+
+The table compares ``make studies`` on the schematic with the 1.26 um pfets, netlist MD5 FA6CA2B812A136C8C93A2E7E1790D225, and with the 1.0 um pfets, netlist MD5 2581E6756575D5525C58DC155B50964B. The first is ``reports/dfxtp_schematic.md`` as it was committed before the change, and the second is the report now.
+
+.. list-table:: Schematic study with 1.26 um and 1.0 um pfets (ps)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.26 um
+     - tt, 1.0 um
+     - ss, 1.26 um
+     - ss, 1.0 um
+   * - Clock-to-Q, Q rising
+     - 270
+     - 270
+     - 428
+     - 429
+   * - Clock-to-Q, Q falling
+     - 182
+     - 189
+     - 275
+     - 285
+   * - Setup, D rising
+     - 86
+     - 91
+     - 141
+     - 148
+   * - Setup, D falling
+     - 203
+     - 207
+     - 302
+     - 307
+   * - Hold, D rising
+     - -39
+     - -37
+     - -50
+     - -47
+   * - Hold, D falling
+     - -141
+     - -138
+     - -207
+     - -208
+   * - Hold at a 1.5 ns CLK slew, D rising
+     - -79
+     - -75
+     - 22
+     - 27
+   * - Hold at a 1.5 ns CLK slew, D falling
+     - -333
+     - -327
+     - -548
+     - -533
+
+No figure moves by more than 10 ps. The writes of M during clock overlap are unchanged, 0.22 at ss and 0.16 at ss and -40 C with the pfets conducting, and 0.23 and 0.20 with the nfets conducting. Runs of ``scripts/dfxtp_study.tcl`` on copies of the schematic netlist with one of the three pfets at 1.0 um show where the changes come from. These runs are not kept in the repository. At tt, the input inverter's pfet alone moves setup of a falling D from 203 to 216 ps, because DB rises through a weaker pfet. The M inverter's moves clock-to-Q of Q rising from 270 to 278 ps and setup of a rising D from 86 to 93 ps, because MB rises more slowly, and its smaller gate on M brings setup of a falling D down to 196 ps. The S inverter's moves clock-to-Q of Q falling from 182 to 189 ps, because SB rises more slowly, and that of Q rising from 270 to 262 ps, because S drives a smaller gate. The three changes partly cancel, so the cell loses at most 7 ps at tt and 10 ps at ss against two sites of width.
+
 The kit's ss model of pfet_01v8_hvt has no valid bin at W 0.42 um and L 0.5 um, where ngspice stops with a negative Dsub and Pclm. Every other width and length the study tried simulates at tt, ss, ff, sf and fs.
 
 Timing against hd
@@ -654,23 +712,23 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - 335
      - 350
    * - Clock-to-Q, Q falling
-     - 182
+     - 189
      - 321
      - 339
    * - Setup, D rising
-     - 86
+     - 91
      - 59
      - 61
    * - Setup, D falling
-     - 203
+     - 207
      - 122
      - 122
    * - Hold, D rising
-     - -39
+     - -37
      - -35
      - -36
    * - Hold, D falling
-     - -141
+     - -138
      - -64
      - -60
 
@@ -682,36 +740,36 @@ The hd figures are the kit's Liberty values for sky130_fd_sc_hd__dfxtp_1 and sky
      - hd dfxtp_1
      - hd dfxbp_1
    * - Clock-to-Q, Q rising
-     - 428
+     - 429
      - 663
      - 692
    * - Clock-to-Q, Q falling
-     - 275
+     - 285
      - 605
      - 638
    * - Setup, D rising
-     - 141
+     - 148
      - 131
      - 133
    * - Setup, D falling
-     - 302
+     - 307
      - 273
      - 273
    * - Hold, D rising
-     - -50
+     - -47
      - -74
      - -74
    * - Hold, D falling
-     - -207
+     - -208
      - -109
      - -106
 
-The schematic has no wiring, so its delays grow after extraction, as the next section shows. On the schematic, setup plus clock-to-Q, the time a path loses to the flip-flop, is 356 ps for a rising D and 385 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1.
+The schematic has no wiring, so its delays grow after extraction, as the next section shows. On the schematic, setup plus clock-to-Q, the time a path loses to the flip-flop, is 361 ps for a rising D and 396 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1.
 
 After extraction
 ----------------
 
-The Liberty figures of the drawn cell, interpolated at 0.1 ns and 5 fF from ``lib/icdot__tt_025C_1v80.lib`` and ``lib/icdot__ss_100C_1v60.lib``, stand beside those of hd's dfxtp_1 interpolated the same way. Setup and hold come from 3 by 3 tables in both libraries, so their values at 0.1 ns are less certain than the delays.
+The Liberty figures of the drawn cell, interpolated at 0.1 ns and 5 fF from ``lib/icdot__tt_025C_1v80.lib`` and ``lib/icdot__ss_100C_1v60.lib``, stand beside those of hd's dfxtp_1 interpolated the same way. They come from the ``make char`` run on the 19-site cell. Setup and hold come from 3 by 3 tables in both libraries, so their values at 0.1 ns are less certain than the delays.
 
 .. list-table:: icdot_dfxtp_1 Liberty against hd's dfxtp_1 (ps)
    :header-rows: 1
@@ -724,32 +782,32 @@ The Liberty figures of the drawn cell, interpolated at 0.1 ns and 5 fF from ``li
    * - Clock-to-Q, Q rising
      - 315
      - 335
-     - 515
+     - 511
      - 663
    * - Clock-to-Q, Q falling
-     - 198
+     - 208
      - 321
-     - 309
+     - 320
      - 605
    * - Setup, D rising
-     - 96
+     - 99
      - 59
-     - 159
+     - 161
      - 131
    * - Setup, D falling
-     - 227
+     - 225
      - 122
-     - 358
+     - 352
      - 273
    * - Hold, D rising
-     - -23
+     - -19
      - -35
-     - -33
+     - -28
      - -74
    * - Hold, D falling
-     - -130
+     - -129
      - -64
-     - -221
+     - -218
      - -109
 
 The study below measures the same quantities at exactly 0.1 ns.
@@ -766,40 +824,40 @@ The study below measures the same quantities at exactly 0.1 ns.
      - ss extracted
    * - Clock-to-Q, Q rising
      - 270
-     - 309
-     - 428
-     - 505
+     - 308
+     - 429
+     - 501
    * - Clock-to-Q, Q falling
-     - 182
-     - 197
-     - 275
-     - 307
+     - 189
+     - 207
+     - 285
+     - 317
    * - Setup, D rising
-     - 86
-     - 93
-     - 141
-     - 157
+     - 91
+     - 99
+     - 148
+     - 163
    * - Setup, D falling
-     - 203
-     - 223
-     - 302
-     - 340
+     - 207
+     - 220
+     - 307
+     - 330
    * - Hold, D rising
-     - -39
-     - -28
-     - -50
-     - -39
+     - -37
+     - -25
+     - -47
+     - -33
    * - Hold, D falling
-     - -141
-     - -144
-     - -207
-     - -220
+     - -138
+     - -138
+     - -208
+     - -216
 
-Wiring adds 39 ps to clock-to-Q of Q rising and 15 ps to Q falling at tt, 14% and 8%. The extracted cell still reaches Q sooner than hd's dfxtp_1 (335 and 321 ps). On the extracted netlist, setup plus clock-to-Q is 402 ps for a rising D and 420 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1. Through a falling CLK edge with D opposite to Q, the extracted Q stays within 13 mV of its rail at all seven slews at tt and ss.
+Wiring adds 38 ps to clock-to-Q of Q rising and 18 ps to Q falling at tt, 14% and 10%. The extracted cell still reaches Q sooner than hd's dfxtp_1 (335 and 321 ps). On the extracted netlist, setup plus clock-to-Q is 407 ps for a rising D and 427 ps for a falling D at tt, against 394 and 443 ps for hd's dfxtp_1. Signoff's pex check puts 12.93 fF of wiring capacitance on the 19-site cell, against 13.97 fF on the 21-site cell. Through a falling CLK edge with D opposite to Q, the extracted Q stays within 13 mV of its rail at all seven slews at tt and ss.
 
 Slow clock edges
 ----------------
 
-Because CLK drives the transmission gates without a second buffer, a slow CLK edge leaves both latches of a pair partly open at once. On the schematic, at a 1.5 ns CLK slew and a 0.1 ns D slew, hold of a rising D is -79 ps at tt and +22 ps at ss, against -39 ps and -50 ps at 0.1 ns. Hold of a falling D stays negative, at -333 ps and -548 ps. So hold grows with CLK slew for a rising D and turns positive at ss within hd's slew index. The Liberty tables in ``reports/setup_hold.md`` give hold over CLK slews up to 1.5 ns. Hold of a rising D with a 0.01 ns D slew rises from -27 ps at a 0.01 ns CLK slew to +148 ps at 1.5 ns at ss, large but bounded, so CLK keeps the library's max_transition of 1.5 ns and a timing tool reads the growth from the tables.
+Because CLK drives the transmission gates without a second buffer, a slow CLK edge leaves both latches of a pair partly open at once. On the schematic, at a 1.5 ns CLK slew and a 0.1 ns D slew, hold of a rising D is -75 ps at tt and +27 ps at ss, against -37 ps and -47 ps at 0.1 ns. Hold of a falling D stays negative, at -327 ps and -533 ps. So hold grows with CLK slew for a rising D and turns positive at ss within hd's slew index. The Liberty tables in ``reports/setup_hold.md`` give hold over CLK slews up to 1.5 ns. Hold of a rising D with a 0.01 ns D slew rises from -23 ps at a 0.01 ns CLK slew to +154 ps at 1.5 ns at ss, large but bounded, so CLK keeps the library's max_transition of 1.5 ns and a timing tool reads the growth from the tables.
 
 The second review of the plan pointed out that a slow falling CLK edge could pass a D that changed while CLK was high through both latches. ``scripts/dfxtp_study.tcl`` tests it. Q holds 1, or 0, D has moved to the other value during the high phase, and CLK falls at each of hd's seven slew index points from 0.01 to 1.5 ns. At tt and ss, Q stayed within 2 mV of its rail from the start of the falling edge to 1 ns after its end at every slew on the schematic, and within 13 mV on the extracted netlist.
