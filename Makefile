@@ -25,7 +25,7 @@ VERILOG := $(foreach cell,$(CHARACTERISED),build/verilog/$(cell).v)
 BENCHES := $(shell awk -F'"' '/^\[/ {bench = ($$0 == "[[bench]]")} bench && /^name *=/ {print $$2}' signoff/icdot.toml)
 MARGIN_CELLS := $(foreach cell,$(CELLS),$(if $(filter $(word 2,$(subst _, ,$(cell)))_%,$(BENCHES)),$(cell)))
 
-.PHONY: all netlists build verify char margin ci test signoff pending views layouts studies clean
+.PHONY: all netlists build verify char margin ci test signoff pending views layouts studies share_cliff clean
 
 all: build verify char margin
 
@@ -116,6 +116,11 @@ studies: netlists
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 	$(TCLSH) scripts/dfxtp_report.tcl build/netlist/icdot_dfxtp_1.spice $(STUDY) reports/dfxtp_schematic.md \
 	    $(if $(wildcard $(EXTRACTED_DFXTP)),$(EXTRACTED_DFXTP))
+
+# The share margin of icdot_dao21_1 against capacitance added to its
+# stack node, on the extracted cell. CI never runs it.
+share_cliff:
+	$(TCLSH) scripts/dao21_share_cliff.tcl build/extracted/icdot_dao21_1.spice reports/dao21_share_cliff.md
 
 clean:
 	rm -rf build

@@ -351,6 +351,8 @@ The share margin is smallest at ss and 125 C, where A1 alone takes X from 1.6 V 
 
 ``tests/dao21_benches.test`` runs the share and keeper benches at tt. It checks from the run's log that the margin is the lowest X less the threshold and that A1 alone gives the lowest X, and compares the threshold with a slow transient ramp of X on the extracted cell, which gave 0.9214 V against the DC sweep's 0.9209 V at tt and 125 C. The test allows 10 mV. On the extracted cell, whose nets signoff names after the schematic's, it checks that A2 falling in the precharge takes the stack node below -0.1 V. In the test's run the node fell to -0.465 V at tt and 125 C. A threshold sweep that stops short of the threshold leaves the deck without figures and fails.
 
+``make share_cliff`` runs ``scripts/dao21_share_cliff.tcl``, which adds a capacitor from the stack node to ground on the extracted cell and runs the deck of the share row with it, in steps of 1 fF and then by halving to 0.05 fF. ``reports/dao21_share_cliff.md`` records the smallest added capacitance at which the row fails, at tt and ss and at both temperatures. The margin falls by about 0.15 V for each added fF, with no cliff, and the row first fails with 5.28 fF added at 125 C and 5.84 fF at -40 C, at tt and ss alike. The stack node's own wiring capacitance in the extracted netlist is about 0.02 fF, and its diffusion, shared by A1 and A2 without a contact, adds a few tenths of a fF by an estimate from its area. The margin therefore has about 5 fF to spare on that node. ``tests/share_cliff.test`` checks that the report measured the extracted netlist as it is now.
+
 ``tests/benches.test`` runs the keeper, leakage and precharge benches through ``signoff sim`` at tt and checks that every figure is a number. It also checks that a misspelt figure, a missing deck and a run cut short each fail. It compares the droop with ``benches/dor4_leak_check.spice``, which takes the held level of X from a DC operating point instead of the 100 us transient, and gave 47.35 mV against the bench's 47.35 mV at tt and 125 C. It also compares the precharge current with ``benches/dor4_precharge_check.spice``, which evaluates for 3 ns, drops CLK with a 0.02 ns ramp and takes the charge drawn over the same 1 ns. In the test's run it gave 0.085 uA against the bench's 0.088 uA at tt, and the test allows 20%.
 
 The flip-flop's storage holds within 0.6 mV at tt, on M in the high phase after capturing 0, and within 1.0 mV at ss, on S in the high phase after capturing 1. These are the figures of the 19-site cell in ``icdot::margin`` and in the spec check of ``signoff run``. The 21-site cell gave 0.8 mV and 1.4 mV. From 10 ns after each edge to the end of each phase, no node moves by more than 1 uV, because each latch is static in the phase in which it stores. The deck integrates with gear and a 1 ns maximum step between edges, and halving that step leaves the figure unchanged. Its judged windows are masks on the time vector, because ngspice substitutes ``$&`` values to six digits only, which is too few for times of hundreds of microseconds.

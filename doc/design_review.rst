@@ -491,9 +491,11 @@ comparison with hd close.
      - Locked area goals: icdot_dor4_1 and icdot_dao21_1 at most 8 sites,
        icdot_dfxtp_1 19, and icdot_dfsrq_1 no more than dfbbp_1.
      - The goals check of ``signoff run``. icdot_dor4_1 and icdot_dao21_1
-       meet theirs at 8 sites, 10.010 um2. icdot_dfxtp_1 takes 21 sites,
-       and icdot_dfsrq_1 is not drawn.
-     - partly closed
+       meet theirs at 8 sites, 10.010 um2, and icdot_dfxtp_1 at 19 sites,
+       23.773 um2, with its D, M and S inverter pfets as single fingers
+       of 1.0 um. icdot_dfsrq_1 is not drawn, and its goal stays on the
+       pending list.
+     - closed for the drawn cells
    * - L16
      - Hold was optimistic at slow CLK edges on another transmission-gate
        flip-flop, because the criterion let a glitch up to half swing pass.

@@ -244,6 +244,6 @@ icdot_clkinv_2 matches clkinv_2 in area, rises within 1 ps of its delay, falls 4
 
 icdot_dor4_1 evaluates about as fast as or4_1 rises, and its Z never falls through an input, because precharge brings Z low instead. The CLK to Z fall through precharge replaces or4_1's much slower input fall, which is what makes a domino chain fast. The price is the clock load on CLK, about twice that of an input, and the clock energy of every cycle. The 8-site floorplan of the current cell took the total wiring capacitance of signoff's ``icdot_dor4_1.wiring_fF`` figure from 5.64 to 5.58 fF, but the share on Z rose from 0.90 to 1.48 fF and on X from 1.17 to 1.43 fF, because two met1 lines now carry Z to the keeper and X to the pull-down drains. The pex runs of the 11-site and the 8-site layout gave these figures. Against the 11-site cell, the input to Z rise is 6 ps slower at tt (144 against 139 ps) and the energy of an evaluation 10% higher.
 
-icdot_dfxtp_1 has the area of dfxbp_1, the hd flip-flop that also has an inverted output, and 1.2 times that of dfxtp_1. Its pfet row holds 13 gates, with two fingers only on the clock inverter.
+icdot_dfxtp_1 has the area of dfxbp_1, the hd flip-flop that also has an inverted output, and 1.2 times that of dfxtp_1. Its pfet row holds 13 gates, with two fingers only on the clock inverter. The 19-site floorplan took signoff's ``icdot_dfxtp_1.wiring_fF`` figure from 13.97 to 12.93 fF in the pex runs of the two layouts. Against the 21-site cell, in the ``make char`` runs of both at 0.1 ns and 5 fF, clock-to-Q of a falling Q grew from 198 to 208 ps at tt, because the M and S inverters' pfets narrowed from 1.26 to 1.0 um, while the rising Q stayed at 315 ps. Setup moved by 3 ps or less, the energy of a clock event fell by 3%, and CLK now loads 7.28 fF instead of 7.57 fF.
 
 icdot_dao21_1 rises about 20 ps after a21o_1 at tt and sooner through the stack at ss, and loads each input less than half as much. Its CLK pin carries the doubled footer, which is why its clock load is nearly twice that of icdot_dor4_1.

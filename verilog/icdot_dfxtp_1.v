@@ -63,12 +63,12 @@ module icdot_dfxtp_1 (
     assign QN = ~state;
 
     specify
-        (CLK => Q) = (0.312, 0.200);
-        (CLK => QN) = (0.169, 0.236);
-        $setuphold(posedge CLK, posedge D, 0.096, -0.024, notifier);
-        $setuphold(posedge CLK, negedge D, 0.242, -0.143, notifier);
-        $width(posedge CLK, 0.324, 0, notifier);
-        $width(negedge CLK, 0.332, 0, notifier);
+        (CLK => Q) = (0.311, 0.209);
+        (CLK => QN) = (0.164, 0.234);
+        $setuphold(posedge CLK, posedge D, 0.099, -0.021, notifier);
+        $setuphold(posedge CLK, negedge D, 0.241, -0.142, notifier);
+        $width(posedge CLK, 0.325, 0, notifier);
+        $width(negedge CLK, 0.325, 0, notifier);
     endspecify
 
 endmodule

@@ -40,7 +40,8 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 | `make test` | the project's own tests, as many files at a time as `make ci` runs characterisation jobs, ending with a line `N passed, N failed` |
 | `make netlists` | netlists every schematic in `cells/`, drawn or not |
 | `make studies` | the studies of icdot_dfxtp_1 (clock inverter crossing, timing on the schematic and the extracted netlist, master write) into `reports/dfxtp_schematic.md`. CI never runs them, and a test fails when the report no longer matches the netlists. |
-| `make views` | copies the built LEF, Liberty and Verilog views over `lef/`, `lib/` and `verilog/`, and writes `reports/setup_hold.md` from the Liberty. CI never runs it. |
+| `make share_cliff` | the share margin of icdot_dao21_1 against capacitance added to its stack node, on the extracted cell, into `reports/dao21_share_cliff.md`. CI never runs it, and a test fails when the report no longer matches the extracted netlist. |
+| `make views` | copies the built LEF, Liberty and Verilog views over `lef/`, `lib/` and `verilog/`, and writes `reports/setup_hold.md` and the comparison tables with hd, `doc/hd_comparison.rst`, from the Liberty. CI never runs it. |
 | `make layouts` | repaints `cells/CELL/CELL.mag` from `cells/CELL/layout.tcl`. CI never runs it. |
 
 The Tcl package `icdot` loads in tclsh and in Magic. From the shell you run its commands through `tclsh tcl/icdot/cli.tcl`.
