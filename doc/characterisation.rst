@@ -207,7 +207,7 @@ A fresh clone's ``.ci/run`` on two cores of this machine (``taskset -c 0,1``, so
 
 The test stage used 585 s of its 600 s budget, running its files one at a time. ``make test`` now runs as many files at a time as ``make ci`` runs characterisation jobs, two on two cores, and prints each file's output as the file ends.
 
-A fresh clone's ``.ci/run`` on all 8 cores of this machine, with an empty HOME, ran ``make ci`` in 728 s on the commit that renewed the views of the 19-site icdot_dfxtp_1, with other runs sharing the machine. Its stages used 15 s of CPU for the build, 683 s for the characterisation, 896 s for the tests and 667 s for ``signoff run``, 2,261 s in all. Two cores can do no better than half of that, about 19 minutes, and the test stage no better than 448 s of its 600 s budget. That run was not repeated on two cores.
+A fresh clone's ``.ci/run`` on all 8 cores of this machine, with an empty HOME, ran ``make ci`` in 728 s on the commit that renewed the views of the 19-site icdot_dfxtp_1, with other runs sharing the machine. Its stages used 15 s of CPU for the build, 683 s for the characterisation, 896 s for the tests and 667 s for ``signoff run``, 2,261 s in all. Two cores can do no better than half of that, about 19 minutes. A fresh clone of the next commit, which changed only this guide, ran ``.ci/run`` on two cores (``taskset -c 0,1``) in 1332 s of ``make ci``, with other runs sharing those cores: build 23 s, characterisation 385 s, test 465 s of its 600 s budget, and ``signoff run`` 459 s.
 
 Sessions and errors
 ~~~~~~~~~~~~~~~~~~~
