@@ -86,7 +86,7 @@ At one point, 0.1225 ns and the smallest loads, the Q and QN energies of one clo
 
 A flip-flop's leakage comes from each state held until it has settled. A rising CLK edge at 1 ns captures the stored Q, CLK falls again at 3 ns where the state has CLK low, and D moves to its value at 4 ns. The transient then runs to 2 us with a maximum step of 20 ns, and the Liberty figure is the mean power over 1.8 to 2 us. The mean over 0.8 to 1 us must agree with it within 1%, and Q must hold the stored value from 0.8 us to the end, or the run stops with a line that names the state. A figure of zero, which is what ngspice gives for a window without a time point, also stops the run. The state is reached through the clock edge rather than from a DC operating point, because a DC solution of a latch may hold the other value or sit at its metastable point. At tt without node sets, the operating point for CLK and D low lies at the metastable point and draws 46 uW.
 
-``tclsh scripts/dfxtp_leakage.tcl tt`` and ``tclsh scripts/dfxtp_leakage.tcl ss`` run this method on ``build/extracted/icdot_dfxtp_1.spice`` and print each state beside the figure in ``lib/``. Against the former figures, read 5 ns after the last edge, they agreed within 0.001% in every state, so icdot_dfxtp_1 settles within those 5 ns. The method guards cells that settle more slowly. ``tests/leakage.test`` compares the state !CLK&D&!Q at tt with ``benches/dfxtp_leakage.spice``, a separate deck that sets the state with its own edges, holds it to 2 us and averages the power over 1.5 to 2 us. Both gave 0.07822 nW on the 19-site cell, and the test allows 20%.
+``tclsh scripts/dfxtp_leakage.tcl tt`` and ``tclsh scripts/dfxtp_leakage.tcl ss`` run this method on ``build/extracted/icdot_dfxtp_1.spice`` and print each state beside the figure in ``lib/``. When the method came in, on the 21-site cell, the settled figures agreed within 0.001% in every state with the former figures, read 5 ns after the last edge, so icdot_dfxtp_1 settles within those 5 ns. On the 19-site cell the script prints the figures of ``lib/`` in all eight states at tt and ss. The method guards cells that settle more slowly. ``tests/leakage.test`` compares the state !CLK&D&!Q at tt with ``benches/dfxtp_leakage.spice``, a separate deck that sets the state with its own edges, holds it to 2 us and averages the power over 1.5 to 2 us. Both gave 0.07822 nW on the 19-site cell, and the test allows 20%.
 
 icdot_dfxtp_1 also has minimum pulse widths on CLK, in a min_pulse_width group over the three CLK slews, and the energy of CLK and D edges that leave Q alone, in internal_power groups on both pins.
 
@@ -125,7 +125,7 @@ Every session integrates with gear, a truncation error tolerance (trtol) of 0.15
 
 The tolerance replaced a maximum step of half the shortest ramp, at least 10 ps, over the whole transient. A maximum step forced only around the edges, through the corners of an extra PWL source, was tried first and dropped. ngspice cuts the step and the integration order at every such corner, so on one flip-flop transient with a 2.5 ns CLK edge the paced run took 1,684 time points against the former 1,389, although it put Q's crossing nearer that of a 1 ps step. The tolerance took 308 points for that transient.
 
-``tclsh scripts/fine_steps.tcl tt`` and ``tclsh scripts/fine_steps.tcl ss`` search the flip-flop's setup and hold tables again with a 1 ps maximum step and print them beside the characterised ones in ``build/study/fine_steps_CORNER.txt``. Against the committed tables they differed by at most 2 ps at tt and 3 ps at ss, in 309 and 321 transients.
+``tclsh scripts/fine_steps.tcl tt`` and ``tclsh scripts/fine_steps.tcl ss`` search the flip-flop's setup and hold tables again with a 1 ps maximum step and print them beside the characterised ones in ``build/study/fine_steps_CORNER.txt``. In the run on the 21-site cell, against the tables committed then, they differed by at most 2 ps at tt and 3 ps at ss, in 309 and 321 transients. The script now also runs the flip-flop's pulse width searches, which came later, and says that it does not compare them.
 
 Against the tables that the former 10 ps step gave, the setup and hold tables moved by at most 6 ps at tt and 9 ps at ss, the new hold criterion included. The largest moves sit where clock-to-Q grows slowly with the D edge, as setup of a falling D at slow CLK edges, so a fraction of a picosecond in Q's crossing moves the 10% push-out boundary by several picoseconds.
 
@@ -357,7 +357,7 @@ The share margin is smallest at ss and 125 C, where A1 alone takes X from 1.6 V 
 
 ``tests/benches.test`` runs the keeper, leakage and precharge benches through ``signoff sim`` at tt and checks that every figure is a number. It also checks that a misspelt figure, a missing deck and a run cut short each fail. It compares the droop with ``benches/dor4_leak_check.spice``, which takes the held level of X from a DC operating point instead of the 100 us transient, and gave 47.35 mV against the bench's 47.35 mV at tt and 125 C. It also compares the precharge current with ``benches/dor4_precharge_check.spice``, which evaluates for 3 ns, drops CLK with a 0.02 ns ramp and takes the charge drawn over the same 1 ns. In the test's run it gave 0.085 uA against the bench's 0.088 uA at tt, and the test allows 20%.
 
-The flip-flop's storage holds within 0.6 mV at tt, on M in the high phase after capturing 0, and within 1.0 mV at ss, on S in the high phase after capturing 1. These are the figures of the 19-site cell in ``icdot::margin`` and in the spec check of ``signoff run``. The 21-site cell gave 0.8 mV and 1.4 mV. From 10 ns after each edge to the end of each phase, no node moves by more than 1 uV, because each latch is static in the phase in which it stores. The deck integrates with gear and a 1 ns maximum step between edges, and halving that step leaves the figure unchanged. Its judged windows are masks on the time vector, because ngspice substitutes ``$&`` values to six digits only, which is too few for times of hundreds of microseconds.
+The flip-flop's storage holds within 0.6 mV at tt, on M in the high phase after capturing 0, and within 1.0 mV at ss, on S in the high phase after capturing 1. These are the figures of the 19-site cell in ``icdot::margin`` and in the spec check of ``signoff run``. The 21-site cell gave 0.8 mV and 1.4 mV. In the run on the 21-site cell, from 10 ns after each edge to the end of each phase, no node moved by more than 1 uV, because each latch is static in the phase in which it stores. That run was not repeated on the 19-site cell. The deck integrates with gear and a 1 ns maximum step between edges, and halving that step leaves the figure unchanged. Its judged windows are masks on the time vector, because ngspice substitutes ``$&`` values to six digits only, which is too few for times of hundreds of microseconds.
 
 ``tests/hold_bench.test`` runs the deck at tt and 125 C and checks the figure, and that a copy whose figure line is garbled and a deck that stops ngspice both fail. A copy that writes M four times in each CLK low phase checks that M is not judged while the master follows D. Its figure stays at 10.9 mV on the 19-site cell, where judging M would give nearly VDD. It does move by 10.4 mV from the bench's, because each write swings MB from rail to rail and kicks the storing node S through the closed master-to-slave gate. That case allows 5 mV, so it stays in ``tests/misses.txt`` as a listed miss.
 

@@ -60,6 +60,10 @@ set worst 0
 set lines [list "$cell $corner, $transients transients with a 1 ps maximum step, against $library (ps)"]
 foreach constraint $found {
     set type [dict get $constraint type]
+    if {![dict exists $committed $type]} {
+        lappend lines "$type: not compared, this script compares setup and hold only"
+        continue
+    }
     dict for {table rows} [dict get $constraint tables] {
         set edge [lindex [split $table _] 0]
         set library_rows [dict get $committed $type $edge]
