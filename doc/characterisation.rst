@@ -125,7 +125,7 @@ Every session integrates with gear, a truncation error tolerance (trtol) of 0.15
 
 The tolerance replaced a maximum step of half the shortest ramp, at least 10 ps, over the whole transient. A maximum step forced only around the edges, through the corners of an extra PWL source, was tried first and dropped. ngspice cuts the step and the integration order at every such corner, so on one flip-flop transient with a 2.5 ns CLK edge the paced run took 1,684 time points against the former 1,389, although it put Q's crossing nearer that of a 1 ps step. The tolerance took 308 points for that transient.
 
-``tclsh scripts/fine_steps.tcl tt`` and ``tclsh scripts/fine_steps.tcl ss`` search the flip-flop's setup and hold tables again with a 1 ps maximum step and print them beside the characterised ones in ``build/study/fine_steps_CORNER.txt``. In the run on the 19-site cell, against the committed tables, they differed by at most 1 ps at tt and 2 ps at ss, in 353 and 366 transients, which include the pulse width searches that the script runs but does not compare. On the 21-site cell they had differed by at most 2 ps and 3 ps.
+``tclsh scripts/fine_steps.tcl tt`` and ``tclsh scripts/fine_steps.tcl ss`` search the flip-flop's setup and hold tables again with a 1 ps maximum step and print them beside the characterised ones in ``build/study/fine_steps_CORNER.txt``. In the run on the 19-site cell, against the tables of its `make char` run, which the committed files hold, they differed by at most 1 ps at tt and 2 ps at ss, in 353 and 366 transients, which include the pulse width searches that the script runs but does not compare. On the 21-site cell they had differed by at most 2 ps and 3 ps.
 
 Against the tables that the former 10 ps step gave, the setup and hold tables moved by at most 6 ps at tt and 9 ps at ss, the new hold criterion included. The largest moves sit where clock-to-Q grows slowly with the D edge, as setup of a falling D at slow CLK edges, so a fraction of a picosecond in Q's crossing moves the 10% push-out boundary by several picoseconds.
 
