@@ -77,6 +77,7 @@ proc latest {peaks limit} {
     }
     return $found
 }
+
 # the shortest passing width of a sweep, or empty
 proc shortest {levels limit} {
     set found {}

@@ -105,10 +105,7 @@ proc icdot::compare::templates {path text} {
 }
 
 proc icdot::compare::attribute {group key what} {
-    if {![dict exists $group attributes $key]} {
-        fail "$what has no $key"
-    }
-    set value [string trim [dict get $group attributes $key] \"]
+    set value [string trim [attribute_text $group $key $what] \"]
     if {![icdot::liberty::is_number $value]} {
         fail "$what has $key '$value', which is not a number"
     }
