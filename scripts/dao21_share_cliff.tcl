@@ -8,6 +8,7 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv netlist report
+set netlist [file normalize $netlist]
 if {![file exists $netlist]} {
     puts stderr "dao21_share_cliff: no extracted netlist $netlist (make build)"
     exit 1
