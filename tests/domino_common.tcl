@@ -26,18 +26,24 @@ proc table_rows {group kind} {
     return [lmap row [regexp -all -inline {"[^"]*"} $values] {split [string map {" " "" \" ""} $row] ,}]
 }
 
-# One ngspice batch run of a bench deck on the extracted cell at tt with
-# the given parameters. Returns the output lines.
-proc run_deck {cell bench params} {
+# One ngspice batch run of a bench deck on the extracted cell at a corner
+# (tt unless given) with the given parameters. Returns the output lines.
+proc run_deck {cell bench params {corner tt}} {
+    set values [icdot::spice::corner $corner]
     set dir [file join $::root build test [file rootname [file tail $bench]]]
+    if {$corner ne "tt"} {
+        append dir _$corner
+    }
     file delete -force $dir
     file mkdir $dir
     set deck [file join $dir deck.spice]
-    icdot::write_file $deck [join [list "* [file tail $bench] at tt" \
-        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
-        ".temp 25" ".param vdd=1.8 $params" \
+    icdot::write_file $deck [join [list "* [file tail $bench] at $corner" \
+        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] [dict get $values process]" \
+        ".temp [dict get $values temp]" ".param vdd=[dict get $values vdd] $params" \
         ".include [file join $::root build extracted $cell.spice]" ".include $bench" .end] \n]\n
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck 2>@1} output]
+
+    # ngspice writes bsim4v5.out into its working folder.
+    set status [catch {exec sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b deck.spice} sh $dir 2>@1} output]
     icdot::write_file [file join $dir ngspice.log] $output
     if {$status || [regexp -nocase -line {^\s*error} $output]} {
         error "ngspice failed (log [file join $dir ngspice.log])"
