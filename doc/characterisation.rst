@@ -31,7 +31,7 @@ Only the domino cells carry ``dont_use``, because a data signal on their CLK pin
 Domino cells
 ~~~~~~~~~~~~
 
-icdot_dor4_1 and icdot_dao21_1 have three kinds of arc. CLK to Z rising is evaluation with the inputs already high. CLK to Z falling is precharge. Each input to Z rising is an input that rises during evaluation. The side states come from the Liberty function, so the same recipe serves every domino cell. The CLK side states are the minimal sets of high inputs that make the function true, from which no input can fall without making it false, and all inputs high. An input's side states are every set of the other inputs with which that input alone decides the function. A transient holds one cycle per CLK side state, high when CLK rises, and then one cycle per input and side state, with the input rising during evaluation. A table holds the slowest side state at each point. The minimal states are slowest for CLK rising, and all inputs high is slowest for the precharge, because every pull-down then fights the precharge pfet while the footer turns off.
+icdot_dor4_1 and icdot_dao21_1 have three kinds of arc. CLK to Z rising is evaluation with the inputs already high. CLK to Z falling is precharge. Each input to Z rising is an input that rises during evaluation. The side states come from the Liberty function, so the same recipe serves every domino cell. The CLK side states are the minimal sets of high inputs that make the function true, from which no input can fall without making it false, and all inputs high. An input's side states are every set of the other inputs with which that input alone decides the function. A transient holds one cycle per CLK side state, high when CLK rises, and then one cycle per input and side state, with the input rising during evaluation. The side state inputs rise during the precharge with the table's own slew and reach their rail 0.5 ns before CLK's ramp starts, at every slew, so a CLK arc never holds a pull-down that is still turning on. A table holds the slowest side state at each point. Which CLK side state is slowest depends on the CLK slew. In runs of ``benches/dor4_clk_rise.spice`` at tt, a single input high is slower than all four by 14 to 20 ps at the 0.01 ns slew, while at the 1.5 ns slew all four high is slower by 2.7 ps at 0.5 fF and 6.8 ps at 168 fF. All inputs high is slowest for the precharge, because every pull-down then fights the precharge pfet while the footer turns off.
 
 .. list-table:: Side states that the characterisation log prints
    :header-rows: 1
@@ -180,7 +180,7 @@ Cost
      - 425
      - 196.0
 
-The timing checks and pin energies of the sections above added transients. In the ``make char`` run that made the committed files, on 8 cores, icdot_dor4_1 took 425 transients and 69.0 s of ngspice CPU at tt and 428 and 63.5 s at ss, and the 21-site icdot_dfxtp_1 took 464 and 192.0 s at tt and 479 and 199.3 s at ss. In the ``make char`` run on the 19-site icdot_dfxtp_1, with four jobs on the shared 8-core machine, it took 466 transients and 218.8 s at tt and 483 and 227.2 s at ss. Most of the domino's count is its four 3 by 3 setup tables, whose transients are short. In the ``make char`` run of the branch that added icdot_dao21_1, on 8 cores that other runs shared, that cell took 462 transients and 77.1 s of ngspice CPU at tt and 495 and 74.3 s at ss, of which 208 and 226 are the three setup tables of B1, one for each of its side states.
+The timing checks and pin energies of the sections above added transients. In the ``make char`` run that made the committed domino tables, on 8 cores, icdot_dor4_1 took 419 transients and 38.6 s of ngspice CPU at tt and 436 and 36.4 s at ss, and icdot_dao21_1 took 462 and 38.9 s at tt and 495 and 39.6 s at ss. The 21-site icdot_dfxtp_1 took 464 and 192.0 s at tt and 479 and 199.3 s at ss. In the ``make char`` run on the 19-site icdot_dfxtp_1, with four jobs on the shared 8-core machine, it took 466 transients and 218.8 s at tt and 483 and 227.2 s at ss. Most of the domino's count is its four 3 by 3 setup tables, whose transients are short. Of icdot_dao21_1's 462 and 495 transients, 208 and 226 are the three setup tables of B1, one for each of its side states.
 
 The flip-flop's count fell because the setup and hold searches of a point share its clock-to-Q, and each search after the first of a table starts from a prediction. With a point to the left and a row above, the prediction is the left point plus the step between the same columns one row up, and the search starts there with 10 ps steps. With one neighbour it starts at that neighbour with steps of a tenth of the two ramps. Each transient also became cheaper, because the stored value is set on the slave node by ``.ic`` instead of a first clock cycle, and because quiet phases take long steps.
 

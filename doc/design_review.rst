@@ -512,6 +512,29 @@ comparison with hd close.
        criterion moved no hold figure by more than the step control did.
      - closed
 
+Later findings
+--------------
+
+Each row is a fault found in a landed view after the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 25 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - Domino CLK to Z rise tables at the 1.5 ns CLK slew held side
+       inputs still rising, up to 13% slow.
+     - medium
+     - Side inputs reach their rail 0.5 ns before CLK's ramp starts.
+     - ``tests/domino_clk_rise.test``
+     - closed
+
 Changes to the plan
 -------------------
 

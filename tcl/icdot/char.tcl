@@ -434,10 +434,10 @@ proc icdot::char::inverter {session vdd recipe} {
 # a precharge half with CLK low and an evaluation half with CLK high:
 # first one cycle per CLK side state, in which the gate evaluates true as
 # CLK rises, then one cycle per input and side state, in which that input
-# rises during evaluation. Side state inputs rise early in precharge and
-# fall once CLK is fully low. The side states come from
-# icdot::char::domino_states. A table holds the slowest side state at
-# each point. The timing checks and the energy of CLK alone follow (see
+# rises during evaluation. Side state inputs rise in precharge and reach
+# their rail 0.5 ns before CLK's ramp starts, at every slew, and fall once
+# CLK is fully low. The side states come from icdot::char::domino_states.
+# A table holds the slowest side state at each point. The timing checks and the energy of CLK alone follow (see
 # icdot::char::domino_timing).
 proc icdot::char::domino {session vdd recipe} {
     variable slews
@@ -564,7 +564,7 @@ proc icdot::char::rows {values count} {
 # slews in ns and energies in pJ.
 proc icdot::char::domino_point {session vdd clock inputs output evaluates sensitising ramp load} {
     set settle [expr {2e-9 + $load * 60e-9}]
-    set half [expr {2 * $ramp + $settle + 1e-9}]
+    set half [expr {3 * $ramp + $settle + 0.8e-9}]
     icdot::spice::send $session "alter cload capacitance = ${load}p"
 
     # the cycles
@@ -587,12 +587,11 @@ proc icdot::char::domino_point {session vdd clock inputs output evaluates sensit
     set previous {}
     foreach cycle $cycles {
         lassign $cycle kind sides late
-        set set_time [expr {$start + $ramp + $settle + 0.2e-9}]
         foreach input $previous {
             dict lappend input_edges $input [expr {$start + $ramp + $settle}] 0
         }
         foreach input $sides {
-            dict lappend input_edges $input [expr {$set_time + $ramp + 0.1e-9}] 1
+            dict lappend input_edges $input [expr {$start + 2 * $ramp + $settle + 0.3e-9}] 1
         }
         set rise [expr {$start + $half}]
         dict lappend clock_edges $rise 1
