@@ -55,7 +55,10 @@ $(filter build/lib/ss/%,$(CELL_LIBS)): build/lib/ss/%.lib: build/extracted/%.spi
 $(LIBS): build/lib/icdot__%.lib: $(CELL_LIBS)
 	@$(ICDOT) char -merge -corner $(firstword $(subst _, ,$*))
 
-$(VERILOG): build/verilog/%.v: build/lib/tt/%.lib
+# A Verilog view is the cell's model with the specify block of its tt
+# Liberty, so it follows both.
+.SECONDEXPANSION:
+$(VERILOG): build/verilog/%.v: build/lib/tt/%.lib cells/$$*/$$*.v
 	@$(ICDOT) verilog $*
 
 # the dynamic-node and storage benches of each cell at tt and ss

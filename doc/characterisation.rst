@@ -59,7 +59,7 @@ Both domino cells also have the setup of each input's falling edge to CLK rising
      - Stimulus
      - A point passes when
    * - Setup of an input's fall
-     - An evaluation with every input low but the input's side state grounds the foot. The input rises as CLK falls and stays high through the precharge, with its side state high throughout and the other inputs low, and falls at the CLK edge plus the shift. An input with several side states gets, at each table point, the largest setup over them, the strictest.
+     - An evaluation with every input low but the input's side state grounds the foot. The input rises as CLK falls and stays high through the precharge, with its side state high throughout and the other inputs low, and falls at the CLK edge plus the shift. An input with several side states gets, at each table point, the largest setup over them, the strictest. Liberty holds the figure raised to 0.
      - Z stays at or below 10% of VDD from the start of CLK's ramp to the end of the evaluation.
    * - CLK high pulse
      - The slowest minimal CLK side state, found per CLK slew from one reference transient, is high when CLK rises.
@@ -71,9 +71,9 @@ Both domino cells also have the setup of each input's falling edge to CLK rising
      - Every input is low, so Z does not switch. One transient per slew.
      - Z stays at ground. The figure is each edge's supply energy, VPWR and VPB, less leakage.
 
-The setup values are negative. At tt and a 0.01 ns CLK slew an input may fall up to 57 ps after CLK's 50% point and Z still stays low, because the pull-down needs that long to take X down. In the ``make char`` run of the branch that added icdot_dao21_1, its figures at that point are 64 ps for A1, 59 ps for A2 and 43 ps for B1, whose single nfet takes X down soonest. Widths run from 50% to 50% of the two CLK edges, and a width is never shorter than its ramp, so at 0.5 and 1.5 ns the widths are mostly the ramps themselves, as in hd. The CLK energy is negative on the rising edge and positive on the falling edge, about 2 fJ each at tt. CLK couples X above VDD through the precharge pfet as it rises and below as it falls, and the precharge pfet returns that charge to VPWR and then draws it again. A power tool that adds the CLK pin's energy to the CLK to Z arc's counts the edge twice where Z switches, about 2 fJ on 40 fJ.
+The measured setups are negative, because the pull-down needs time to take X down. In the ``make char`` run that made the committed files, at tt and 0.01 ns slews, an input of icdot_dor4_1 may fall up to 59 ps after CLK's 50% point and Z still stays low. The figures of icdot_dao21_1 at that point are 64 ps for A1, 59 ps for A2 and 43 ps for B1, whose single nfet takes X down soonest, and the measured windows grow to 0.45 ns and more at 1.5 ns slews. The Liberty figure is the measured one raised to 0, so every table of these cells holds 0. An input may fall only while CLK is low, and the Verilog models make Z unknown for a fall while CLK is high, because they cannot tell a fall inside the window from a later one, which the transistors answer with Z at 1. A timing tool then flags any fall after CLK's rising half swing. The characterisation log prints the measured tables. Widths run from 50% to 50% of the two CLK edges, and a width is never shorter than its ramp, so at 0.5 and 1.5 ns the widths are mostly the ramps themselves, as in hd. The CLK energy is negative on the rising edge and positive on the falling edge, about 2 fJ each at tt. CLK couples X above VDD through the precharge pfet as it rises and below as it falls, and the precharge pfet returns that charge to VPWR and then draws it again. A power tool that adds the CLK pin's energy to the CLK to Z arc's counts the edge twice where Z switches, about 2 fJ on 40 fJ.
 
-Signoff's arcs check notes the non-sequential setups and the domino pulse widths as not simulated, because no allowed input sequence shows them, and the pending list says so. ``tests/domino_timing.test`` stands in with second decks that step the input's fall, the CLK high width and the CLK low width in 2 ps around one table point each, ``benches/dor4_setup_sweep.spice`` and ``benches/dor4_width_sweep.spice``, and with ``benches/dor4_clock_energy.spice``, which toggles CLK at 100 MHz. At tt the setup sweep passes up to 266 ps after CLK where the table gives 268 ps, the high pulse sweep gives 169 ps against the table's 171 ps, the low pulse sweep 469 ps against 469 ps, and the energy deck -2.004 and 2.004 fJ against the table's -1.960 and 1.979 fJ, in the test's run.
+Signoff's arcs check notes the non-sequential setups and the domino pulse widths as not simulated, because no allowed input sequence shows them, and the pending list says so. ``tests/domino_timing.test`` stands in with second decks that step the input's fall, the CLK high width and the CLK low width in 2 ps around one table point each, ``benches/dor4_setup_sweep.spice`` and ``benches/dor4_width_sweep.spice``, and with ``benches/dor4_clock_energy.spice``, which toggles CLK at 100 MHz. The setup sweep is compared with the characteriser's own search at that point, run again by the test, since the table holds 0. In a run of the test on the committed files at tt, the setup sweep passes up to 273 ps after CLK where the search measures 273 ps, the high pulse sweep gives 178 ps against the table's 180 ps, the low pulse sweep 488 ps against 488 ps, and the energy deck -2.111 and 2.111 fJ against the table's -2.067 and 2.085 fJ.
 
 Flip-flops
 ~~~~~~~~~~
@@ -111,7 +111,7 @@ A width is never shorter than the ramp of its edges, and the search tries that f
 Verilog timing checks and OpenSTA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The Verilog views carry timing checks from the tt Liberty file, each limit the constraint table interpolated linearly at a 0.1225 ns slew on every slew index. icdot_dfxtp_1 gets ``$setuphold`` for each D edge and ``$width`` for each CLK level, and the domino cells get ``$width`` for each CLK level and a ``$setup`` of each input's falling edge to CLK rising. When a check fails, the flip-flop's Q and QN are unknown until the next clean rising CLK edge, and the domino gate's Z is unknown until CLK falls. The installed Icarus Verilog runs no timing checks, so you need a simulator that does to see them. ``tests/timing_checks.test`` finds every limit equal to its tt Liberty value, and its Icarus testbenches toggle the notifier and see the outputs go unknown.
+The Verilog views carry timing checks from the tt Liberty file, each limit the constraint table interpolated linearly at a 0.1225 ns slew on every slew index. icdot_dfxtp_1 gets ``$setuphold`` for each D edge and ``$width`` for each CLK level, and the domino cells get ``$width`` for each CLK level and a ``$setup`` of each input's falling edge to CLK rising. That ``$setup`` has the Liberty's limit of 0, so its window is empty, and the models' own check of a fall while CLK is high makes Z unknown instead. When a check fails, the flip-flop's Q and QN are unknown until the next clean rising CLK edge, and the domino gate's Z is unknown until CLK falls. The installed Icarus Verilog runs no timing checks, so you need a simulator that does to see them. ``tests/timing_checks.test`` finds every limit equal to its tt Liberty value, and its Icarus testbenches toggle the notifier and see the outputs go unknown.
 
 ``tests/sta.test`` times a launch icdot_dfxtp_1, an icdot_dor4_1 and a capture icdot_dfxtp_1 with OpenSTA on the committed Liberty files. An input that falls 0.4 ns after CLK rises is reported as a violated non-sequential setup at tt and ss, a legal phase is met, and a CLK high or low phase that is too short is reported as a pulse width violation on all three cells. Two limits of OpenSTA 3.1 shape how you write the constraints.
 
@@ -180,7 +180,7 @@ Cost
      - 425
      - 196.0
 
-The timing checks and pin energies of the sections above added transients. In the ``make char`` run that made the committed domino tables, on 8 cores, icdot_dor4_1 took 419 transients and 38.6 s of ngspice CPU at tt and 436 and 36.4 s at ss, and icdot_dao21_1 took 462 and 38.9 s at tt and 495 and 39.6 s at ss. The 21-site icdot_dfxtp_1 took 464 and 192.0 s at tt and 479 and 199.3 s at ss. In the ``make char`` run on the 19-site icdot_dfxtp_1, with four jobs on the shared 8-core machine, it took 466 transients and 218.8 s at tt and 483 and 227.2 s at ss. Most of the domino's count is its four 3 by 3 setup tables, whose transients are short. Of icdot_dao21_1's 462 and 495 transients, 208 and 226 are the three setup tables of B1, one for each of its side states.
+The timing checks and pin energies of the sections above added transients. In the ``make char`` run that made the committed domino tables, on 8 cores, icdot_dor4_1 took 419 transients and 39.5 s of ngspice CPU at tt and 436 and 37.9 s at ss, and icdot_dao21_1 took 462 and 38.8 s at tt and 495 and 38.0 s at ss. The 21-site icdot_dfxtp_1 took 464 and 192.0 s at tt and 479 and 199.3 s at ss. In the ``make char`` run on the 19-site icdot_dfxtp_1, with four jobs on the shared 8-core machine, it took 466 transients and 218.8 s at tt and 483 and 227.2 s at ss. Most of the domino's count is its four 3 by 3 setup tables, whose transients are short. Of icdot_dao21_1's 462 and 495 transients, 208 and 226 are the three setup tables of B1, one for each of its side states.
 
 The flip-flop's count fell because the setup and hold searches of a point share its clock-to-Q, and each search after the first of a table starts from a prediction. With a point to the left and a row above, the prediction is the left point plus the step between the same columns one row up, and the search starts there with 10 ps steps. With one neighbour it starts at that neighbour with steps of a tenth of the two ramps. Each transient also became cheaper, because the stored value is set on the slave node by ``.ic`` instead of a first clock cycle, and because quiet phases take long steps.
 

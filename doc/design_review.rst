@@ -269,9 +269,10 @@ has no minimum pulse width. The open parts stay under the pending rows
    * - S4. The combinational domino model returns Z to 0 when an input falls
        during evaluation, where the circuit keeps Z at 1.
      - yes
-     - The icdot_dor4_1 model holds Z at 1 from the moment the function is
-       true with CLK high until CLK falls, and warns with the instance and
-       input when an input falls while CLK is high.
+     - The domino models hold Z at 1 from the moment the function is true
+       with CLK high until CLK falls. An input that falls while CLK is high
+       is warned with the instance and input, and makes Z unknown until CLK
+       falls unless the function is still true.
      - ``tests/verilog/dor4_model_tb.v`` through ``tests/verilog.test``,
        ``tests/late_fall.test`` and the fault dor4_combinational_model.
      - closed
@@ -298,7 +299,7 @@ ss. With the declaration, which the Liberty checks need, the logic check
 drives legal sequences only, in which both models agree. The fault entry
 therefore names the project's model test, ``tests/verilog/run_model.sh``
 with ``dor4_model_tb``, which fails on the patched model with Z at 0 where
-the gate holds 1.
+the model gives an unknown Z.
 
 The fault dao21_a1_b1_swapped exchanges A1 and B1 of icdot_dao21_1 in the
 schematic and the layout together, as the plan's fault table asks. The
@@ -533,6 +534,13 @@ Each row is a fault found in a landed view after the first review.
      - medium
      - Side inputs reach their rail 0.5 ns before CLK's ramp starts.
      - ``tests/domino_clk_rise.test``
+     - closed
+   * - F2
+     - Both domino models held Z at 1 for an input falling 20 ps after CLK,
+       inside the negative Liberty fall setup, where the cell keeps Z at 0.
+     - medium
+     - Fall setups raised to 0; a fall during evaluation makes Z unknown.
+     - ``tests/fall_window.test``
      - closed
 
 Changes to the plan

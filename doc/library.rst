@@ -53,7 +53,7 @@ icdot_dor4_1
 
 A footed domino OR4. While CLK is low, the precharge pfet pulls the dynamic node X to VPWR, the footer is off and Z is 0. While CLK is high, the footer conducts and any high input discharges X, so Z rises. Z then stays 1 until CLK falls, even if the input falls again, because X cannot recover during evaluation. The keeper, a long-channel pfet with its gate on Z, holds X high against leakage while no input is high.
 
-You must drive each input from another domino gate or from a flop that changes only while CLK is low, because an input may only rise during evaluation. Synthesis must never pick this cell as ordinary logic, so you instantiate it explicitly.
+You must drive each input from another domino gate or from a flop that changes only while CLK is low, because an input may only rise during evaluation. An input that falls must do so by CLK's rising half swing, and the Liberty's non-sequential setup of each input's fall is 0 for that reason. The transistors would keep Z low for a fall up to 59 ps after CLK's half swing at tt and a 0.01 ns slew, but the Verilog model cannot time that window, so neither view allows it. Synthesis must never pick this cell as ordinary logic, so you instantiate it explicitly.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -116,7 +116,7 @@ You must drive each input from another domino gate or from a flop that changes o
      - 0.15
      - 1
 
-The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once an input is 1 while CLK is 1, and keeps that 1 until CLK falls. When an input falls while CLK is 1, the model prints a warning that names the instance and the input, because that input breaks the rule above.
+The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once an input is 1 while CLK is 1, and keeps that 1 until CLK falls. When an input falls while CLK is 1, the model prints a warning that names the instance and the input, because that input breaks the rule above. If no other input is 1 after the fall, Z becomes unknown until CLK falls, because the transistors give 0 for a fall soon after CLK rises and 1 for a later one. An input that rises after that makes Z 1 again.
 
 The cell takes 8 sites, 10.010 um2, the area goal of the specification. One nfet strip runs Z, the output nfet, VGND, the footer, the foot, A, X, B, the foot, C, X, D and the foot. Above it, the pfet row holds the output inverter's two fingers, the precharge pfet on the footer's poly column and the keeper, whose 0.8 um channel takes the width of two pull-downs. The input contacts sit 0.48 um apart in the hd nitride band, because the keeper's poly leaves no room for a second row of contacts. Two met1 lines carry Z to the keeper's gate and X to the pull-down drains. Every signal pin has two met1 access points on the site grid.
 
@@ -125,7 +125,7 @@ icdot_dao21_1
 
 A footed domino AND-OR, Z = CLK & ((A1 & A2) | B1). It works as icdot_dor4_1 does. While CLK is low, the precharge pfet pulls the dynamic node X to VPWR, the footer is off and Z is 0. While CLK is high, the footer conducts, and X discharges through B1 or through the stack of A1 and A2 when the function is true, so Z rises. Z then stays 1 until CLK falls. The keeper, a long-channel pfet with its gate on Z, holds X high against leakage while the function is false.
 
-A1 is the nfet of the stack next to X, with its drain on X and its source on the stack's inner node, and A2 lies below it towards the footer. When A1 rises during evaluation while A2 is low, the inner node shares its charge with X, and the dao21_share rows of the specification bound how far X falls. The input rules of icdot_dor4_1 apply. Each input may only rise during evaluation, and you instantiate the cell explicitly.
+A1 is the nfet of the stack next to X, with its drain on X and its source on the stack's inner node, and A2 lies below it towards the footer. When A1 rises during evaluation while A2 is low, the inner node shares its charge with X, and the dao21_share rows of the specification bound how far X falls. The input rules of icdot_dor4_1 apply. Each input may only rise during evaluation and must fall by CLK's rising half swing, and you instantiate the cell explicitly.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -195,7 +195,7 @@ A1 is the nfet of the stack next to X, with its drain on X and its source on the
 
 The footer is twice as wide as icdot_dor4_1's, because it is in series with the stack, and the A1 with A2 path then meets the keeper delay limit with margin. ``doc/characterisation.rst`` gives the sizing runs.
 
-The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once (A1 & A2) | B1 is 1 while CLK is 1, and keeps that 1 until CLK falls. When an input falls while CLK is 1, the model prints a warning that names the instance and the input, whether or not Z has risen.
+The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once (A1 & A2) | B1 is 1 while CLK is 1, and keeps that 1 until CLK falls. When an input falls while CLK is 1, the model prints a warning that names the instance and the input, whether or not Z has risen. If the fall turns the pull-down off, so that (A1 & A2) | B1 was 1 before it and is not 1 after it, Z becomes unknown until CLK falls, and a path that turns on later makes Z 1 again. A fall that finds the pull-down already off, as A1 falling while A2 is 0, leaves Z at 0.
 
 The cell takes 8 sites, 10.010 um2, the area goal of the specification. One nfet strip runs Z, the output nfet, VGND, the first footer finger, the foot, A2, the stack's inner node without a contact, A1, X, B1, the foot, the second footer finger and VGND. Above it, the pfet row holds the output inverter's two fingers, the precharge pfet on the first footer finger's poly column and the keeper, as in icdot_dor4_1. The input contacts sit in the hd nitride band, and a met1 line at the 1.19 um track joins CLK to the second footer finger's contact. It narrows to 0.14 um between its two contacts, so that A2 and B1 keep their met1 access at the 1.53 um track. Two more met1 lines carry Z to the keeper's gate and X to the pull-down drain. Every signal pin has two or more met1 access points on the site grid: CLK has 4, A1, A2 and B1 have 2 each, and Z has 4, of which 2 lie clear of the X line.
 

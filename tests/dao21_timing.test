@@ -10,21 +10,26 @@ if {![file exists $lib]} {
 }
 set text [icdot::read_file $lib]
 
-puts "dao21 timing: setup of A1 falling with A2 high at CLK 0.5 ns, A1 0.5 ns against benches/dao21_setup_sweep.spice"
-set setup [expr {round([lindex [table_rows [pin_group $text A1 {timing_type : "non_seq_setup_rising";}] fall_constraint] 1 1] * 1000)}]
+puts "dao21 timing: setup of A1 falling with A2 high at CLK 0.5 ns, A1 0.5 ns, the characteriser's search against benches/dao21_setup_sweep.spice"
+set liberty [expr {round([lindex [table_rows [pin_group $text A1 {timing_type : "non_seq_setup_rising";}] fall_constraint] 1 1] * 1000)}]
+set setup [measured_setup icdot_dao21_1 A1 0.5 A2]
 set offset [expr {-$setup}]
 set lines [run_deck icdot_dao21_1 [file join $::root benches dao21_setup_sweep.spice] \
     "clock_ramp={0.5n/0.6} data_ramp={0.5n/0.6} lo=[expr {$offset - 4}]p hi=[expr {$offset + 8}]p step=2p"]
 set peaks [sweep_figures $lines offset zpeak]
 set swept [latest $peaks 0.18]
-puts "dao21 timing: setup $setup ps in Liberty, the deck passes up to $swept ps after CLK; Z peaks by offset: $peaks"
+puts "dao21 timing: setup $setup ps measured, $liberty ps in Liberty, the deck passes up to $swept ps after CLK; Z peaks by offset: $peaks"
 
-test dao21-setup-swept {the deck's last passing offset lies within 2 ps of the Liberty setup} -body {
+test dao21-setup-swept {the deck's last passing offset lies within 2 ps of the measured setup} -body {
     expr {$swept ne "" && abs($swept - $offset) <= 2}
 } -result 1
 
-test dao21-setup-later {6 ps after the Liberty setup the deck's Z rises past 10% of VDD} -body {
+test dao21-setup-later {6 ps after the measured setup the deck's Z rises past 10% of VDD} -body {
     expr {[dict get $peaks [expr {$offset + 6}]] > 0.18}
+} -result 1
+
+test dao21-setup-liberty-floor {the Liberty holds the measured setup raised to 0} -body {
+    expr {$liberty == max(0, $setup)}
 } -result 1
 
 puts "dao21 timing: CLK pulse widths at 0.01 ns against benches/dao21_width_sweep.spice"

@@ -95,3 +95,29 @@ proc shortest {levels limit} {
     }
     return $found
 }
+
+# The characteriser's measured setup in ps of an input's fall at one CLK
+# and input slew (ns), with the inputs in sides high, on the extracted cell
+# at tt with Z at the timing load: the boundary before the Liberty's floor
+# at 0. Negative means after CLK's half swing.
+proc measured_setup {cell input slew {sides {}}} {
+    set recipe [dict get $::icdot::char::recipes $cell]
+    set netlist [file join $::root build extracted $cell.spice]
+    set dir [file join $::root build test setup_search_$cell]
+    file delete -force $dir
+    file mkdir $dir
+    set clock [dict get $recipe clock]
+    set inputs [dict get $recipe inputs]
+    set output [dict get $recipe output]
+    icdot::char::bench [file join $dir bench.spice] $cell [icdot::subckt_ports $netlist $cell] \
+        [concat [list $clock] $inputs] [list $output]
+    set session [icdot::spice::start $dir [icdot::spice::deck "$cell setup search" tt \
+        [list $netlist [file join $dir bench.spice]]]]
+    try {
+        icdot::spice::send $session "alter cload capacitance = [dict get $::icdot::char::domino_timing load]p"
+        set rows [icdot::char::domino_setup_table $session 1.8 $clock $inputs $output $input [list $slew] $sides]
+    } finally {
+        icdot::spice::stop $session
+    }
+    return [expr {round([lindex $rows 0 0] * 1000)}]
+}

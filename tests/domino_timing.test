@@ -21,6 +21,14 @@ test setup-missing {an empty Z level stops the run} -body {
     message {icdot::char::setup_pass 1.8 {}}
 } -result {icdot: zpeak is '', not a number}
 
+test setup-floor {a setup below 0 is raised to 0, and 0 and above stay, in each order} -body {
+    list [icdot::char::setup_floor {{-0.001 0.0 0.001}}] [icdot::char::setup_floor {{0.002 -0.45}}]
+} -result {{{0.0 0.0 0.001}} {{0.002 0.0}}}
+
+test setup-floor-garbled {a setup that is not a number stops the run} -body {
+    message {icdot::char::setup_floor {{-0.05 x}}}
+} -result {icdot: setup is 'x', not a number}
+
 puts "domino timing: the pulse width criteria"
 
 test width-limit {a crossing at the start of CLK's second ramp passes and 1 ps later fails} -body {
@@ -127,23 +135,28 @@ if {![file exists $lib]} {
 }
 set text [icdot::read_file $lib]
 
-puts "domino timing: setup of A falling at CLK 0.5 ns, A 0.5 ns against benches/dor4_setup_sweep.spice"
-set setup [expr {round([lindex [table_rows [pin_group $text A {timing_type : "non_seq_setup_rising";}] fall_constraint] 1 1] * 1000)}]
+puts "domino timing: setup of A falling at CLK 0.5 ns, A 0.5 ns, the characteriser's search against benches/dor4_setup_sweep.spice"
+set liberty [expr {round([lindex [table_rows [pin_group $text A {timing_type : "non_seq_setup_rising";}] fall_constraint] 1 1] * 1000)}]
+set setup [measured_setup icdot_dor4_1 A 0.5]
 set offset [expr {-$setup}]
 set lines [run_deck icdot_dor4_1 [file join $::root benches dor4_setup_sweep.spice] \
     "clock_ramp={0.5n/0.6} data_ramp={0.5n/0.6} lo=[expr {$offset - 4}]p hi=[expr {$offset + 8}]p step=2p"]
 set peaks [sweep_figures $lines offset zpeak]
-puts "domino timing: setup $setup ps in Liberty; Z peaks by offset from CLK: $peaks"
+puts "domino timing: setup $setup ps measured, $liberty ps in Liberty; Z peaks by offset from CLK: $peaks"
 
 set swept [latest $peaks 0.18]
 puts "domino timing: the deck passes up to $swept ps after CLK"
 
-test setup-deck-swept {the deck's last passing offset lies within 2 ps of the Liberty setup} -body {
+test setup-deck-swept {the deck's last passing offset lies within 2 ps of the measured setup} -body {
     expr {$swept ne "" && abs($swept - $offset) <= 2}
 } -result 1
 
-test setup-deck-later {6 ps after the Liberty setup the deck's Z rises past 10% of VDD} -body {
+test setup-deck-later {6 ps after the measured setup the deck's Z rises past 10% of VDD} -body {
     expr {[dict get $peaks [expr {$offset + 6}]] > 0.18}
+} -result 1
+
+test setup-liberty-floor {the Liberty holds the measured setup raised to 0} -body {
+    expr {$liberty == max(0, $setup)}
 } -result 1
 
 puts "domino timing: CLK pulse widths at 0.01 ns against benches/dor4_width_sweep.spice"

@@ -55,19 +55,36 @@ module icdot_dao21_1 (
     assign Z = discharged;
 
     // Falling inputs during evaluation
-    // An input that falls in the same time step as CLK may or may not warn,
-    // depending on the order in which the simulator schedules the two events.
+    // A fall that turns the pull-down off may come before or after it has
+    // taken the node low, so the node is unknown until the next precharge
+    // unless the other inputs still pull it down, and a path that turns on
+    // later still takes it low. A fall that finds the pull-down already off,
+    // as A1 falling with A2 low, changes nothing. An input that falls in the
+    // same time step as CLK may or may not warn, depending on the order in
+    // which the simulator schedules the two events.
+    task fell;
+        input was_pulled;
+        if (was_pulled !== 1'b0 && ((A1 & A2) | B1) !== 1'b1)
+            discharged = 1'bx;
+    endtask
+
     always @(negedge A1)
-        if (CLK === 1'b1)
+        if (CLK === 1'b1) begin
             $display("WARNING: %m: input A1 fell at %0t while CLK is high", $realtime);
+            fell(A2 | B1);
+        end
 
     always @(negedge A2)
-        if (CLK === 1'b1)
+        if (CLK === 1'b1) begin
             $display("WARNING: %m: input A2 fell at %0t while CLK is high", $realtime);
+            fell(A1 | B1);
+        end
 
     always @(negedge B1)
-        if (CLK === 1'b1)
+        if (CLK === 1'b1) begin
             $display("WARNING: %m: input B1 fell at %0t while CLK is high", $realtime);
+            fell(1'b1);
+        end
 
     // Timing violations
     // A timing check of the generated view toggles the notifier, and Z is

@@ -57,23 +57,39 @@ module icdot_dor4_1 (
     assign Z = discharged;
 
     // Falling inputs during evaluation
-    // An input that falls in the same time step as CLK may or may not warn,
+    // A fall that leaves no input high may come before or after the
+    // pull-down has taken the node low, so the node is unknown until the
+    // next precharge, and an input that rises later still takes it low. An
+    // input that falls in the same time step as CLK may or may not warn,
     // depending on the order in which the simulator schedules the two events.
+    task fell;
+        if ((A | B | C | D) !== 1'b1)
+            discharged = 1'bx;
+    endtask
+
     always @(negedge A)
-        if (CLK === 1'b1)
+        if (CLK === 1'b1) begin
             $display("WARNING: %m: input A fell at %0t while CLK is high", $realtime);
+            fell;
+        end
 
     always @(negedge B)
-        if (CLK === 1'b1)
+        if (CLK === 1'b1) begin
             $display("WARNING: %m: input B fell at %0t while CLK is high", $realtime);
+            fell;
+        end
 
     always @(negedge C)
-        if (CLK === 1'b1)
+        if (CLK === 1'b1) begin
             $display("WARNING: %m: input C fell at %0t while CLK is high", $realtime);
+            fell;
+        end
 
     always @(negedge D)
-        if (CLK === 1'b1)
+        if (CLK === 1'b1) begin
             $display("WARNING: %m: input D fell at %0t while CLK is high", $realtime);
+            fell;
+        end
 
     // Timing violations
     // A timing check of the generated view toggles the notifier, and Z is

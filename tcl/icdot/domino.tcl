@@ -21,7 +21,10 @@ proc icdot::char::domino_timing {session vdd recipe} {
 
     # Setup of each input's fall
     # An input with several side states gets the largest setup of each
-    # table point over them, the strictest.
+    # table point over them, the strictest. The measured setup is negative,
+    # since the pull-down needs time to take the node down, but the Liberty
+    # figure is never below 0: an input may fall only while CLK is low, and
+    # the Verilog models make Z unknown for a fall while CLK is high.
     set constraints {}
     foreach input $inputs {
         set before [icdot::spice::transients $session]
@@ -30,9 +33,9 @@ proc icdot::char::domino_timing {session vdd recipe} {
             set found [domino_setup_table $session $vdd $clock $inputs $output $input $slews $sides]
             set rows [expr {$rows eq "" ? $found : [lmap row $rows other $found {lmap a $row b $other {expr {max($a, $b)}}}]}]
         }
+        puts "  setup of $input falling to $clock rising: [expr {[icdot::spice::transients $session] - $before}] transients, measured [join [lmap row $rows {join [lmap value $row {format %.3f $value}] { }}] { / }] ns"
         lappend constraints [dict create pin $input related $clock type non_seq_setup_rising \
-            index_1 $slews index_2 $slews tables [dict create fall_constraint $rows]]
-        puts "  setup of $input falling to $clock rising: [expr {[icdot::spice::transients $session] - $before}] transients"
+            index_1 $slews index_2 $slews tables [dict create fall_constraint [setup_floor $rows]]]
     }
 
     # Pulse widths
@@ -71,6 +74,16 @@ proc icdot::char::domino_timing {session vdd recipe} {
 
     return [dict create constraints $constraints \
         pin_power [dict create $clock [dict create rise_power $rise_power fall_power $fall_power]]]
+}
+
+# a setup table with every figure below 0 raised to 0
+proc icdot::char::setup_floor {rows} {
+    lmap row $rows {
+        lmap value $row {
+            number setup $value
+            expr {max($value, 0.0)}
+        }
+    }
 }
 
 # Setup table of one input's fall, rows over CLK slew and columns over

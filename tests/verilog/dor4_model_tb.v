@@ -112,10 +112,13 @@ module dor4_model_tb;
         #5 check("B high at rising CLK", z, 1'b1);
         expect_warning("B");
         inputs[2] = 1'b0;
-        #1 check("B fell, Z holds", z, 1'b1);
-        #20 check("B fell, Z still holds", z, 1'b1);
+        #1 check("B fell, Z unknown", z, 1'bx);
+        #20 check("B fell, Z still unknown", z, 1'bx);
+        inputs[0] = 1'b1;
+        #1 check("D rising after B fell", z, 1'b1);
         clock = 1'b0;
         #5 check("CLK falling", z, 1'b0);
+        inputs = 4'b0000;
         #5;
 
         // Unknown input
