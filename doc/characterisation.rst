@@ -18,7 +18,7 @@ Liberty characterisation
    * - Internal energy
      - the charge drawn from VPWR and from the n-well supply VPB over each transition times VDD, less the leakage over that time, and less the CV\ :sup:`2` of each output load that the transition charges. VPB counts because it sits on VPWR in every row, and the drain junctions to the well charge from it. Where one clock event switches several outputs, as Q and QN, the rest is split evenly between them, so that a power tool that adds the outputs' energies counts the event once.
    * - Pin capacitance
-     - charge over swing on a 0.1225 ns rising and falling ramp, with the cell in a quiet state. The Liberty capacitance is the greater of the two.
+     - charge over swing on a 0.1225 ns rising and falling ramp, with the cell in a quiet state. The Liberty capacitance is the greater of the two. A domino cell's quiet state has CLK low, so for a domino input this leaves out the charge that X and Z couple back through the gate while the input rises during evaluation, and a gate that drives a domino input sees more load in use than the Liberty gives.
    * - Leakage
      - power from every source, supplies, wells and input drivers, in every input state, once the state has settled
    * - Setup and hold

@@ -542,6 +542,13 @@ Each row is a fault found in a landed view after the first review.
      - Fall setups raised to 0; a fall during evaluation makes Z unknown.
      - ``tests/fall_window.test``
      - closed
+   * - F3
+     - The datasheet let users rely on Z holding after an input fell, and
+       gave domino input capacitance without its CLK-low condition.
+     - low
+     - Both statements corrected in the datasheet and the guide.
+     - the documents
+     - closed
 
 Changes to the plan
 -------------------

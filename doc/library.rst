@@ -51,7 +51,7 @@ A clock inverter of drive 2. Its two nfets and three pfets are sized for equal r
 icdot_dor4_1
 ------------
 
-A footed domino OR4. While CLK is low, the precharge pfet pulls the dynamic node X to VPWR, the footer is off and Z is 0. While CLK is high, the footer conducts and any high input discharges X, so Z rises. Z then stays 1 until CLK falls, even if the input falls again, because X cannot recover during evaluation. The keeper, a long-channel pfet with its gate on Z, holds X high against leakage while no input is high.
+A footed domino OR4. While CLK is low, the precharge pfet pulls the dynamic node X to VPWR, the footer is off and Z is 0. While CLK is high, the footer conducts and any high input discharges X, so Z rises. Z then stays 1 until CLK falls. Nothing holds X low once an input has fallen again, so over a long evaluation X can leak back up and Z fall. You must not rely on Z holding after an input falls while CLK is high. The keeper, a long-channel pfet with its gate on Z, holds X high against leakage while no input is high.
 
 You must drive each input from another domino gate or from a flop that changes only while CLK is low, because an input may only rise during evaluation. An input that falls must do so by CLK's rising half swing, and the Liberty's non-sequential setup of each input's fall is 0 for that reason. The transistors would keep Z low for a fall up to 59 ps after CLK's half swing at tt and a 0.01 ns slew, but the Verilog model cannot time that window, so neither view allows it. Synthesis must never pick this cell as ordinary logic, so you instantiate it explicitly.
 
@@ -123,7 +123,7 @@ The cell takes 8 sites, 10.010 um2, the area goal of the specification. One nfet
 icdot_dao21_1
 -------------
 
-A footed domino AND-OR, Z = CLK & ((A1 & A2) | B1). It works as icdot_dor4_1 does. While CLK is low, the precharge pfet pulls the dynamic node X to VPWR, the footer is off and Z is 0. While CLK is high, the footer conducts, and X discharges through B1 or through the stack of A1 and A2 when the function is true, so Z rises. Z then stays 1 until CLK falls. The keeper, a long-channel pfet with its gate on Z, holds X high against leakage while the function is false.
+A footed domino AND-OR, Z = CLK & ((A1 & A2) | B1). It works as icdot_dor4_1 does. While CLK is low, the precharge pfet pulls the dynamic node X to VPWR, the footer is off and Z is 0. While CLK is high, the footer conducts, and X discharges through B1 or through the stack of A1 and A2 when the function is true, so Z rises. Z then stays 1 until CLK falls, and as in icdot_dor4_1 nothing holds X low once an input has fallen again. The keeper, a long-channel pfet with its gate on Z, holds X high against leakage while the function is false.
 
 A1 is the nfet of the stack next to X, with its drain on X and its source on the stack's inner node, and A2 lies below it towards the footer. When A1 rises during evaluation while A2 is low, the inner node shares its charge with X, and the dao21_share rows of the specification bound how far X falls. The input rules of icdot_dor4_1 apply. Each input may only rise during evaluation and must fall by CLK's rising half swing, and you instantiate the cell explicitly.
 
@@ -199,7 +199,7 @@ The Verilog model follows the gate: Z is 0 while CLK is 0, becomes 1 once (A1 & 
 
 The cell takes 8 sites, 10.010 um2, the area goal of the specification. One nfet strip runs Z, the output nfet, VGND, the first footer finger, the foot, A2, the stack's inner node without a contact, A1, X, B1, the foot, the second footer finger and VGND. Above it, the pfet row holds the output inverter's two fingers, the precharge pfet on the first footer finger's poly column and the keeper, as in icdot_dor4_1. The input contacts sit in the hd nitride band, and a met1 line at the 1.19 um track joins CLK to the second footer finger's contact. It narrows to 0.14 um between its two contacts, so that A2 and B1 keep their met1 access at the 1.53 um track. Two more met1 lines carry Z to the keeper's gate and X to the pull-down drain. Every signal pin has two or more met1 access points on the site grid: CLK has 4, A1, A2 and B1 have 2 each, and Z has 4, of which 2 lie clear of the X line.
 
-Against sky130_fd_sc_hd__a21o_1, icdot_dao21_1 takes 8 sites where a21o_1 takes 6. In the ``make char`` run of the branch that added the cell, interpolated at a 0.1 ns input slew and a 5 fF load by ``scripts/hd_compare.tcl``, A1 to Z rises in 149 ps, A2 to Z in 151 ps and B1 to Z in 131 ps at tt, against 130, 133 and 104 ps for a21o_1's rising X and 183, 204 and 180 ps for its falling X. At ss the icdot arcs take 225, 232 and 188 ps, against a21o_1's 236, 246 and 173 ps rising and 318, 348 and 308 ps falling. At tt the domino gate rises 18 to 27 ps after a21o_1 does, and at ss it rises 11 to 14 ps sooner through the stack and 15 ps later through B1. It never falls through an input, because precharge brings Z low instead. Its inputs load 0.86 to 0.97 fF against a21o_1's 2.33 to 2.42 fF, but its CLK pin loads 3.16 fF at tt, and CLK to Z falls in 352 ps at tt and 565 ps at ss.
+Against sky130_fd_sc_hd__a21o_1, icdot_dao21_1 takes 8 sites where a21o_1 takes 6. In the ``make char`` run of the branch that added the cell, interpolated at a 0.1 ns input slew and a 5 fF load by ``scripts/hd_compare.tcl``, A1 to Z rises in 149 ps, A2 to Z in 151 ps and B1 to Z in 131 ps at tt, against 130, 133 and 104 ps for a21o_1's rising X and 183, 204 and 180 ps for its falling X. At ss the icdot arcs take 225, 232 and 188 ps, against a21o_1's 236, 246 and 173 ps rising and 318, 348 and 308 ps falling. At tt the domino gate rises 18 to 27 ps after a21o_1 does, and at ss it rises 11 to 14 ps sooner through the stack and 15 ps later through B1. It never falls through an input, because precharge brings Z low instead. In the quiet state in which the Liberty takes them, with CLK low, its inputs load 0.86 to 0.97 fF against a21o_1's 2.33 to 2.42 fF, but its CLK pin loads 3.16 fF at tt, and CLK to Z falls in 352 ps at tt and 565 ps at ss.
 
 icdot_dfxtp_1
 -------------
@@ -236,7 +236,7 @@ The layout places, from left to right, the input inverter, the master gate pair,
 Comparison with hd
 ------------------
 
-The tables below come from ``scripts/hd_compare.tcl``, which ``make views`` runs on the committed Liberty files of icdot and the kit's hd Liberty files for the same corners. The committed Liberty files are those of the ``make char`` run that renewed the views last, and the rebuilt check of every ``signoff run`` compares them with a fresh characterisation. Every figure is interpolated linearly at a 0.1 ns input slew (20% to 80%) and a 5 fF load. Energy is the internal energy of one rising plus one falling output, without the load's CV\ :sup:`2`. A domino input arc has only a rising output, so its energy is that of the rise alone. The icdot energy counts the charge drawn from VPWR and from the n-well supply VPB. The area is the Liberty area, which equals the ``CELL.area_um2`` figure of ``signoff run``.
+The tables below come from ``scripts/hd_compare.tcl``, which ``make views`` runs on the committed Liberty files of icdot and the kit's hd Liberty files for the same corners. The committed Liberty files are those of the ``make char`` run that renewed the views last, and the rebuilt check of every ``signoff run`` compares them with a fresh characterisation. Every figure is interpolated linearly at a 0.1 ns input slew (20% to 80%) and a 5 fF load. Energy is the internal energy of one rising plus one falling output, without the load's CV\ :sup:`2`. A domino input arc has only a rising output, so its energy is that of the rise alone. The icdot energy counts the charge drawn from VPWR and from the n-well supply VPB. The area is the Liberty area, which equals the ``CELL.area_um2`` figure of ``signoff run``. The input capacitance is the Liberty figure, taken with the cell in a quiet state, which for a domino cell has CLK low.
 
 .. include:: hd_comparison.rst
 
@@ -246,4 +246,4 @@ icdot_dor4_1 evaluates about as fast as or4_1 rises, and its Z never falls throu
 
 icdot_dfxtp_1 has the area of dfxbp_1, the hd flip-flop that also has an inverted output, and 1.2 times that of dfxtp_1. Its pfet row holds 13 gates, with two fingers only on the clock inverter. The 19-site floorplan took signoff's ``icdot_dfxtp_1.wiring_fF`` figure from 13.97 to 12.93 fF in the pex runs of the two layouts. Against the 21-site cell, in the ``make char`` runs of both at 0.1 ns and 5 fF, clock-to-Q of a falling Q grew from 198 to 208 ps at tt, because the M and S inverters' pfets narrowed from 1.26 to 1.0 um, while the rising Q stayed at 315 ps. Setup moved by 3 ps or less, the energy of a clock event fell by 3%, and CLK now loads 7.28 fF instead of 7.57 fF.
 
-icdot_dao21_1 rises about 20 ps after a21o_1 at tt and sooner through the stack at ss, and loads each input less than half as much. Its CLK pin carries the doubled footer, which is why its clock load is nearly twice that of icdot_dor4_1.
+icdot_dao21_1 rises about 20 ps after a21o_1 at tt and sooner through the stack at ss, and loads each input less than half as much in the quiet state with CLK low. Its CLK pin carries the doubled footer, which is why its clock load is nearly twice that of icdot_dor4_1.
