@@ -516,7 +516,7 @@ comparison with hd close.
 Later findings
 --------------
 
-Each row is a fault found in a landed view after the first review.
+Each row is a fault found in the landed library after the first review.
 
 .. list-table::
    :header-rows: 1
