@@ -53,7 +53,7 @@ icdot_dor4_1
 
 A footed domino OR4. While CLK is low, the precharge pfet pulls the dynamic node X to VPWR, the footer is off and Z is 0. While CLK is high, the footer conducts and any high input discharges X, so Z rises. Z then stays 1 until CLK falls. Nothing holds X low once an input has fallen again, so over a long evaluation X can leak back up and Z fall. You must not rely on Z holding after an input falls while CLK is high. The keeper, a long-channel pfet with its gate on Z, holds X high against leakage while no input is high.
 
-You must drive each input from another domino gate or from a flop that changes only while CLK is low, because an input may only rise during evaluation. An input that falls must do so by CLK's rising half swing, and the Liberty's non-sequential setup of each input's fall is 0 for that reason. The transistors would keep Z low for a fall up to 59 ps after CLK's half swing at tt and a 0.01 ns slew, but the Verilog model cannot time that window, so neither view allows it. Synthesis must never pick this cell as ordinary logic, so you instantiate it explicitly.
+You must drive each input from another domino gate or from a flop that changes only while CLK is low, because an input may only rise during evaluation. An input that falls must do so by CLK's rising half swing, and the Liberty's non-sequential setup of each input's fall is 0 for that reason. In the ``make char`` run that made the committed files, the transistors kept Z low for a fall up to 59 ps after CLK's half swing at tt and 0.01 ns slews, but the Verilog model cannot time that window, so neither view allows it. Synthesis must never pick this cell as ordinary logic, so you instantiate it explicitly.
 
 .. list-table:: Ports
    :header-rows: 1
