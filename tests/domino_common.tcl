@@ -115,7 +115,7 @@ proc measured_setup {cell input slew {sides {}}} {
         [list $netlist [file join $dir bench.spice]]]]
     try {
         icdot::spice::send $session "alter cload capacitance = [dict get $::icdot::char::domino_timing load]p"
-        set rows [icdot::char::domino_setup_table $session 1.8 $clock $inputs $output $input [list $slew] $sides]
+        set rows [icdot::char::domino_setup_table $session [dict get [icdot::spice::corner tt] vdd] $clock $inputs $output $input [list $slew] $sides]
     } finally {
         icdot::spice::stop $session
     }

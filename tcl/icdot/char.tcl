@@ -437,8 +437,8 @@ proc icdot::char::inverter {session vdd recipe} {
 # rises during evaluation. Side state inputs rise in precharge and reach
 # their rail 0.5 ns before CLK's ramp starts, at every slew, and fall once
 # CLK is fully low. The side states come from icdot::char::domino_states.
-# A table holds the slowest side state at each point. The timing checks and the energy of CLK alone follow (see
-# icdot::char::domino_timing).
+# A table holds the slowest side state at each point. The timing checks
+# and the energy of CLK alone follow (see icdot::char::domino_timing).
 proc icdot::char::domino {session vdd recipe} {
     variable slews
     set clock [dict get $recipe clock]
